@@ -1,0 +1,35 @@
+# snapfuse build: xschem netlists, fuse model, logic
+SHELL := /bin/bash
+CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+OSDI := build/veriloga/efuse.osdi
+CONFIG := signoff/snapfuse.toml
+
+.PHONY: all netlists osdi test signoff sim clean
+all: netlists osdi
+
+netlists: $(NETLISTS)
+osdi: $(OSDI)
+
+# xschem fails where HOME has no .xschem, so it gets a private one
+build/home/.xschem:
+	mkdir -p $@
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
+	mkdir -p build/xschem
+	rm -f $@
+	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+$(OSDI): veriloga/efuse.va
+	mkdir -p build/veriloga
+	openvaf -o $@ $<
+
+test: all
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	cat signoff/pending
+
+clean:
+	rm -rf build
