@@ -33,3 +33,14 @@ test: all
 
 clean:
 	rm -rf build
+
+# sequencer: Icarus bench, and the image that ngspice runs through d_cosim
+.PHONY: logic cosim
+RTL := rtl/snapfuse_seq.sv
+
+logic: build/rtl/tb_snapfuse_seq.vvp
+	vvp -n $<
+
+build/rtl/tb_snapfuse_seq.vvp: $(RTL) rtl/tb_snapfuse_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
