@@ -44,3 +44,9 @@ logic: build/rtl/tb_snapfuse_seq.vvp
 build/rtl/tb_snapfuse_seq.vvp: $(RTL) rtl/tb_snapfuse_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+cosim: build/rtl/snapfuse_seq.vvp
+
+build/rtl/snapfuse_seq.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^

@@ -32,6 +32,8 @@ module snapfuse_seq #(
     state_t     state;
     logic [8:0] count;
     logic [7:0] pending;
+    logic       pd_reg, rden_reg, strobe_reg;
+    logic [7:0] col_en_reg;
 
     // highest pending bit, bit 7 first
     logic [2:0] next_bit;
@@ -43,16 +45,16 @@ module snapfuse_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= IDLE;
-            count   <= '0;
-            pending <= '0;
-            busy    <= 1'b0;
-            rdata   <= '0;
-            refused <= 1'b0;
-            pd      <= 1'b1;
-            col_en  <= '0;
-            rden    <= 1'b0;
-            strobe  <= 1'b0;
+            state      <= IDLE;
+            count      <= '0;
+            pending    <= '0;
+            busy       <= 1'b0;
+            rdata      <= '0;
+            refused    <= 1'b0;
+            pd_reg     <= 1'b1;
+            col_en_reg <= '0;
+            rden_reg   <= 1'b0;
+            strobe_reg <= 1'b0;
         end else begin
             refused <= 1'b0;
 
@@ -69,12 +71,12 @@ module snapfuse_seq #(
                         count   <= 9'(WAKE_CYCLES - 1);
                         pending <= wdata;
                         busy    <= 1'b1;
-                        pd      <= 1'b0;
+                        pd_reg  <= 1'b0;
                     end else if (read) begin
-                        state <= READ;
-                        count <= '0;
-                        busy  <= 1'b1;
-                        rden  <= 1'b1;
+                        state    <= READ;
+                        count    <= '0;
+                        busy     <= 1'b1;
+                        rden_reg <= 1'b1;
                     end
                 end
 
@@ -82,14 +84,14 @@ module snapfuse_seq #(
                     if (count != 0) begin
                         count <= count - 1'b1;
                     end else if (pending != 0) begin
-                        state             <= PULSE;
-                        count             <= 9'(PULSE_CYCLES - 1);
-                        col_en[next_bit]  <= 1'b1;
-                        pending[next_bit] <= 1'b0;
+                        state                <= PULSE;
+                        count                <= 9'(PULSE_CYCLES - 1);
+                        col_en_reg[next_bit] <= 1'b1;
+                        pending[next_bit]    <= 1'b0;
                     end else begin
-                        state <= IDLE;
-                        busy  <= 1'b0;
-                        pd    <= 1'b1;
+                        state  <= IDLE;
+                        busy   <= 1'b0;
+                        pd_reg <= 1'b1;
                     end
                 end
 
@@ -97,20 +99,20 @@ module snapfuse_seq #(
                     if (count != 0) begin
                         count <= count - 1'b1;
                     end else begin
-                        state  <= GAP;
-                        count  <= 9'(GAP_CYCLES - 1);
-                        col_en <= '0;
+                        state      <= GAP;
+                        count      <= 9'(GAP_CYCLES - 1);
+                        col_en_reg <= '0;
                     end
                 end
 
                 READ: begin
-                    count  <= count + 1'b1;
-                    strobe <= count == 0;
+                    count      <= count + 1'b1;
+                    strobe_reg <= count == 0;
                     if (count == 9'(CAPTURE_DELAY)) begin
-                        state <= IDLE;
-                        busy  <= 1'b0;
-                        rden  <= 1'b0;
-                        rdata <= q;
+                        state    <= IDLE;
+                        busy     <= 1'b0;
+                        rden_reg <= 1'b0;
+                        rdata    <= q;
                     end
                 end
 
@@ -118,5 +120,12 @@ module snapfuse_seq #(
             endcase
         end
     end
+
+    // the macro side is forced safe while rst_n is low, since Icarus under d_cosim sees no reset
+    // edge at time zero and would leave the flops unknown until the first clock
+    assign pd     = pd_reg | !rst_n;
+    assign col_en = rst_n ? col_en_reg : '0;
+    assign rden   = rden_reg & rst_n;
+    assign strobe = strobe_reg & rst_n;
 
 endmodule
