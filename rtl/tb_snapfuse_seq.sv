@@ -196,7 +196,7 @@ module tb_snapfuse_seq;
                 refuse(1'b1, 1'b0, "prog in wake");
                 repeat (400) @(posedge clk);
                 refuse(1'b0, 1'b1, "read in pulse");
-                repeat (450) @(posedge clk);
+                repeat (300) @(posedge clk);
                 refuse(1'b1, 1'b1, "prog and read in gap");
             end
         join
@@ -230,14 +230,10 @@ module tb_snapfuse_seq;
         check(now() == IDLE_VIEW, "prog beside read did not finish");
 
         // reset in the middle of a pulse ends it and forgets the rest
-        fork
-            begin
-                request(1'b1, 1'b0, 8'h81);
-                wait (col_en == 8'h80);
-                repeat (200) @(posedge clk);
-                #7 reset_pulse();
-            end
-        join
+        request(1'b1, 1'b0, 8'h81);
+        wait (col_en == 8'h80);
+        repeat (200) @(posedge clk);
+        #7 reset_pulse();
         repeat (WAKE + PULSE + GAP) begin
             step();
             check(now() == IDLE_VIEW, "program resumed after reset");
