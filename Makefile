@@ -6,7 +6,7 @@ OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
 .PHONY: all netlists osdi test signoff sim clean
-all: netlists osdi
+all: netlists osdi cosim
 
 netlists: $(NETLISTS)
 osdi: $(OSDI)
