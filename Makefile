@@ -6,7 +6,7 @@ OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
 .PHONY: all netlists osdi test signoff sim clean
-all: netlists osdi
+all: netlists osdi cosim
 
 netlists: $(NETLISTS)
 osdi: $(OSDI)
@@ -33,3 +33,20 @@ test: all
 
 clean:
 	rm -rf build
+
+# sequencer: Icarus bench, and the image that ngspice runs through d_cosim
+.PHONY: logic cosim
+RTL := rtl/snapfuse_seq.sv
+
+logic: build/rtl/tb_snapfuse_seq.vvp
+	vvp -n $<
+
+build/rtl/tb_snapfuse_seq.vvp: $(RTL) rtl/tb_snapfuse_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+cosim: build/rtl/snapfuse_seq.vvp
+
+build/rtl/snapfuse_seq.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
