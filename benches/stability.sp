@@ -38,6 +38,8 @@ ibias_probe 0 xbias.vr dc 0 ac 0
 
 .control
 save xrail.vcs vrail_probe#branch xbias.vrs vbias_probe#branch
+set wr_singlescale
+set wr_vecnames
 alter r.xrail.rlb resistance = 1e15
 alter r.xbias.rlb resistance = 1e15
 

@@ -32,8 +32,9 @@ def write_probe(folder, name, loop, share=0.3):
     branch = -(1 - share) * closed
     junk = 0.1 * closed
     for suffix, voltage, current in (("v", v1, junk), ("i", junk, branch)):
-        table = np.column_stack([FREQ, voltage.real, voltage.imag, FREQ, current.real, current.imag])
-        np.savetxt(folder / f"{name}_{suffix}.txt", table)
+        table = np.column_stack([FREQ, voltage.real, voltage.imag, current.real, current.imag])
+        header = "frequency v(probe) v(probe) i(probe) i(probe)"
+        np.savetxt(folder / f"{name}_{suffix}.txt", table, header=header, comments="")
 
 
 def write_all(folder, margins):
