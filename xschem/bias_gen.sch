@@ -27,11 +27,11 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 420 -830 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -830 0 1 {name=l1 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 380 -800 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 -770 0 1 {name=l3 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 420 -800 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {small inverter, vdd domain} 490 -770 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -800 0 1 {name=l4 sig_type=std_logic lab=VREF}
+T {small inverter, high level VREF} 490 -770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -620 0 0 {name=MENN
 L=0.5
 W=1
@@ -49,7 +49,7 @@ C {lab_pin.sym} 420 -650 0 1 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 380 -620 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 -590 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -620 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {small inverter, vdd domain} 490 -590 0 0 0.15 0.15 {}
+T {small inverter} 490 -590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -440 0 0 {name=MTAIL
 L=2
 W=4
