@@ -50,3 +50,10 @@ cosim: build/rtl/snapfuse_seq.vvp
 build/rtl/snapfuse_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# whole row at typical, and its plot
+.PHONY: row
+ROW_RUN := build/signoff/snapfuse.sim.row/spec/row/tt
+row: all
+	signoff sim $(CONFIG) row --corner tt
+	python3 tools/plot_row.py $(ROW_RUN)/row_waves.txt doc/row_tt.png

@@ -66,8 +66,10 @@ nf7 f7 fb fuse
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
-+ xrig.xdut.vl xrig.xdut.xcolumn7.gate xrig.col_en7 xrig.col_en5 xrig.col_en4 xrig.col_en1
+save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
++ xrig.xdut.vl xrig.xdut.xcolumn0.gate xrig.xdut.xcolumn1.gate xrig.xdut.xcolumn2.gate
++ xrig.xdut.xcolumn3.gate xrig.xdut.xcolumn4.gate xrig.xdut.xcolumn5.gate xrig.xdut.xcolumn6.gate
++ xrig.xdut.xcolumn7.gate xrig.col_en7 xrig.col_en5 xrig.col_en4 xrig.col_en1
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc)
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 tran 2n 53.4u
@@ -84,10 +86,10 @@ echo "errors = $&errors"
 let rfuse = 1e9
 foreach bit 7 5 4 1
   meas tran t_end_$bit when xrig.col_en$bit=$&half fall=1
-  let t_before_$bit = t_end_$bit - 50n
+  let t_before = t_end_$bit - 50n
   let across_$bit = v(fz$bit) - v(fb)
-  meas tran v_end_$bit find across_$bit at=$&t_before_$bit
-  meas tran i_end_$bit find i(vs$bit) at=$&t_before_$bit
+  meas tran v_end_$bit find across_$bit at=$&t_before
+  meas tran i_end_$bit find i(vs$bit) at=$&t_before
   let r_now = v_end_$bit / i_end_$bit
   if r_now < rfuse
     let rfuse = r_now
@@ -101,12 +103,28 @@ let e_worst = 0
 foreach bit 6 3 2 0
   let p_$bit = (v(fz$bit) - v(fb)) * i(vs$bit)
   let e_$bit = integ(p_$bit)
-  let e_now = e_$bit[last]
+  let e_now = vecmax(e_$bit)
   if e_now > e_worst
     let e_worst = e_now
   end
 end
 let e_unselected_nj = e_worst * 1e9
 echo "e_unselected_nj = $&e_unselected_nj"
+
+* thick-oxide stress: switch and buffer gates, and every drain that can reach VPP
+let vgs_hv = vpp - xrig.xdut.vl
+let vds_hv = vpp - fb
+foreach column 0 1 2 3 4 5 6 7
+  let vgs_switch = vpp - xrig.xdut.xcolumn$column.gate
+  let vds_switch = vpp - fz$column
+  let vds_read = v(fz$column)
+  let vgs_hv = (vgs_hv gt vgs_switch) * vgs_hv + (vgs_hv le vgs_switch) * vgs_switch
+  let vds_hv = (vds_hv gt vds_switch) * vds_hv + (vds_hv le vds_switch) * vds_switch
+  let vds_hv = (vds_hv gt vds_read) * vds_hv + (vds_hv le vds_read) * vds_read
+end
+let vgs_hv_max = vecmax(vgs_hv)
+let vds_hv_max = vecmax(vds_hv)
+echo "vgs_hv_max = $&vgs_hv_max"
+echo "vds_hv_max = $&vds_hv_max"
 .endc
 .end
