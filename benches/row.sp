@@ -114,14 +114,54 @@ echo "e_unselected_nj = $&e_unselected_nj"
 * thick-oxide stress: switch and buffer gates, and every drain that can reach VPP
 let vgs_hv = vpp - xrig.xdut.vl
 let vds_hv = vpp - fb
-foreach column 0 1 2 3 4 5 6 7
-  let vgs_switch = vpp - xrig.xdut.xcolumn$column.gate
-  let vds_switch = vpp - fz$column
-  let vds_read = v(fz$column)
-  let vgs_hv = (vgs_hv gt vgs_switch) * vgs_hv + (vgs_hv le vgs_switch) * vgs_switch
-  let vds_hv = (vds_hv gt vds_switch) * vds_hv + (vds_hv le vds_switch) * vds_switch
-  let vds_hv = (vds_hv gt vds_read) * vds_hv + (vds_hv le vds_read) * vds_read
-end
+let stress = vpp - xrig.xdut.xcolumn0.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn1.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn2.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn3.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn4.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn5.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn6.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - xrig.xdut.xcolumn7.gate
+let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
+let stress = vpp - fz0
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz0)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz1
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz1)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz2
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz2)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz3
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz3)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz4
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz4)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz5
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz5)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz6
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz6)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = vpp - fz7
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
+let stress = v(fz7)
+let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
 let vgs_hv_max = vecmax(vgs_hv)
 let vds_hv_max = vecmax(vds_hv)
 echo "vgs_hv_max = $&vgs_hv_max"

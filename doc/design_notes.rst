@@ -1,0 +1,44 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix now in the design. Figures come
+from schematic simulations in ngspice.
+
+Bias generator and rail regulator
+---------------------------------
+
+Drive 22 mV low at every corner
+   The bias OTA's NMOS mirror had about 1.3 V of VDS difference between its two sides, which put the forced node at
+   1.1937 V instead of VREF. The mirror is now cascoded.
+
+Drive 4.657 V at ff_hot, 125 C, VPP 9 V
+   The kit's impact ionisation current depends strongly on the model bin. For the OTA tail PMOS (W 2 um, L 2 um) the
+   substrate current was six times the drain current at VSD 5 V, and the extra tail current pushed the OTA input pair
+   into triode. At VSD 6 V most PMOS bins give 4 to 5 %, while L 2 um with W 3 um or more gives 0.02 %. Every PMOS
+   that sees a large VSD now sits in an L 2 um, W 3 um or wider bin. The NMOS gives about 1 % at VDS 4 V and 6 % at
+   5 V, so the replica branch that makes vbp has a third stacked device and stays under 2.8 V.
+
+I0 running with VDD absent and VREF present
+   With VDD at 0 V the OTA output held itself up on nA of leakage, and the inverter that pulls the cascode gate low in
+   power-down had no supply, so 10 uA kept flowing from VPP. That inverter is now supplied from VREF.
+
+Fuse model and sequencer
+------------------------
+
+Fuse energy node singular at the operating point
+   In ngspice's OSDI interface the static analysis flag is true for the DC operating point and the first transient
+   step but not for the transient's own operating point, so a pure integrator node had no DC path there. The node is
+   held by a conductance while the simulation time is zero and stores energy above e0, so a run with uic starts at e0
+   too.
+
+Macro awake for the first clock under cosimulation
+   Icarus drives the cosimulated module's inputs to 0 before its processes start, and ngspice drops input events at
+   time 0, so the asynchronous reset never fired before the first clock edge. The macro-side outputs are now gated by
+   rst_n in the RTL, and pd rises 0.3 ns into the run.
+
+Bench slips
+-----------
+
+Comparisons in ngspice control scripts
+   In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
+   compare precomputed vectors with ``gt`` and unroll loops over node names.
