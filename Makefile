@@ -35,11 +35,14 @@ clean:
 	rm -rf build
 
 # sequencer: Icarus bench, and the image that ngspice runs through d_cosim
-.PHONY: logic cosim
+.PHONY: logic logic-figures cosim
 RTL := rtl/snapfuse_seq.sv
 
 logic: build/rtl/tb_snapfuse_seq.vvp
 	vvp -n $<
+
+logic-figures: build/rtl/tb_snapfuse_seq.vvp
+	vvp -n $< +figures
 
 build/rtl/tb_snapfuse_seq.vvp: $(RTL) rtl/tb_snapfuse_seq.sv
 	mkdir -p build/rtl
