@@ -1,0 +1,628 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=FZ}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=rden}
+C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=strobe}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1N
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l11 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l12 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M2P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l19 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l20 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M3
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l24 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l25 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {diode, 18 ua, low vt for less vdd pull} 390 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R1
+W=1
+L=180
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 120 0 1 {name=l27 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 300 180 0 1 {name=l28 sig_type=std_logic lab=bias_bottom}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l29 sig_type=std_logic lab=VSS}
+T {60 kohm, blown fuse node under 0.3 v at ff} 330 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l30 sig_type=std_logic lab=bias_bottom}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l31 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M5
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M6
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l39 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l40 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l41 sig_type=std_logic lab=VDD}
+T {matched pull-ups} 790 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M7
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l43 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l44 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=M8
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l46 sig_type=std_logic lab=FZ}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l47 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l48 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l49 sig_type=std_logic lab=VSS}
+T {isolation, holds off 9 v with rden low} 790 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 200 0 0 {name=M9
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l50 sig_type=std_logic lab=reference_top}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l51 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l52 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {matches m8} 990 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=R2
+W=2
+L=8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 270 0 1 {name=l54 sig_type=std_logic lab=reference_top}
+C {devices/lab_pin.sym} 1100 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {1.5 kohm threshold between 300 ohm and 5 kohm} 1130 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=reference_top}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {0.25 pf, stands for the fuse pin, evens kickback} 1130 510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 700 630 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {0.1 pf, takes the kickback} 730 610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 570 0 1 {name=l61 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 900 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {0.1 pf, matches c2} 930 610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M10
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l63 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l64 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l67 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l68 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M12
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l73 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=M13
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l75 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l76 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l77 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l78 sig_type=std_logic lab=VDD}
+T {input pair, long for offset} 1390 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M14
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=l79 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l80 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l81 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M15
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l83 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l84 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l85 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=M16
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l87 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l88 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l89 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l91 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l92 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 300 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M18
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 1 {name=l95 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l96 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M19
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l99 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {reset} 1790 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M20
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l103 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l104 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1720 130 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 100 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M21
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l107 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M22
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l111 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l112 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 300 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M23A
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l116 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l117 sig_type=std_logic lab=held_mid}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M23B
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 70 0 1 {name=l119 sig_type=std_logic lab=held_mid}
+C {devices/lab_pin.sym} 1980 100 0 0 {name=l120 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l121 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2020 100 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M23C
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l123 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l124 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M23D
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l127 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l128 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M24A
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l132 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l133 sig_type=std_logic lab=held_bar_mid}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=M24B
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l135 sig_type=std_logic lab=held_bar_mid}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l136 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l137 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2020 500 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M24C
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l139 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l140 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M24D
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l143 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l144 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M25P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l148 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l149 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=M25N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 sig_type=std_logic lab=VSS}
