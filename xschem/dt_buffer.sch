@@ -25,6 +25,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=VLS}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=request}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VPP}
+T {2x the nfet for mobility} 90 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M1N
 W=1
 L=1
@@ -42,7 +43,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l9 sig_type=std_logic lab=request}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=VLS}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l12 sig_type=std_logic lab=VL}
-T {long nfet, vls low is vl + 0.5 v} 90 10 0 0 0.15 0.15 {}
+T {long, vls low sits only 0.5 v above vl} 90 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M2
 W=4
 L=0.5
@@ -78,6 +79,7 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l17 sig_type=std_logic lab=nor}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l18 sig_type=std_logic lab=pull_down_late}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l19 sig_type=std_logic lab=vp_bar}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l20 sig_type=std_logic lab=VPP}
+T {series pair, 2x} 390 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=M4
 W=1
 L=0.5
@@ -95,6 +97,7 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l21 sig_type=std_logic lab=vp_bar}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=request}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l23 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l24 sig_type=std_logic lab=VL}
+T {minimum, parallel pair} 390 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=M5
 W=1
 L=0.5
@@ -112,6 +115,7 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l25 sig_type=std_logic lab=vp_bar}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l26 sig_type=std_logic lab=pull_down_late}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l27 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l28 sig_type=std_logic lab=VL}
+T {minimum, parallel pair} 590 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=M6P
 W=2
 L=0.5
@@ -129,6 +133,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l29 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=vp_bar}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l31 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=VPP}
+T {2x the nfet for mobility} 790 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=M6N
 W=1
 L=0.5
@@ -146,6 +151,7 @@ C {devices/lab_pin.sym} 720 70 0 1 {name=l33 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l34 sig_type=std_logic lab=vp_bar}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l35 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l36 sig_type=std_logic lab=VL}
+T {drives the 4 um pull-up} 790 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 400 0 0 {name=M7
 W=2
 L=0.5
@@ -163,6 +169,7 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l37 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l38 sig_type=std_logic lab=request}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l39 sig_type=std_logic lab=vn_bar}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l40 sig_type=std_logic lab=VPP}
+T {parallel pair} 390 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 400 0 0 {name=M8
 W=2
 L=0.5
@@ -180,6 +187,7 @@ C {devices/lab_pin.sym} 520 370 0 1 {name=l41 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l42 sig_type=std_logic lab=pull_up_late}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l43 sig_type=std_logic lab=vn_bar}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l44 sig_type=std_logic lab=VPP}
+T {parallel pair} 590 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=M9
 W=2
 L=0.5
@@ -215,6 +223,7 @@ C {devices/lab_pin.sym} 320 570 0 1 {name=l49 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l50 sig_type=std_logic lab=pull_up_late}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l51 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l52 sig_type=std_logic lab=VL}
+T {series pair, 2x} 390 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 400 0 0 {name=M11P
 W=2
 L=0.5
@@ -232,6 +241,7 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l53 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l54 sig_type=std_logic lab=vn_bar}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l55 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l56 sig_type=std_logic lab=VPP}
+T {drives the 2 um pull-down} 790 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 500 0 0 {name=M11N
 W=1
 L=0.5
@@ -249,6 +259,7 @@ C {devices/lab_pin.sym} 720 470 0 1 {name=l57 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l58 sig_type=std_logic lab=vn_bar}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l59 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l60 sig_type=std_logic lab=VL}
+T {small, logic load only} 790 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M12P
 W=2
 L=0.5
@@ -266,6 +277,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l61 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l62 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l63 sig_type=std_logic lab=vp_slow_bar}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l64 sig_type=std_logic lab=VPP}
+T {drives r1} 90 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M12N
 W=1
 L=0.5
@@ -283,6 +295,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l65 sig_type=std_logic lab=vp_slow_bar}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l66 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l67 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l68 sig_type=std_logic lab=VL}
+T {drives r1} 90 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=R1
 W=1
 L=90
@@ -314,6 +327,7 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l74 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l75 sig_type=std_logic lab=vp_rc}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l76 sig_type=std_logic lab=pull_up_late}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l77 sig_type=std_logic lab=VPP}
+T {squares the rc edge} 490 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 900 0 0 {name=M13N
 W=1
 L=0.5
@@ -331,6 +345,7 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l78 sig_type=std_logic lab=pull_up_lat
 C {devices/lab_pin.sym} 380 900 0 0 {name=l79 sig_type=std_logic lab=vp_rc}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l80 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l81 sig_type=std_logic lab=VL}
+T {squares the rc edge} 490 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=M14P
 W=2
 L=0.5
@@ -348,6 +363,7 @@ C {devices/lab_pin.sym} 20 1070 0 1 {name=l82 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l83 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l84 sig_type=std_logic lab=vn_slow_bar}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l85 sig_type=std_logic lab=VPP}
+T {drives r2} 90 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M14N
 W=1
 L=0.5
@@ -365,6 +381,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l86 sig_type=std_logic lab=vn_slow_bar
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l87 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l88 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l89 sig_type=std_logic lab=VL}
+T {drives r2} 90 1210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1100 0 0 {name=R2
 W=1
 L=90
@@ -396,6 +413,7 @@ C {devices/lab_pin.sym} 420 1070 0 1 {name=l95 sig_type=std_logic lab=VPP}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l96 sig_type=std_logic lab=vn_rc}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l97 sig_type=std_logic lab=pull_down_late}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l98 sig_type=std_logic lab=VPP}
+T {squares the rc edge} 490 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=M15N
 W=1
 L=0.5
@@ -413,6 +431,7 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l99 sig_type=std_logic lab=pull_down_
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l100 sig_type=std_logic lab=vn_rc}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l102 sig_type=std_logic lab=VL}
+T {squares the rc edge} 490 1210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=M16
 W=4
 L=0.5

@@ -27,6 +27,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=VDD}
+T {two small resets} 90 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1N
 W=0.5
 L=0.15
@@ -44,6 +45,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l11 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l12 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {two small resets} 90 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M2P
 W=2
 L=0.15
@@ -61,6 +63,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+T {tail and four resets} 90 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2N
 W=1
 L=0.15
@@ -78,6 +81,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l19 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l20 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {tail and four resets} 90 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M3
 W=8
 L=1
@@ -123,6 +127,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l30 sig_type=std_logic lab=bias_bottom
 C {devices/lab_pin.sym} 280 300 0 0 {name=l31 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l33 sig_type=std_logic lab=VSS}
+T {enable, 1 mv drop against r1} 390 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M5
 W=0.5
 L=0.15
@@ -140,6 +145,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l37 sig_type=std_logic lab=VDD}
+T {holds pull-ups off, minimum} 590 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M6
 W=8
 L=1
@@ -175,6 +181,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l43 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l44 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l45 sig_type=std_logic lab=VDD}
+T {matches m6} 990 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=M8
 W=10
 L=0.5
@@ -250,6 +257,7 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l63 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l64 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {clears sense between reads} 790 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11
 W=0.5
 L=0.15
@@ -267,6 +275,7 @@ C {devices/lab_pin.sym} 920 370 0 1 {name=l67 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l68 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l70 sig_type=std_logic lab=VSS}
+T {matches m10} 990 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M12
 W=4
 L=0.15
@@ -284,6 +293,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l73 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 sig_type=std_logic lab=VDD}
+T {tail, decides in under 1 ns} 1490 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=M13
 W=4
 L=0.5
@@ -319,6 +329,7 @@ C {devices/lab_pin.sym} 1520 70 0 1 {name=l79 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l80 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l81 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l82 sig_type=std_logic lab=VDD}
+T {matches m13} 1590 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M15
 W=2
 L=0.15
@@ -336,6 +347,7 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l83 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l84 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l85 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l86 sig_type=std_logic lab=VDD}
+T {cross-coupled, half the pair} 1390 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=M16
 W=2
 L=0.15
@@ -353,6 +365,7 @@ C {devices/lab_pin.sym} 1520 170 0 1 {name=l87 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l88 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l89 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l90 sig_type=std_logic lab=VDD}
+T {cross-coupled, half the pair} 1590 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
 W=1
 L=0.15
@@ -370,6 +383,7 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l91 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l92 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {regenerates, small} 1390 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M18
 W=1
 L=0.15
@@ -387,6 +401,7 @@ C {devices/lab_pin.sym} 1520 270 0 1 {name=l95 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l96 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {regenerates, small} 1590 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M19
 W=0.5
 L=0.15
@@ -404,7 +419,7 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l99 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {reset} 1790 10 0 0 0.15 0.15 {}
+T {reset, minimum} 1790 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M20
 W=0.5
 L=0.15
@@ -422,6 +437,7 @@ C {devices/lab_pin.sym} 1720 70 0 1 {name=l103 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l104 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {reset, minimum} 1790 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M21
 W=0.5
 L=0.15
@@ -439,6 +455,7 @@ C {devices/lab_pin.sym} 1720 170 0 1 {name=l107 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {reset, minimum} 1790 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M22
 W=0.5
 L=0.15
@@ -456,6 +473,7 @@ C {devices/lab_pin.sym} 1720 270 0 1 {name=l111 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l112 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {reset, minimum} 1790 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M23A
 W=2
 L=0.15
@@ -473,6 +491,7 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l116 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l117 sig_type=std_logic lab=held_mid}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l118 sig_type=std_logic lab=VDD}
+T {series pair, 4x the nfets} 2090 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M23B
 W=2
 L=0.15
@@ -490,6 +509,7 @@ C {devices/lab_pin.sym} 2020 70 0 1 {name=l119 sig_type=std_logic lab=held_mid}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l120 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l121 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l122 sig_type=std_logic lab=VDD}
+T {series pair, 4x the nfets} 2090 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M23C
 W=0.5
 L=0.15
@@ -507,6 +527,7 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l123 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l124 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {minimum} 2090 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M23D
 W=0.5
 L=0.15
@@ -524,6 +545,7 @@ C {devices/lab_pin.sym} 2220 170 0 1 {name=l127 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l128 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {minimum} 2290 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M24A
 W=2
 L=0.15
@@ -541,6 +563,7 @@ C {devices/lab_pin.sym} 2020 370 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l132 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l133 sig_type=std_logic lab=held_bar_mid}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {series pair, 4x the nfets} 2090 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=M24B
 W=2
 L=0.15
@@ -558,6 +581,7 @@ C {devices/lab_pin.sym} 2020 470 0 1 {name=l135 sig_type=std_logic lab=held_bar_
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l136 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=l137 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l138 sig_type=std_logic lab=VDD}
+T {series pair, 4x the nfets} 2090 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M24C
 W=0.5
 L=0.15
@@ -575,6 +599,7 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l139 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l140 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l141 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {minimum} 2090 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M24D
 W=0.5
 L=0.15
@@ -592,6 +617,7 @@ C {devices/lab_pin.sym} 2220 570 0 1 {name=l143 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l144 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 2220 630 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 600 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {minimum} 2290 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M25P
 W=2
 L=0.15
@@ -609,6 +635,7 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l148 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l149 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l150 sig_type=std_logic lab=VDD}
+T {drives the q wire} 2490 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=M25N
 W=1
 L=0.15
@@ -626,3 +653,4 @@ C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 sig_type=std_logic lab=VSS}
+T {drives the q wire} 2490 110 0 0 0.15 0.15 {}
