@@ -36,9 +36,15 @@ nf7 fz7 fb fuse_pulsed
 save v(fb) v(fz6) v(fz7) v(vdd) v(vpp) v(xrig.rden) v(xrig.xdut.vl) v(xrig.xdut.xcolumn6.gate) v(xrig.xdut.xcolumn6.vls) v(xrig.xdut.xcolumn6.xbuffer.vn) v(xrig.xdut.xcolumn6.xbuffer.vp) v(xrig.xdut.xcolumn6.xread.sense) v(xrig.xdut.xcolumn6.xshift.cascode) v(xrig.xdut.xcolumn7.gate) v(xrig.xdut.xcolumn7.vls) v(xrig.xdut.xcolumn7.xbuffer.vn) v(xrig.xdut.xcolumn7.xbuffer.vp) v(xrig.xdut.xcolumn7.xread.sense) v(xrig.xdut.xcolumn7.xshift.cascode) v(xrig.xdut.xfooter.fgate)
 tran 1n 13u
 
-* switch drive, on from 100 ns after col_en, and over both edges
+* the switch counts as on 5 ns after its gate passes 90% of the drive, where the
+* 2 ns edge is over and the rail kick from its gate charge has begun
 let vgs = v(vpp) - v(xrig.xdut.xcolumn7.gate)
-meas tran vgs_min min vgs from=2.1u to=12u
+let drive = v(vpp) - v(xrig.xdut.vl)
+meas tran drive_idle avg drive from=1.5u to=1.9u
+let on_level = 0.9 * drive_idle
+meas tran t_on when vgs = $&on_level rise=1
+let t_start = t_on + 5n
+meas tran vgs_min min vgs from=$&t_start to=12u
 meas tran vgs_max max vgs from=1.5u to=13u
 
 * thick-oxide stress

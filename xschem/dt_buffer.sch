@@ -305,11 +305,11 @@ mult=1}
 C {devices/lab_pin.sym} 200 770 0 1 {name=l69 sig_type=std_logic lab=vp_slow_bar}
 C {devices/lab_pin.sym} 200 830 0 1 {name=l70 sig_type=std_logic lab=vp_rc}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l71 sig_type=std_logic lab=VPP}
-T {30 kohm, with c1 sets 8 ns dead time} 230 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {30 kohm, with c1 sets 6 to 14 ns dead time} 230 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 1 {name=l72 sig_type=std_logic lab=vp_rc}
 C {devices/lab_pin.sym} 300 830 0 1 {name=l73 sig_type=std_logic lab=VL}
-T {0.3 pf} 330 810 0 0 0.15 0.15 {}
+T {0.4 pf, 5 ns least at ff_cold} 330 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=M13P
 W=2
 L=0.5
@@ -391,11 +391,11 @@ mult=1}
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l90 sig_type=std_logic lab=vn_slow_bar}
 C {devices/lab_pin.sym} 200 1130 0 1 {name=l91 sig_type=std_logic lab=vn_rc}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l92 sig_type=std_logic lab=VPP}
-T {30 kohm, with c2 sets 8 ns dead time} 230 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {30 kohm, with c2 sets 6 to 14 ns dead time} 230 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l93 sig_type=std_logic lab=vn_rc}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l94 sig_type=std_logic lab=VL}
-T {0.3 pf} 330 1110 0 0 0.15 0.15 {}
+T {0.4 pf, 5 ns least at ff_cold} 330 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1100 0 0 {name=M15P
 W=2
 L=0.5
