@@ -36,9 +36,16 @@ nf7 fz7 fb fuse_pulsed
 save v(fb) v(fz6) v(fz7) v(vdd) v(vpp) v(xrig.rden) v(xrig.xdut.vl) v(xrig.xdut.xcolumn6.gate) v(xrig.xdut.xcolumn6.vls) v(xrig.xdut.xcolumn6.xbuffer.vn) v(xrig.xdut.xcolumn6.xbuffer.vp) v(xrig.xdut.xcolumn6.xread.sense) v(xrig.xdut.xcolumn6.xshift.cascode) v(xrig.xdut.xcolumn7.gate) v(xrig.xdut.xcolumn7.vls) v(xrig.xdut.xcolumn7.xbuffer.vn) v(xrig.xdut.xcolumn7.xbuffer.vp) v(xrig.xdut.xcolumn7.xread.sense) v(xrig.xdut.xcolumn7.xshift.cascode) v(xrig.xdut.xfooter.fgate)
 tran 1n 13u
 
-* lowest fuse current once the switch is on
+* lowest fuse current once the switch is on, 5 ns after its gate passes 90%
+* of the drive
 let ifuse = (v(fz7) - v(fb)) / 300 * 1000
-meas tran ifuse_ma min ifuse from=2.5u to=12u
+let vgs = v(vpp) - v(xrig.xdut.xcolumn7.gate)
+let drive = v(vpp) - v(xrig.xdut.vl)
+meas tran drive_idle avg drive from=1.5u to=1.9u
+let on_level = 0.9 * drive_idle
+meas tran t_on when vgs = $&on_level rise=1
+let t_start = t_on + 5n
+meas tran ifuse_ma min ifuse from=$&t_start to=12u
 
 * thick-oxide stress
 let vgs_hv_max = 0
