@@ -22,6 +22,29 @@ I0 running with VDD absent and VREF present
    With VDD at 0 V the OTA output held itself up on nA of leakage, and the inverter that pulls the cascode gate low in
    power-down had no supply, so 10 uA kept flowing from VPP. That inverter is now supplied from VREF.
 
+Level shifter swing 6.5 V at ss_cold, VPP 9 V
+   The copy of I0 that sets vbn_ls came from a single PMOS whose VSD grew with VPP to 7.7 V, so the level shifters'
+   current rose by about half from VPP 5.5 to 9.0 V on the slow corners, and the dead-time buffer's input PMOS saw
+   6.2 to 6.6 V gate-source. A PMOS cascode with its gate at VB now holds the copy's VSD near that of the reference.
+   In an L 2 um bin the cascode's own impact ionisation still added 60 mV to vbn_ls at -40 C, so it is L 4 um. The
+   swing is now 3.78 to 4.15 V over every corner and VPP.
+
+Column blocks
+-------------
+
+Every bit read 0
+   When the StrongARM latch fires, its input pair kicks charge into both inputs. The fuse input sits behind the large
+   FZ capacitance while the reference input had almost none, so the reference was pushed up further and won every
+   time. Both inputs now carry matched MIM capacitors and the reference top 0.25 pF, and the read current is about
+   twice the first value.
+
+Read current half its design value and swinging with VDD
+   A plain 1.8 V PMOS diode needs 1.1 to 1.3 V gate-source, which leaves little across the 60 kOhm setting resistor
+   at VDD 1.62 V. The read bias is now a low-Vt PMOS diode and mirrors.
+
+Dead time 4.6 ns at ff_cold
+   The delay capacitors grew from 0.3 to 0.4 pF.
+
 Fuse model and sequencer
 ------------------------
 
@@ -38,6 +61,10 @@ Macro awake for the first clock under cosimulation
 
 Bench slips
 -----------
+
+Switch VGS read 4.18 V
+   The pulse bench's window opened on the gate edge itself. The switch is now taken as on from 5 ns after its VGS
+   passes 90 % of the drive.
 
 Comparisons in ngspice control scripts
    In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
