@@ -1,45 +1,52 @@
-drive: VPP - VL over VPP 5.5 to 9.0 V
+drive: VPP - VL over VPP 5.5 to 9.0 V, whole macro awake and idle
+.include benches/rig.spice
 
-* supplies and reference
-vsupply vpp_src 0 {vpp}
-rvpp vpp_src vpp_r 1
-lvpp vpp_r VPP 3n
-vdd VDD 0 {vdd}
-vref vref_src 0 1.2
-rref vref_src VREF 1k
+vsrc vpp_src 0 {vpp}
+vsupply vdd 0 {vdd}
 
-* power-down low, through kit buffer and the row's enable inverter
-vpd pd_src 0 pwl(0 0 1u 0)
-xpdbuf pd_src 0 0 VDD VDD pd sky130_fd_sc_hd__buf_2
-xawake pd 0 0 VDD VDD en sky130_fd_sc_hd__inv_2
+* awake, no column selected, no read
+vpd pd_in 0 0
+vrden rden_in 0 0
+vstrobe strobe_in 0 0
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+vc7 c7 0 0
 
-xbias VPP 0 VDD VREF en va vb vbp vbn_ls bias_gen
-xrail VPP 0 VDD en va vb vbp VL rail_reg
+xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
 
-* stand-in for the eight columns and the row wiring: buffer pull-down gates and sources on VL,
-* level shifter mirror gates on vbn_ls, wire on the bias lines
-cvl VL 0 400f
-cbuffers VL VPP 160f
-cls vbn_ls 0 1.2p
-cva va 0 200f
-cvb vb 0 200f
-cvbp vbp 0 300f
+* intact fuses
+.model fuse_intact efuse r_intact=200
+nf0 fz0 fb fuse_intact
+nf1 fz1 fb fuse_intact
+nf2 fz2 fb fuse_intact
+nf3 fz3 fb fuse_intact
+nf4 fz4 fb fuse_intact
+nf5 fz5 fb fuse_intact
+nf6 fz6 fb fuse_intact
+nf7 fz7 fb fuse_intact
 
 * unit resistor for the current read-out, not part of the macro
 xunit unit_top 0 0 sky130_fd_pr__res_high_po w=1 l=45
 vunit unit_top 0 1
 
 .control
-save VPP VL va xbias.vr vunit#branch
+set num_threads=1
+save vpp xrig.xdut.vl xrig.xdut.va xrig.xdut.xbias.vr vunit#branch
 op
 let runit = -1 / vunit#branch
-dc vsupply 5.5 9.0 0.25
-let vdrv = v(VPP) - v(VL)
+dc vsrc 5.5 9.0 0.25
+let vdrv = v(vpp) - v(xrig.xdut.vl)
 let vdrv_min = vecmin(vdrv)
 let vdrv_max = vecmax(vdrv)
 let last = length(vdrv) - 1
-let i_top_ua = 1e6 * (v(VPP)[last] - v(va)[last]) / (15 * op1.runit)
-let i_bot_ua = 1e6 * v(xbias.vr)[last] / (8 * op1.runit)
+let i_top_ua = 1e6 * (v(vpp)[last] - v(xrig.xdut.va)[last]) / (15 * op1.runit)
+let i_bot_ua = 1e6 * v(xrig.xdut.xbias.vr)[last] / (8 * op1.runit)
 print vdrv
 echo "vdrv_min = $&vdrv_min"
 echo "vdrv_max = $&vdrv_max"
