@@ -1,102 +1,113 @@
-stability: rail and bias loop gain through Tian probes
+stability: rail and bias loop gain through Tian probes, whole macro
+.include benches/rig.spice
 
-* supplies and reference
-vsupply vpp_src 0 {vpp}
-rvpp vpp_src vpp_r 1
-lvpp vpp_r VPP 3n
-vdd VDD 0 {vdd}
-vref vref_src 0 1.2
-rref vref_src VREF 1k
+vsrc vpp_src 0 {vpp}
+vsupply vdd 0 {vdd}
 
-* awake
-vpd pd_src 0 pwl(0 0 1u 0)
-xpdbuf pd_src 0 0 VDD VDD pd sky130_fd_sc_hd__buf_2
-xawake pd 0 0 VDD VDD en sky130_fd_sc_hd__inv_2
+* awake; column 7 is raised below for the programming states
+vpd pd_in 0 0
+vrden rden_in 0 0
+vstrobe strobe_in 0 0
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+vc7 c7 0 0
 
-xbias VPP 0 VDD VREF en va vb vbp vbn_ls bias_gen
-xrail VPP 0 VDD en va vb vbp VL rail_reg
+xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
 
-* stand-in for the eight columns and the row wiring: buffer pull-down gates and sources on VL,
-* level shifter mirror gates on vbn_ls, wire on the bias lines
-cvl VL 0 400f
-cbuffers VL VPP 160f
-cls vbn_ls 0 1.2p
-cva va 0 200f
-cvb vb 0 200f
-cvbp vbp 0 300f
-
-* one switch on: its 300 k keeper pulls VL up through the buffer pull-down, and its gate
-* capacitance hangs on VL; stand-in values, open in the idle state
-rkeeper VPP VL 1e12
-cgate VL VPP 1f
+* intact fuses; column 7's at the worst resistance, as in the row
+.model fuse_intact efuse r_intact=200
+.model fuse_programmed efuse r_intact=300
+nf0 fz0 fb fuse_intact
+nf1 fz1 fb fuse_intact
+nf2 fz2 fb fuse_intact
+nf3 fz3 fb fuse_intact
+nf4 fz4 fb fuse_intact
+nf5 fz5 fb fuse_intact
+nf6 fz6 fb fuse_intact
+nf7 fz7 fb fuse_programmed
 
 * probes across the met1 links; the links are opened below, so each loop closes through its probe
-vrail_probe xrail.vcs xrail.vc dc 0 ac 0
-irail_probe 0 xrail.vc dc 0 ac 0
-vbias_probe xbias.vrs xbias.vr dc 0 ac 0
-ibias_probe 0 xbias.vr dc 0 ac 0
+vrail_probe xrig.xdut.xrail.vcs xrig.xdut.xrail.vc dc 0 ac 0
+irail_probe 0 xrig.xdut.xrail.vc dc 0 ac 0
+vbias_probe xrig.xdut.xbias.vrs xrig.xdut.xbias.vr dc 0 ac 0
+ibias_probe 0 xrig.xdut.xbias.vr dc 0 ac 0
 
 .control
-save xrail.vcs vrail_probe#branch xbias.vrs vbias_probe#branch
+set num_threads=1
+save xrig.xdut.xrail.vcs vrail_probe#branch xrig.xdut.xbias.vrs vbias_probe#branch
++ vdd vpp xrig.xdut.vl fz7 fb
 set wr_singlescale
 set wr_vecnames
-alter r.xrail.rlb resistance = 1e15
-alter r.xbias.rlb resistance = 1e15
+alter r.xrig.xdut.xrail.rlb resistance = 1e15
+alter r.xrig.xdut.xbias.rlb resistance = 1e15
+op
+let vdd_now = v(vdd)
+set vdd_level = "$&vdd_now"
+let vdrv_idle = v(vpp) - v(xrig.xdut.vl)
+echo "vdrv_idle = $&vdrv_idle"
 
 * bias loop
 alter vbias_probe acmag = 1
 ac dec 20 10 1g
-wrdata bias_v.txt v(xbias.vrs) i(vbias_probe)
+wrdata bias_v.txt v(xrig.xdut.xbias.vrs) i(vbias_probe)
 alter vbias_probe acmag = 0
 alter ibias_probe acmag = 1
 ac dec 20 10 1g
-wrdata bias_i.txt v(xbias.vrs) i(vbias_probe)
+wrdata bias_i.txt v(xrig.xdut.xbias.vrs) i(vbias_probe)
 alter ibias_probe acmag = 0
 
-* rail loop, no switch on
+* rail loop, no column selected
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_idle_v.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_idle_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_idle_i.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_idle_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter irail_probe acmag = 0
 
-* rail loop, VL light: no wire or buffer load
-alter cvl capacitance = 1f
-alter cbuffers capacitance = 1f
+* rail loop, VL light: no wire along the row
+alter c.xrig.xdut.cvl capacitance = 1f
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_light_v.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_light_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_light_i.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_light_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter irail_probe acmag = 0
-alter cvl capacitance = 400f
-alter cbuffers capacitance = 160f
+alter c.xrig.xdut.cvl capacitance = 400f
 
-* rail loop, one switch on
-alter rkeeper resistance = 300k
-alter cgate capacitance = 220f
+* rail loop, column 7 programming: its switch on, its fuse drawing current, its keeper on VL
+alter vc7 dc = $vdd_level
+op
+let vdrv_program = v(vpp) - v(xrig.xdut.vl)
+let ifuse_program_ma = 1e3 * (v(fz7) - v(fb)) / 300
+echo "vdrv_program = $&vdrv_program"
+echo "ifuse_program_ma = $&ifuse_program_ma"
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_switch_v.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_switch_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_switch_i.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_switch_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter irail_probe acmag = 0
 
-* rail loop, VL heavy: switch on and twice the wire
-alter cvl capacitance = 800f
+* rail loop, VL heavy: column 7 programming and twice the wire
+alter c.xrig.xdut.cvl capacitance = 800f
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_heavy_v.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_heavy_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_heavy_i.txt v(xrail.vcs) i(vrail_probe)
+wrdata rail_heavy_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
 .endc
 .end

@@ -1,130 +1,318 @@
-wake: drive after power-down release from a long sleep
+wake: drive after power-down release from a long sleep, whole macro
+.include benches/rig.spice
 
 * VPP ramps while asleep, so VL floats up to VPP; pd released at 80 us
-vsupply vpp_src 0 pwl(0 0 2u 0 22u {vpp})
-rvpp vpp_src vpp_r 1
-lvpp vpp_r VPP 3n
-vdd VDD 0 pwl(0 0 1u {vdd})
-vref vref_src 0 pwl(0 0 1u 1.2)
-rref vref_src VREF 1k
-vpd pd_src 0 pwl(0 0 1u {vdd} 80u {vdd} 80.001u 0 85u 0)
-xpdbuf pd_src 0 0 VDD VDD pd sky130_fd_sc_hd__buf_2
-xawake pd 0 0 VDD VDD en sky130_fd_sc_hd__inv_2
+vsrc vpp_src 0 pwl(0 0 2u 0 22u {vpp})
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vpd pd_in 0 pwl(0 0 1u {vdd} 80u {vdd} 80.001u 0 85u 0)
+vrden rden_in 0 0
+vstrobe strobe_in 0 0
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+vc7 c7 0 0
 
-xbias VPP 0 VDD VREF en va vb vbp vbn_ls bias_gen
-xrail VPP 0 VDD en va vb vbp VL rail_reg
+xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
 
-* stand-in for the eight columns and the row wiring: buffer pull-down gates and sources on VL,
-* level shifter mirror gates on vbn_ls, wire on the bias lines
-cvl VL 0 400f
-cbuffers VL VPP 160f
-cls vbn_ls 0 1.2p
-cva va 0 200f
-cvb vb 0 200f
-cvbp vbp 0 300f
+* intact fuses
+.model fuse_intact efuse r_intact=200
+nf0 fz0 fb fuse_intact
+nf1 fz1 fb fuse_intact
+nf2 fz2 fb fuse_intact
+nf3 fz3 fb fuse_intact
+nf4 fz4 fb fuse_intact
+nf5 fz5 fb fuse_intact
+nf6 fz6 fb fuse_intact
+nf7 fz7 fb fuse_intact
 
 .control
+set num_threads=1
+save vpp xrig.xdut.vl fb fz0 vdd xrig.rden xrig.vref xrig.xdut.en xrig.xdut.va xrig.xdut.vb
++ xrig.xdut.vbn_ls xrig.xdut.vbp xrig.xdut.xbias.dcut xrig.xdut.xbias.enb xrig.xdut.xbias.g2
++ xrig.xdut.xbias.g3 xrig.xdut.xbias.go xrig.xdut.xbias.ob xrig.xdut.xbias.om xrig.xdut.xbias.om1
++ xrig.xdut.xbias.rcut xrig.xdut.xbias.scut xrig.xdut.xbias.sdet xrig.xdut.xbias.tail xrig.xdut.xbias.vr
++ xrig.xdut.xbias.vrr xrig.xdut.xbias.vrs xrig.xdut.xbias.x xrig.xdut.xbias.xr xrig.xdut.xbias.xr3
++ xrig.xdut.xcolumn0.gate xrig.xdut.xcolumn0.vls xrig.xdut.xcolumn0.xbuffer.nand
++ xrig.xdut.xcolumn0.xbuffer.nor xrig.xdut.xcolumn0.xbuffer.pull_down_late
++ xrig.xdut.xcolumn0.xbuffer.pull_up_late xrig.xdut.xcolumn0.xbuffer.request xrig.xdut.xcolumn0.xbuffer.vn
++ xrig.xdut.xcolumn0.xbuffer.vn_bar xrig.xdut.xcolumn0.xbuffer.vn_rc xrig.xdut.xcolumn0.xbuffer.vn_slow_bar
++ xrig.xdut.xcolumn0.xbuffer.vp xrig.xdut.xcolumn0.xbuffer.vp_bar xrig.xdut.xcolumn0.xbuffer.vp_rc
++ xrig.xdut.xcolumn0.xbuffer.vp_slow_bar xrig.xdut.xcolumn0.xread.reference
++ xrig.xdut.xcolumn0.xread.reference_top xrig.xdut.xcolumn0.xread.sense xrig.xdut.xcolumn0.xshift.cascode
++ xrig.xdut.xcolumn0.xshift.mirror xrig.xdut.xfooter.fgate xrig.xdut.xrail.bd xrig.xdut.xrail.ca
++ xrig.xdut.xrail.cc xrig.xdut.xrail.hold xrig.xdut.xrail.k1 xrig.xdut.xrail.k2 xrig.xdut.xrail.k3
++ xrig.xdut.xrail.rm xrig.xdut.xrail.sg xrig.xdut.xrail.ssrc xrig.xdut.xrail.tail xrig.xdut.xrail.vcs
 tran 10n 100u uic
 
 * drive 5 us after release (a pwl corner puts a time point there) and at the end
-let vdrv = v(VPP) - v(VL)
+let vdrv = v(vpp) - v(xrig.xdut.vl)
 let final = vdrv[length(time) - 1]
 let after5 = vecmax(vdrv * (abs(time - 85u) lt 1n))
 let settle_err_pct = 100 * abs(after5 - final) / final
 let vdrv_peak = vecmax(vdrv * (time gt 80u))
 let vdrv_final = final
 
-* worst vgs and vds over the thick-oxide devices of both blocks
-let vgs_env = 0 * time
-let vds_env = 0 * time
-let vgs_env = (vgs_env + abs(v(en) - v(VDD)) + abs(vgs_env - abs(v(en) - v(VDD)))) / 2
-let vds_env = (vds_env + abs(v(xbias.enb) - v(VDD)) + abs(vds_env - abs(v(xbias.enb) - v(VDD)))) / 2
-let vgs_env = (vgs_env + abs(v(en) - 0) + abs(vgs_env - abs(v(en) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.enb) - 0) + abs(vds_env - abs(v(xbias.enb) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(xbias.tail) - v(VPP)) + abs(vds_env - abs(v(xbias.tail) - v(VPP)))) / 2
-let vgs_env = (vgs_env + abs(v(VREF) - v(xbias.tail)) + abs(vgs_env - abs(v(VREF) - v(xbias.tail)))) / 2
-let vds_env = (vds_env + abs(v(xbias.om) - v(xbias.tail)) + abs(vds_env - abs(v(xbias.om) - v(xbias.tail)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.vrs) - v(xbias.tail)) + abs(vgs_env - abs(v(xbias.vrs) - v(xbias.tail)))) / 2
-let vds_env = (vds_env + abs(v(xbias.go) - v(xbias.tail)) + abs(vds_env - abs(v(xbias.go) - v(xbias.tail)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.om) - v(xbias.om1)) + abs(vgs_env - abs(v(xbias.om) - v(xbias.om1)))) / 2
-let vds_env = (vds_env + abs(v(xbias.om) - v(xbias.om1)) + abs(vds_env - abs(v(xbias.om) - v(xbias.om1)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.om1) - 0) + abs(vgs_env - abs(v(xbias.om1) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.om1) - 0) + abs(vds_env - abs(v(xbias.om1) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.om) - v(xbias.ob)) + abs(vgs_env - abs(v(xbias.om) - v(xbias.ob)))) / 2
-let vds_env = (vds_env + abs(v(xbias.go) - v(xbias.ob)) + abs(vds_env - abs(v(xbias.go) - v(xbias.ob)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.om1) - 0) + abs(vgs_env - abs(v(xbias.om1) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.ob) - 0) + abs(vds_env - abs(v(xbias.ob) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.enb) - 0) + abs(vgs_env - abs(v(xbias.enb) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.go) - 0) + abs(vds_env - abs(v(xbias.go) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.go) - v(xbias.vr)) + abs(vgs_env - abs(v(xbias.go) - v(xbias.vr)))) / 2
-let vds_env = (vds_env + abs(v(xbias.x) - v(xbias.vr)) + abs(vds_env - abs(v(xbias.x) - v(xbias.vr)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.g2) - v(xbias.x)) + abs(vgs_env - abs(v(xbias.g2) - v(xbias.x)))) / 2
-let vds_env = (vds_env + abs(v(vb) - v(xbias.x)) + abs(vds_env - abs(v(vb) - v(xbias.x)))) / 2
-let vgs_env = (vgs_env + abs(v(en) - 0) + abs(vgs_env - abs(v(en) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.dcut) - 0) + abs(vds_env - abs(v(xbias.dcut) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(vbp) - v(VPP)) + abs(vds_env - abs(v(vbp) - v(VPP)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.g3) - v(xbias.xr3)) + abs(vgs_env - abs(v(xbias.g3) - v(xbias.xr3)))) / 2
-let vds_env = (vds_env + abs(v(vbp) - v(xbias.xr3)) + abs(vds_env - abs(v(vbp) - v(xbias.xr3)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.g2) - v(xbias.xr)) + abs(vgs_env - abs(v(xbias.g2) - v(xbias.xr)))) / 2
-let vds_env = (vds_env + abs(v(xbias.xr3) - v(xbias.xr)) + abs(vds_env - abs(v(xbias.xr3) - v(xbias.xr)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.go) - v(xbias.vrr)) + abs(vgs_env - abs(v(xbias.go) - v(xbias.vrr)))) / 2
-let vds_env = (vds_env + abs(v(xbias.xr) - v(xbias.vrr)) + abs(vds_env - abs(v(xbias.xr) - v(xbias.vrr)))) / 2
-let vgs_env = (vgs_env + abs(v(en) - 0) + abs(vgs_env - abs(v(en) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.rcut) - 0) + abs(vds_env - abs(v(xbias.rcut) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(vbn_ls) - v(VPP)) + abs(vds_env - abs(v(vbn_ls) - v(VPP)))) / 2
-let vgs_env = (vgs_env + abs(v(vbn_ls) - 0) + abs(vgs_env - abs(v(vbn_ls) - 0))) / 2
-let vds_env = (vds_env + abs(v(vbn_ls) - 0) + abs(vds_env - abs(v(vbn_ls) - 0))) / 2
-let vgs_env = (vgs_env + abs(0 - v(VDD)) + abs(vgs_env - abs(0 - v(VDD)))) / 2
-let vds_env = (vds_env + abs(v(xbias.sdet) - v(VDD)) + abs(vds_env - abs(v(xbias.sdet) - v(VDD)))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.vr) - 0) + abs(vgs_env - abs(v(xbias.vr) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.sdet) - 0) + abs(vds_env - abs(v(xbias.sdet) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xbias.sdet) - v(xbias.scut)) + abs(vgs_env - abs(v(xbias.sdet) - v(xbias.scut)))) / 2
-let vds_env = (vds_env + abs(v(vbp) - v(xbias.scut)) + abs(vds_env - abs(v(vbp) - v(xbias.scut)))) / 2
-let vgs_env = (vgs_env + abs(v(en) - 0) + abs(vgs_env - abs(v(en) - 0))) / 2
-let vds_env = (vds_env + abs(v(xbias.scut) - 0) + abs(vds_env - abs(v(xbias.scut) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(xrail.tail) - v(VPP)) + abs(vds_env - abs(v(xrail.tail) - v(VPP)))) / 2
-let vgs_env = (vgs_env + abs(v(va) - v(xrail.tail)) + abs(vgs_env - abs(v(va) - v(xrail.tail)))) / 2
-let vds_env = (vds_env + abs(v(xrail.ca) - v(xrail.tail)) + abs(vds_env - abs(v(xrail.ca) - v(xrail.tail)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.vcs) - v(xrail.tail)) + abs(vgs_env - abs(v(xrail.vcs) - v(xrail.tail)))) / 2
-let vds_env = (vds_env + abs(v(xrail.cc) - v(xrail.tail)) + abs(vds_env - abs(v(xrail.cc) - v(xrail.tail)))) / 2
-let vgs_env = (vgs_env + abs(v(vb) - v(xrail.ca)) + abs(vgs_env - abs(v(vb) - v(xrail.ca)))) / 2
-let vds_env = (vds_env + abs(v(xrail.sg) - v(xrail.ca)) + abs(vds_env - abs(v(xrail.sg) - v(xrail.ca)))) / 2
-let vgs_env = (vgs_env + abs(v(vb) - v(xrail.cc)) + abs(vgs_env - abs(v(vb) - v(xrail.cc)))) / 2
-let vds_env = (vds_env + abs(v(xrail.rm) - v(xrail.cc)) + abs(vds_env - abs(v(xrail.rm) - v(xrail.cc)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.rm) - 0) + abs(vgs_env - abs(v(xrail.rm) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.rm) - 0) + abs(vds_env - abs(v(xrail.rm) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.rm) - 0) + abs(vgs_env - abs(v(xrail.rm) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.sg) - 0) + abs(vds_env - abs(v(xrail.sg) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.sg) - v(xrail.ssrc)) + abs(vgs_env - abs(v(xrail.sg) - v(xrail.ssrc)))) / 2
-let vds_env = (vds_env + abs(v(VL) - v(xrail.ssrc)) + abs(vds_env - abs(v(VL) - v(xrail.ssrc)))) / 2
-let vgs_env = (vgs_env + abs(v(en) - 0) + abs(vgs_env - abs(v(en) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.ssrc) - 0) + abs(vds_env - abs(v(xrail.ssrc) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.sg) - v(xrail.k1)) + abs(vgs_env - abs(v(xrail.sg) - v(xrail.k1)))) / 2
-let vds_env = (vds_env + abs(v(xrail.sg) - v(xrail.k1)) + abs(vds_env - abs(v(xrail.sg) - v(xrail.k1)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.k1) - v(xrail.k2)) + abs(vgs_env - abs(v(xrail.k1) - v(xrail.k2)))) / 2
-let vds_env = (vds_env + abs(v(xrail.k1) - v(xrail.k2)) + abs(vds_env - abs(v(xrail.k1) - v(xrail.k2)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.k2) - v(xrail.k3)) + abs(vgs_env - abs(v(xrail.k2) - v(xrail.k3)))) / 2
-let vds_env = (vds_env + abs(v(xrail.k2) - v(xrail.k3)) + abs(vds_env - abs(v(xrail.k2) - v(xrail.k3)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.k3) - 0) + abs(vgs_env - abs(v(xrail.k3) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.k3) - 0) + abs(vds_env - abs(v(xrail.k3) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.hold) - 0) + abs(vgs_env - abs(v(xrail.hold) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.sg) - 0) + abs(vds_env - abs(v(xrail.sg) - 0))) / 2
-let vgs_env = (vgs_env + abs(0 - v(VDD)) + abs(vgs_env - abs(0 - v(VDD)))) / 2
-let vds_env = (vds_env + abs(v(xrail.hold) - v(VDD)) + abs(vds_env - abs(v(xrail.hold) - v(VDD)))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.bd) - 0) + abs(vgs_env - abs(v(xrail.bd) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.hold) - 0) + abs(vds_env - abs(v(xrail.hold) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(xrail.bd) - 0) + abs(vgs_env - abs(v(xrail.bd) - 0))) / 2
-let vds_env = (vds_env + abs(v(xrail.bd) - 0) + abs(vds_env - abs(v(xrail.bd) - 0))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(xrail.bd) - v(VPP)) + abs(vds_env - abs(v(xrail.bd) - v(VPP)))) / 2
-let vgs_env = (vgs_env + abs(v(vbp) - v(VPP)) + abs(vgs_env - abs(v(vbp) - v(VPP)))) / 2
-let vds_env = (vds_env + abs(v(VL) - v(VPP)) + abs(vds_env - abs(v(VL) - v(VPP)))) / 2
-let vgs_hv_max = vecmax(vgs_env)
-let vds_hv_max = vecmax(vds_env)
+* worst vgs and vds over the thick-oxide devices; the eight columns are driven alike,
+* so column 0 stands for all of them
+let vgs_hv_max = 0
+let step = vecmax(abs(v(xrig.vref) - v(xrig.xdut.en)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.en)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.vbp)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.vref) - v(xrig.xdut.xbias.tail)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.tail) - v(xrig.xdut.xbias.vrs)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.om) - v(xrig.xdut.xbias.om1)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.om1)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.ob) - v(xrig.xdut.xbias.om)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.enb)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.xbias.vr)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.g2) - v(xrig.xdut.xbias.x)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.g3) - v(xrig.xdut.xbias.xr3)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.g2) - v(xrig.xdut.xbias.xr)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.xbias.vrr)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vbn_ls)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vdd)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.vr)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.scut) - v(xrig.xdut.xbias.sdet)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.va) - v(xrig.xdut.xrail.tail)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.tail) - v(xrig.xdut.xrail.vcs)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xrail.ca)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xrail.cc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.rm)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.sg) - v(xrig.xdut.xrail.ssrc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.sg)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.k2)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k2) - v(xrig.xdut.xrail.k3)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k3)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.hold)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.bd)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xfooter.fgate)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vdd) - v(xrig.xdut.xcolumn0.xshift.cascode)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.vls)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.vls)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.request)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xbuffer.nor) - v(xrig.xdut.xcolumn0.xbuffer.pull_down_late)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.request)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.pull_down_late)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vp_bar)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp_bar)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.pull_up_late)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xbuffer.nand) - v(xrig.xdut.xcolumn0.xbuffer.request)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.pull_up_late)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn_bar)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vn_bar)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vp)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vp_rc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp_rc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vn)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn_rc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vn_rc)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.gate)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.rden) - v(xrig.xdut.xcolumn0.xread.sense)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.rden) - v(xrig.xdut.xcolumn0.xread.reference)))
+let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
+let vds_hv_max = 0
+let step = vecmax(abs(v(xrig.vref) - v(xrig.xdut.xbias.enb)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.enb)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xbias.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.om) - v(xrig.xdut.xbias.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.xbias.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.om) - v(xrig.xdut.xbias.om1)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.om1)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.xbias.ob)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.ob)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.go)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.vr) - v(xrig.xdut.xbias.x)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xbias.x)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.dcut)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.vbp)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vbp) - v(xrig.xdut.xbias.xr3)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.xr) - v(xrig.xdut.xbias.xr3)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.vrr) - v(xrig.xdut.xbias.xr)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.rcut)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.vbn_ls)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vbn_ls)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vdd) - v(xrig.xdut.xbias.sdet)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.sdet)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vbp) - v(xrig.xdut.xbias.scut)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xbias.scut)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xrail.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.ca) - v(xrig.xdut.xrail.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.cc) - v(xrig.xdut.xrail.tail)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.ca) - v(xrig.xdut.xrail.sg)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.cc) - v(xrig.xdut.xrail.rm)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.rm)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.sg)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xrail.ssrc)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.ssrc)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.sg)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.k2)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k2) - v(xrig.xdut.xrail.k3)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.k3)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vdd) - v(xrig.xdut.xrail.hold)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.hold)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xrail.bd)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xrail.bd)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.vl)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(fb)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xshift.mirror)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.vls) - v(xrig.xdut.xcolumn0.xshift.cascode)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.request)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.request)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.nor)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xbuffer.nor) - v(xrig.xdut.xcolumn0.xbuffer.vp_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vp)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xbuffer.nand) - v(xrig.xdut.xcolumn0.xbuffer.vn_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.nand)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vn)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vp_slow_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vp_slow_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.pull_up_late)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.pull_up_late)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.vn_slow_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.vn_slow_bar)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.xbuffer.pull_down_late)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.xbuffer.pull_down_late)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn0.gate)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xcolumn0.gate)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(fz0) - v(vpp)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(fz0) - v(xrig.xdut.xcolumn0.xread.sense)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
+let step = vecmax(abs(v(xrig.xdut.xcolumn0.xread.reference) - v(xrig.xdut.xcolumn0.xread.reference_top)))
+let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 
 echo "settle_err_pct = $&settle_err_pct"
 echo "vdrv_peak = $&vdrv_peak"
