@@ -36,13 +36,20 @@ def phase_margin(freq, gain):
     """Phase margin in degrees, and the frequency, at the first unity crossing of |T|."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
     if magnitude[0] <= 1:
         raise MeasureError(f"|T| = {magnitude[0]:.3g} at {freq[0]:g} Hz: no unity crossing to judge")
     below = np.flatnonzero(magnitude <= 1)
     if len(below) == 0:
         raise MeasureError(f"|T| stays above 1 up to {freq[-1]:g} Hz")
+
+    # A loop gain that starts near -180 deg is accepted only if its phase then rises toward -90 deg.
+    # That is one right-half-plane pole of the opened loop (a second path closes around the break,
+    # here the pad drop under program current), and the closed loop is stable when |T| > 1 there.
+    # A phase that falls from -180 deg is true positive feedback.
+    if abs(phase[0]) > 90:
+        phase = phase - 360 * np.round((phase[0] + 180) / 360)
+        if phase[below[0]] <= -180:
+            raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
 
     # interpolate in log frequency and log magnitude
     k = below[0]

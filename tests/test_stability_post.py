@@ -25,6 +25,18 @@ def two_pole_margin(gain, pole1, pole2):
     return 180 - np.degrees(np.arctan(unity / pole1) + np.arctan(unity / pole2)), unity
 
 
+def rhp_pole(gain, pole1, pole2):
+    s = 1j * FREQ / 1.0
+    return -gain / ((1 - s / pole1) * (1 + s / pole2))
+
+
+def rhp_pole_margin(gain, pole1, pole2):
+    b = 1 / pole1**2 + 1 / pole2**2
+    a = 1 / (pole1**2 * pole2**2)
+    unity = np.sqrt((-b + np.sqrt(b**2 - 4 * a * (1 - gain**2))) / (2 * a))
+    return np.degrees(np.arctan(unity / pole1) - np.arctan(unity / pole2)), unity
+
+
 def write_probe(folder, name, loop, share=0.3):
     """Probe files as the deck writes them; share splits 1 / (1 + T) between V1 and I2."""
     closed = 1 / (1 + loop)
@@ -59,6 +71,23 @@ def test_two_pole_margin(tmp_path):
     assert expected_pm == pytest.approx(51.9, abs=0.05)
     assert pm == pytest.approx(expected_pm, abs=0.3)
     assert unity == pytest.approx(expected_unity, rel=0.02)
+
+
+def test_rhp_pole_margin(tmp_path):
+    write_probe(tmp_path, "loop", rhp_pole(300, 1e4, 1e7))
+    pm, unity = stability_post.margin(tmp_path, "loop")
+    expected_pm, expected_unity = rhp_pole_margin(300, 1e4, 1e7)
+    assert expected_pm == pytest.approx(73.6, abs=0.3)
+    assert pm == pytest.approx(expected_pm, abs=0.3)
+    assert unity == pytest.approx(expected_unity, rel=0.02)
+
+
+def test_rhp_pole_state_is_judged(tmp_path):
+    write_all(tmp_path, {})
+    write_probe(tmp_path, "rail_switch", rhp_pole(300, 1e4, 1e7))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["rail_switch_pm_deg"] == pytest.approx(rhp_pole_margin(300, 1e4, 1e7)[0], abs=0.3)
 
 
 @pytest.mark.parametrize("low", ["idle", "heavy"])
