@@ -36,6 +36,11 @@ adrive [ pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_
 + col_en_bit0 rden_bit strobe_bit ]
 + [ pd_in c7 c6 c5 c4 c3 c2 c1 c0 rden_in strobe_in ] to_analog
 
+* breakpoints every 50 ps through the read: Icarus cannot step back, and a step that ngspice rejects after
+* the sequencer has seen a clock edge makes the cosimulation report a time reversal
+vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.2u r=0
+rcomb comb 0 1k
+
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
 + vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
 
