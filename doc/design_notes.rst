@@ -69,3 +69,9 @@ Switch VGS read 4.18 V
 Comparisons in ngspice control scripts
    In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
    compare precomputed vectors with ``gt`` and unroll loops over node names.
+
+Time reversal in the cosimulated sequencer
+   In the first whole-row runs ngspice rejected a time step that had already carried the sequencer through a clock
+   edge during the read (53.21 to 53.29 us), and the Icarus interface reported a time reversal at four of five
+   corners. Icarus cannot step back, so the row bench places breakpoints every 50 ps from 53.2 us on. With them no
+   reversal was reported at tt and ss_hot, at a run time of 6.5 minutes instead of 3.7.
