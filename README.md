@@ -104,8 +104,9 @@ holds.
 ![whole row at tt](doc/row_tt.png)
 
 The plot shows the row bench at tt (VPP 7.0 V): VL floating up while asleep, the wake at 3 us, the gate of bit 7
-pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7. The output latch came up at 1 in the operating point, so the read
-at 53.25 us leaves q7 where it was; the bits read as 0 (6, 3, 2 and 0) show the latches being written.
+pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7. The output latches have no reset and sit half-way in the operating
+point; q7 falls to 1 at once and the read at 53.25 us leaves it there. The row's error count comes from the
+sequencer's captured rdata of all eight bits.
 
 ## Running it
 
