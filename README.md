@@ -105,7 +105,7 @@ holds.
 
 The plot shows the row bench at tt (VPP 7.0 V): VL floating up while asleep, the wake at 3 us, the gate of bit 7
 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7. The output latches have no reset and sit half-way in the operating
-point; q7 falls to 1 at once and the read at 53.25 us leaves it there. The row's error count comes from the
+point; q7 settles at 1 at once and the read at 53.25 us leaves it there. The row's error count comes from the
 sequencer's captured rdata of all eight bits.
 
 ## Running it
