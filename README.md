@@ -60,7 +60,7 @@ coefficient drop out of the drive.
 
 ## Results
 
-The table below comes from one whole `signoff run signoff/snapfuse.toml` of this revision, on the schematic netlists
+The table below comes from the whole `signoff run signoff/snapfuse.toml` of this revision, on the schematic netlists
 (no block is drawn yet), with every analog block at transistor level and the sequencer in Icarus through ngspice's
 d_cosim in the row bench. The worst value is over the corners, the `at` conditions of each row and, for the mismatch
 rows, 30 fixed-seed samples at tt, -40 and 125 C.
@@ -97,9 +97,11 @@ The same run's row bench printed, at each corner, the lowest resistance of a pro
 (8.30 kOhm at ss_hot, 8.86 kOhm at ss_cold, 10 kOhm elsewhere), the largest energy taken by an unselected fuse
 (5e-5 nJ at most, against 300 nJ to blow), and the highest thick-oxide stress seen (4.55 V gate-source, 9.21 V
 drain-source at ff_cold, VPP 9.0 V). The power-down current at ff_hot splits into 0.19 uA through the switches and
-0.12 uA for the rest, with FB settled at 2.03 V. The whole run took 25 minutes on 8 cores. It was made before
-signoff/pending existed and ended in SIGNOFF FAIL on the four rows whose parts are not built, which that list now
-holds.
+0.12 uA for the rest, with FB settled at 2.03 V. The figures were made by `.ci/run` on a clean clone of this revision (its
+sign-off run gave the same figures as an earlier whole run on the working tree). The CI run took 29 minutes on 8
+cores and ended in SIGNOFF OPEN: the four rows whose parts are not built yet fail and stand in signoff/pending, and
+both planted faults (a mislabelled RA unit, caught by drive_low, and a capture two cycles after strobe, caught by
+logic_bench) were caught.
 
 ![whole row at tt](doc/row_tt.png)
 
