@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the design was built, with its cause and the fix now in the design. Figures come
-from schematic simulations in ngspice.
+Each entry is a failure met while the design was built, with its cause and the fix now in the design. Unless an entry
+names another run, its figures come from ``signoff sim`` runs of the block's own bench on the schematic netlists,
+made while designing. The failing figures belong to the circuit before its fix, which this revision no longer holds.
 
 Bias generator and rail regulator
 ---------------------------------
@@ -27,7 +28,9 @@ Level shifter swing 6.5 V at ss_cold, VPP 9 V
    current rose by about half from VPP 5.5 to 9.0 V on the slow corners, and the dead-time buffer's input PMOS saw
    6.2 to 6.6 V gate-source. A PMOS cascode with its gate at VB now holds the copy's VSD near that of the reference.
    In an L 2 um bin the cascode's own impact ionisation still added 60 mV to vbn_ls at -40 C, so it is L 4 um. The
-   swing is now 3.78 to 4.15 V over every corner and VPP.
+   figures come from a probe deck, not kept, that swept VPP from 5.5 to 9.0 V through the test rig with one column
+   enabled, at each of the five corners on the schematic. After the fix it gave a swing of 3.78 to 4.15 V over every
+   corner and VPP, and the pulse bench at ss_cold and ff_hot then printed at most 4.71 V of thick-oxide gate stress.
 
 Column blocks
 -------------
@@ -59,6 +62,13 @@ Macro awake for the first clock under cosimulation
    time 0, so the asynchronous reset never fired before the first clock edge. The macro-side outputs are now gated by
    rst_n in the RTL, and pd rises 0.3 ns into the run.
 
+Time reversal in the cosimulated sequencer
+   In the first whole-row sign-off run ngspice rejected a time step that had already carried the sequencer through a
+   clock edge during the read (53.21 to 53.29 us), and the Icarus interface reported a time reversal at four of five
+   corners. Icarus cannot step back, so the row bench places breakpoints every 50 ps from 53.2 us on. In ``signoff
+   sim`` runs at tt and ss_hot the run time rose from about 3 to 6.5 minutes, and in the CI run no corner reported a
+   reversal.
+
 Bench slips
 -----------
 
@@ -69,9 +79,3 @@ Switch VGS read 4.18 V
 Comparisons in ngspice control scripts
    In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
    compare precomputed vectors with ``gt`` and unroll loops over node names.
-
-Time reversal in the cosimulated sequencer
-   In the first whole-row runs ngspice rejected a time step that had already carried the sequencer through a clock
-   edge during the read (53.21 to 53.29 us), and the Icarus interface reported a time reversal at four of five
-   corners. Icarus cannot step back, so the row bench places breakpoints every 50 ps from 53.2 us on. With them no
-   reversal was reported at tt and ss_hot, at a run time of 6.5 minutes instead of 3.7.
