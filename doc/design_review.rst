@@ -22,7 +22,7 @@ estimates, not simulation results.
        (about 1.7 nA/um at L 0.5 um, with no temperature term) takes the row over the 1 uA power-down limit.
      - A shared footer (nfet_g5v0d10v5 from FB to VSS, gate from the VDD domain) that is off in power-down, so FB
        floats up until the switches' GIDL equals the footer's off current.
-     - powerdown bench at ff_hot, VPP 9 V, from the settled operating point, printing each contributor's share
+     - powerdown bench at ff_hot, VPP 9 V, from the settled operating point, printing the switches' share, the rest and FB
    * - 2
      - high
      - A switch sized for 18 mA at ss_hot and VPP 5.5 V is about 1.5 mm wide. Its 12 to 13 pC of gate charge lifts
