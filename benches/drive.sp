@@ -37,7 +37,7 @@ vunit unit_top 0 1
 
 .control
 set num_threads=1
-save vpp xrig.xdut.vl xrig.xdut.va xrig.xdut.xbias.vr vunit#branch
+save vpp xrig.xdut.vl xrig.xdut.va xrig.xdut.vr vunit#branch
 op
 let runit = -1 / vunit#branch
 dc vsrc 5.5 9.0 0.25
@@ -46,7 +46,7 @@ let vdrv_min = vecmin(vdrv)
 let vdrv_max = vecmax(vdrv)
 let last = length(vdrv) - 1
 let i_top_ua = 1e6 * (v(vpp)[last] - v(xrig.xdut.va)[last]) / (15 * op1.runit)
-let i_bot_ua = 1e6 * v(xrig.xdut.xbias.vr)[last] / (8 * op1.runit)
+let i_bot_ua = 1e6 * v(xrig.xdut.vr)[last] / (8 * op1.runit)
 print vdrv
 echo "vdrv_min = $&vdrv_min"
 echo "vdrv_max = $&vdrv_max"

@@ -28,7 +28,11 @@ xc5 c5 vss vss vdd vdd col_en5 sky130_fd_sc_hd__buf_2
 xc6 c6 vss vss vdd vdd col_en6 sky130_fd_sc_hd__buf_2
 xc7 c7 vss vss vdd vdd col_en7 sky130_fd_sc_hd__buf_2
 
-xdut VPP vdd vss VREF pd rden strobe
+* ground grid: the core ground and the program current's own return
+rgrid vss gnd_core 1
+rgrid_program vss gnd_program 1
+
+xdut VPP vdd gnd_core gnd_program VREF pd rden strobe
 + col_en0 col_en1 col_en2 col_en3 col_en4 col_en5 col_en6 col_en7
 + FB FZ0 FZ1 FZ2 FZ3 FZ4 FZ5 FZ6 FZ7
 + q0 q1 q2 q3 q4 q5 q6 q7 snapfuse

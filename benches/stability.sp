@@ -32,20 +32,20 @@ nf5 fz5 fb fuse_intact
 nf6 fz6 fb fuse_intact
 nf7 fz7 fb fuse_programmed
 
-* probes across the met1 links; the links are opened below, so each loop closes through its probe
-vrail_probe xrig.xdut.xrail.vcs xrig.xdut.xrail.vc dc 0 ac 0
-irail_probe 0 xrig.xdut.xrail.vc dc 0 ac 0
-vbias_probe xrig.xdut.xbias.vrs xrig.xdut.xbias.vr dc 0 ac 0
-ibias_probe 0 xrig.xdut.xbias.vr dc 0 ac 0
+* probes across the met1 links above the blocks; the links are opened below, so each loop closes through its probe
+vrail_probe xrig.xdut.sg xrig.xdut.ao dc 0 ac 0
+irail_probe 0 xrig.xdut.ao dc 0 ac 0
+vbias_probe xrig.xdut.vrs xrig.xdut.vr dc 0 ac 0
+ibias_probe 0 xrig.xdut.vr dc 0 ac 0
 
 .control
 set num_threads=1
-save xrig.xdut.xrail.vcs vrail_probe#branch xrig.xdut.xbias.vrs vbias_probe#branch
+save xrig.xdut.sg vrail_probe#branch xrig.xdut.vrs vbias_probe#branch
 + vdd vpp xrig.xdut.vl fz7 fb
 set wr_singlescale
 set wr_vecnames
-alter r.xrig.xdut.xrail.rlb resistance = 1e15
-alter r.xrig.xdut.xbias.rlb resistance = 1e15
+alter r.xrig.xdut.rrail_link resistance = 1e15
+alter r.xrig.xdut.rbias_link resistance = 1e15
 op
 let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
@@ -55,32 +55,32 @@ echo "vdrv_idle = $&vdrv_idle"
 * bias loop
 alter vbias_probe acmag = 1
 ac dec 20 10 1g
-wrdata bias_v.txt v(xrig.xdut.xbias.vrs) i(vbias_probe)
+wrdata bias_v.txt v(xrig.xdut.vrs) i(vbias_probe)
 alter vbias_probe acmag = 0
 alter ibias_probe acmag = 1
 ac dec 20 10 1g
-wrdata bias_i.txt v(xrig.xdut.xbias.vrs) i(vbias_probe)
+wrdata bias_i.txt v(xrig.xdut.vrs) i(vbias_probe)
 alter ibias_probe acmag = 0
 
 * rail loop, no column selected
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_idle_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_idle_v.txt v(xrig.xdut.sg) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_idle_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_idle_i.txt v(xrig.xdut.sg) i(vrail_probe)
 alter irail_probe acmag = 0
 
 * rail loop, VL light: no wire along the row
 alter c.xrig.xdut.cvl capacitance = 1f
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_light_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_light_v.txt v(xrig.xdut.sg) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_light_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_light_i.txt v(xrig.xdut.sg) i(vrail_probe)
 alter irail_probe acmag = 0
 alter c.xrig.xdut.cvl capacitance = 400f
 
@@ -93,21 +93,21 @@ echo "vdrv_program = $&vdrv_program"
 echo "ifuse_program_ma = $&ifuse_program_ma"
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_switch_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_switch_v.txt v(xrig.xdut.sg) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_switch_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_switch_i.txt v(xrig.xdut.sg) i(vrail_probe)
 alter irail_probe acmag = 0
 
 * rail loop, VL heavy: column 7 programming and twice the wire
 alter c.xrig.xdut.cvl capacitance = 800f
 alter vrail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_heavy_v.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_heavy_v.txt v(xrig.xdut.sg) i(vrail_probe)
 alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
-wrdata rail_heavy_i.txt v(xrig.xdut.xrail.vcs) i(vrail_probe)
+wrdata rail_heavy_i.txt v(xrig.xdut.sg) i(vrail_probe)
 .endc
 .end

@@ -38,11 +38,11 @@ nf7_m fz7_m fb_m fuse_intact
 
 .control
 set num_threads=1
-save xrig_r.xdut.xbias.vr xrig_m.xdut.xbias.vr fb_r fz0_r vdd vpp_r xrig_r.rden xrig_r.vref xrig_r.xdut.en
+save xrig_r.xdut.vr xrig_m.xdut.vr fb_r fz0_r vdd vpp_r xrig_r.rden xrig_r.vref xrig_r.xdut.en
 + xrig_r.xdut.va xrig_r.xdut.vb xrig_r.xdut.vbn_ls xrig_r.xdut.vbp xrig_r.xdut.vl xrig_r.xdut.xbias.dcut
 + xrig_r.xdut.xbias.enb xrig_r.xdut.xbias.g2 xrig_r.xdut.xbias.g3 xrig_r.xdut.xbias.go xrig_r.xdut.xbias.ob
 + xrig_r.xdut.xbias.om xrig_r.xdut.xbias.om1 xrig_r.xdut.xbias.rcut xrig_r.xdut.xbias.scut
-+ xrig_r.xdut.xbias.sdet xrig_r.xdut.xbias.tail xrig_r.xdut.xbias.vrr xrig_r.xdut.xbias.vrs
++ xrig_r.xdut.xbias.sdet xrig_r.xdut.xbias.tail xrig_r.xdut.xbias.vrr xrig_r.xdut.vrs
 + xrig_r.xdut.xbias.x xrig_r.xdut.xbias.xr xrig_r.xdut.xbias.xr3 xrig_r.xdut.xcolumn0.gate
 + xrig_r.xdut.xcolumn0.vls xrig_r.xdut.xcolumn0.xbuffer.nand xrig_r.xdut.xcolumn0.xbuffer.nor
 + xrig_r.xdut.xcolumn0.xbuffer.pull_down_late xrig_r.xdut.xcolumn0.xbuffer.pull_up_late
@@ -58,7 +58,7 @@ save xrig_r.xdut.xbias.vr xrig_m.xdut.xbias.vr fb_r fz0_r vdd vpp_r xrig_r.rden 
 + xrig_m.xdut.va xrig_m.xdut.vb xrig_m.xdut.vbn_ls xrig_m.xdut.vbp xrig_m.xdut.vl xrig_m.xdut.xbias.dcut
 + xrig_m.xdut.xbias.enb xrig_m.xdut.xbias.g2 xrig_m.xdut.xbias.g3 xrig_m.xdut.xbias.go xrig_m.xdut.xbias.ob
 + xrig_m.xdut.xbias.om xrig_m.xdut.xbias.om1 xrig_m.xdut.xbias.rcut xrig_m.xdut.xbias.scut
-+ xrig_m.xdut.xbias.sdet xrig_m.xdut.xbias.tail xrig_m.xdut.xbias.vrr xrig_m.xdut.xbias.vrs
++ xrig_m.xdut.xbias.sdet xrig_m.xdut.xbias.tail xrig_m.xdut.xbias.vrr xrig_m.xdut.vrs
 + xrig_m.xdut.xbias.x xrig_m.xdut.xbias.xr xrig_m.xdut.xbias.xr3 xrig_m.xdut.xcolumn0.gate
 + xrig_m.xdut.xcolumn0.vls xrig_m.xdut.xcolumn0.xbuffer.nand xrig_m.xdut.xcolumn0.xbuffer.nor
 + xrig_m.xdut.xcolumn0.xbuffer.pull_down_late xrig_m.xdut.xcolumn0.xbuffer.pull_up_late
@@ -74,11 +74,11 @@ save xrig_r.xdut.xbias.vr xrig_m.xdut.xbias.vr fb_r fz0_r vdd vpp_r xrig_r.rden 
 tran 10n 111u uic
 
 * I0 within 1 % of final, from the release and from the end of the ramp
-let final_r = xrig_r.xdut.xbias.vr[length(time) - 1]
-let final_m = xrig_m.xdut.xbias.vr[length(time) - 1]
-let off_r = abs(v(xrig_r.xdut.xbias.vr) - final_r) / final_r
+let final_r = xrig_r.xdut.vr[length(time) - 1]
+let final_m = xrig_m.xdut.vr[length(time) - 1]
+let off_r = abs(v(xrig_r.xdut.vr) - final_r) / final_r
 let late_r = vecmax(time * (off_r gt 0.01))
-let off_m = abs(v(xrig_m.xdut.xbias.vr) - final_m) / final_m
+let off_m = abs(v(xrig_m.xdut.vr) - final_m) / final_m
 let late_m = vecmax(time * (off_m gt 0.01))
 let t_release_us = 1e6 * (late_r - 10u)
 let t_ramp_us = 1e6 * (late_m - 101u)
@@ -110,7 +110,7 @@ let step = vecmax(abs(v(vpp_r) - v(xrig_r.xdut.vbp)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.vref) - v(xrig_r.xdut.xbias.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xbias.tail) - v(xrig_r.xdut.xbias.vrs)))
+let step = vecmax(abs(v(xrig_r.xdut.xbias.tail) - v(xrig_r.xdut.vrs)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xbias.om) - v(xrig_r.xdut.xbias.om1)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -120,7 +120,7 @@ let step = vecmax(abs(v(xrig_r.xdut.xbias.ob) - v(xrig_r.xdut.xbias.om)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xbias.enb)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xbias.go) - v(xrig_r.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig_r.xdut.xbias.go) - v(xrig_r.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xbias.g2) - v(xrig_r.xdut.xbias.x)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -134,7 +134,7 @@ let step = vecmax(abs(v(xrig_r.xdut.vbn_ls)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(vdd)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig_r.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xbias.scut) - v(xrig_r.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -222,7 +222,7 @@ let step = vecmax(abs(v(vpp_m) - v(xrig_m.xdut.vbp)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.vref) - v(xrig_m.xdut.xbias.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xbias.tail) - v(xrig_m.xdut.xbias.vrs)))
+let step = vecmax(abs(v(xrig_m.xdut.xbias.tail) - v(xrig_m.xdut.vrs)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xbias.om) - v(xrig_m.xdut.xbias.om1)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -232,7 +232,7 @@ let step = vecmax(abs(v(xrig_m.xdut.xbias.ob) - v(xrig_m.xdut.xbias.om)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xbias.enb)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xbias.go) - v(xrig_m.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig_m.xdut.xbias.go) - v(xrig_m.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xbias.g2) - v(xrig_m.xdut.xbias.x)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -246,7 +246,7 @@ let step = vecmax(abs(v(xrig_m.xdut.vbn_ls)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(vdd)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig_m.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xbias.scut) - v(xrig_m.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -348,7 +348,7 @@ let step = vecmax(abs(v(xrig_r.xdut.xbias.ob)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xbias.go)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xbias.vr) - v(xrig_r.xdut.xbias.x)))
+let step = vecmax(abs(v(xrig_r.xdut.vr) - v(xrig_r.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.vb) - v(xrig_r.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
@@ -487,7 +487,7 @@ let step = vecmax(abs(v(xrig_m.xdut.xbias.ob)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xbias.go)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xbias.vr) - v(xrig_m.xdut.xbias.x)))
+let step = vecmax(abs(v(xrig_m.xdut.vr) - v(xrig_m.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.vb) - v(xrig_m.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2

@@ -35,8 +35,8 @@ set num_threads=1
 save vpp xrig.xdut.vl fb fz0 vdd xrig.rden xrig.vref xrig.xdut.en xrig.xdut.va xrig.xdut.vb
 + xrig.xdut.vbn_ls xrig.xdut.vbp xrig.xdut.xbias.dcut xrig.xdut.xbias.enb xrig.xdut.xbias.g2
 + xrig.xdut.xbias.g3 xrig.xdut.xbias.go xrig.xdut.xbias.ob xrig.xdut.xbias.om xrig.xdut.xbias.om1
-+ xrig.xdut.xbias.rcut xrig.xdut.xbias.scut xrig.xdut.xbias.sdet xrig.xdut.xbias.tail xrig.xdut.xbias.vr
-+ xrig.xdut.xbias.vrr xrig.xdut.xbias.vrs xrig.xdut.xbias.x xrig.xdut.xbias.xr xrig.xdut.xbias.xr3
++ xrig.xdut.xbias.rcut xrig.xdut.xbias.scut xrig.xdut.xbias.sdet xrig.xdut.xbias.tail xrig.xdut.vr
++ xrig.xdut.xbias.vrr xrig.xdut.vrs xrig.xdut.xbias.x xrig.xdut.xbias.xr xrig.xdut.xbias.xr3
 + xrig.xdut.xcolumn0.gate xrig.xdut.xcolumn0.vls xrig.xdut.xcolumn0.xbuffer.nand
 + xrig.xdut.xcolumn0.xbuffer.nor xrig.xdut.xcolumn0.xbuffer.pull_down_late
 + xrig.xdut.xcolumn0.xbuffer.pull_up_late xrig.xdut.xcolumn0.xbuffer.request xrig.xdut.xcolumn0.xbuffer.vn
@@ -68,7 +68,7 @@ let step = vecmax(abs(v(vpp) - v(xrig.xdut.vbp)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.vref) - v(xrig.xdut.xbias.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xbias.tail) - v(xrig.xdut.xbias.vrs)))
+let step = vecmax(abs(v(xrig.xdut.xbias.tail) - v(xrig.xdut.vrs)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xbias.om) - v(xrig.xdut.xbias.om1)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -78,7 +78,7 @@ let step = vecmax(abs(v(xrig.xdut.xbias.ob) - v(xrig.xdut.xbias.om)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xbias.enb)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig.xdut.xbias.go) - v(xrig.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xbias.g2) - v(xrig.xdut.xbias.x)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -92,7 +92,7 @@ let step = vecmax(abs(v(xrig.xdut.vbn_ls)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(vdd)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xbias.vr)))
+let step = vecmax(abs(v(xrig.xdut.vr)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xbias.scut) - v(xrig.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -193,7 +193,7 @@ let step = vecmax(abs(v(xrig.xdut.xbias.ob)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xbias.go)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xbias.vr) - v(xrig.xdut.xbias.x)))
+let step = vecmax(abs(v(xrig.xdut.vr) - v(xrig.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xbias.x)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2

@@ -2,7 +2,7 @@
 
 .include spice/column.spice
 
-.subckt snapfuse VPP VDD VSS VREF pd rden strobe
+.subckt snapfuse VPP VDD VSS PGND VREF pd rden strobe
 + col_en0 col_en1 col_en2 col_en3 col_en4 col_en5 col_en6 col_en7
 + FB FZ0 FZ1 FZ2 FZ3 FZ4 FZ5 FZ6 FZ7
 + q0 q1 q2 q3 q4 q5 q6 q7
@@ -11,18 +11,22 @@
 xawake pd VSS VSS VDD VDD en sky130_fd_sc_hd__inv_2
 xfooter_enable en rden VSS VSS VDD VDD fen sky130_fd_sc_hd__or2_2
 
-xbias VPP VSS VDD VREF en va vb vbp vbn_ls bias_gen
-xrail VPP VSS VDD en va vb vbp VL rail_reg
-xfooter FB VSS VDD fen footer
+xbias VPP VSS VDD VREF en va vb vbp vbn_ls vr vrs bias_gen
+* bias loop probe point
+rbias_link vr vrs sky130_fd_pr__res_generic_m1 w=1 l=1
+xrail VPP VSS VDD en va vb vbp VL ao sg rail_reg
+* rail loop probe point, between the amplifier's drains and the sink gate node
+rrail_link ao sg sky130_fd_pr__res_generic_m1 w=1 l=1
+xfooter FB VSS VDD fen PGND footer
 
-xcolumn0 VPP VDD VSS VL vbn_ls col_en0 rden strobe FZ0 q0 column
-xcolumn1 VPP VDD VSS VL vbn_ls col_en1 rden strobe FZ1 q1 column
-xcolumn2 VPP VDD VSS VL vbn_ls col_en2 rden strobe FZ2 q2 column
-xcolumn3 VPP VDD VSS VL vbn_ls col_en3 rden strobe FZ3 q3 column
-xcolumn4 VPP VDD VSS VL vbn_ls col_en4 rden strobe FZ4 q4 column
-xcolumn5 VPP VDD VSS VL vbn_ls col_en5 rden strobe FZ5 q5 column
-xcolumn6 VPP VDD VSS VL vbn_ls col_en6 rden strobe FZ6 q6 column
-xcolumn7 VPP VDD VSS VL vbn_ls col_en7 rden strobe FZ7 q7 column
+xcolumn0 VPP VDD VSS VL vbn_ls col_en0 rden strobe FZ0 FB q0 column
+xcolumn1 VPP VDD VSS VL vbn_ls col_en1 rden strobe FZ1 FB q1 column
+xcolumn2 VPP VDD VSS VL vbn_ls col_en2 rden strobe FZ2 FB q2 column
+xcolumn3 VPP VDD VSS VL vbn_ls col_en3 rden strobe FZ3 FB q3 column
+xcolumn4 VPP VDD VSS VL vbn_ls col_en4 rden strobe FZ4 FB q4 column
+xcolumn5 VPP VDD VSS VL vbn_ls col_en5 rden strobe FZ5 FB q5 column
+xcolumn6 VPP VDD VSS VL vbn_ls col_en6 rden strobe FZ6 FB q6 column
+xcolumn7 VPP VDD VSS VL vbn_ls col_en7 rden strobe FZ7 FB q7 column
 
 * wire loads along the row, estimated
 cvl VL VSS 400f

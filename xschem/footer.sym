@@ -20,5 +20,8 @@ T {VDD} 75 44 0 1 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=fen dir=in}
 T {fen} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=PGND dir=inout}
+L 4 100 70 80 70 {}
+T {PGND} 75 64 0 1 0.15 0.15 {}
 T {@symname} -75 -35 0 0 0.25 0.25 {}
 T {@name} -75 -55 0 0 0.25 0.25 {}

@@ -13,6 +13,9 @@ C {ipin.sym} 0 -640 0 0 {name=p5 lab=VA}
 C {ipin.sym} 0 -600 0 0 {name=p6 lab=VB}
 C {ipin.sym} 0 -560 0 0 {name=p7 lab=vbp}
 C {iopin.sym} 0 -520 0 0 {name=p8 lab=VL}
+C {opin.sym} 0 -480 0 0 {name=p9 lab=ao}
+C {ipin.sym} 0 -440 0 0 {name=p10 lab=sg}
+T {ao and sg are joined by a met1 link above the block, the rail loop probe point} 40 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -800 0 0 {name=MTAIL
 L=2
 W=16
@@ -63,7 +66,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 1 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 380 -440 0 0 {name=l10 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 380 -440 0 0 {name=l10 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 420 -410 0 1 {name=l11 sig_type=std_logic lab=cc}
 C {lab_pin.sym} 420 -440 0 1 {name=l12 sig_type=std_logic lab=VPP}
 T {wide pair, low vgs for tail headroom} 490 -410 0 0 0.15 0.15 {}
@@ -82,7 +85,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 420 -290 0 1 {name=l13 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 380 -260 0 0 {name=l14 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 420 -230 0 1 {name=l15 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 420 -230 0 1 {name=l15 sig_type=std_logic lab=ao}
 C {lab_pin.sym} 420 -260 0 1 {name=l16 sig_type=std_logic lab=VPP}
 T {cascode, gate at VB; L 2 bin, low impact ionisation} 490 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -80 0 0 {name=MCC
@@ -134,19 +137,11 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 420 250 0 1 {name=l25 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 420 250 0 1 {name=l25 sig_type=std_logic lab=ao}
 C {lab_pin.sym} 380 280 0 0 {name=l26 sig_type=std_logic lab=rm}
 C {lab_pin.sym} 420 310 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 280 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {long mirror, low offset} 490 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_m1.sym} 400 460 0 0 {name=RLB
-W=1
-L=1
-model=res_generic_m1
-mult=1}
-C {lab_pin.sym} 400 430 0 1 {name=l29 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 400 490 0 1 {name=l30 sig_type=std_logic lab=vcs}
-T {met1 link, loop probe point} 440 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 640 0 0 {name=MSINK
 L=1
 W=20
@@ -203,15 +198,132 @@ C {lab_pin.sym} 740 -650 0 1 {name=l42 sig_type=std_logic lab=rz_1}
 C {lab_pin.sym} 740 -590 0 1 {name=l43 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 720 -620 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {unit 2 of 2} 780 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -440 0 0 {name=CM
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -440 0 0 {name=CMA
 model=cap_mim_m3_1
 W=30
 L=30
-MF=2
+MF=4
 spiceprefix=X}
-C {lab_pin.sym} 740 -470 0 1 {name=l45 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 740 -410 0 1 {name=l46 sig_type=std_logic lab=zm}
-T {miller capacitor} 780 -430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 -470 0 1 {name=l45 sig_type=std_logic lab=cmid}
+C {lab_pin.sym} 740 -410 0 1 {name=l46 sig_type=std_logic lab=VL}
+T {miller capacitor, upper half of a series pair; each half takes half of VL - zm, under 5 V asleep} 780 -430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -800 0 0 {name=CMB
+model=cap_mim_m3_1
+W=30
+L=30
+MF=4
+spiceprefix=X}
+C {lab_pin.sym} 2440 -830 0 1 {name=l179 sig_type=std_logic lab=cmid}
+C {lab_pin.sym} 2440 -770 0 1 {name=l180 sig_type=std_logic lab=zm}
+T {lower half, top plates on the midpoint} 2480 -790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 -620 0 0 {name=MDA1
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 -650 0 1 {name=l181 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 2420 -620 0 0 {name=l182 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 2460 -590 0 1 {name=l183 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 2460 -620 0 1 {name=l184 sig_type=std_logic lab=VL}
+T {midpoint divider, own well at source; 1.5 V each asleep at 9 V, 0.16 uA ff_hot} 2530 -590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 -440 0 0 {name=MDA2
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 -470 0 1 {name=l185 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 2420 -440 0 0 {name=l186 sig_type=std_logic lab=cd2}
+C {lab_pin.sym} 2460 -410 0 1 {name=l187 sig_type=std_logic lab=cd2}
+C {lab_pin.sym} 2460 -440 0 1 {name=l188 sig_type=std_logic lab=cd1}
+T {matched stack} 2530 -410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 -260 0 0 {name=MDA3
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 -290 0 1 {name=l189 sig_type=std_logic lab=cd2}
+C {lab_pin.sym} 2420 -260 0 0 {name=l190 sig_type=std_logic lab=cmid}
+C {lab_pin.sym} 2460 -230 0 1 {name=l191 sig_type=std_logic lab=cmid}
+C {lab_pin.sym} 2460 -260 0 1 {name=l192 sig_type=std_logic lab=cd2}
+T {matched stack} 2530 -230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 -80 0 0 {name=MDB1
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 -110 0 1 {name=l193 sig_type=std_logic lab=cmid}
+C {lab_pin.sym} 2420 -80 0 0 {name=l194 sig_type=std_logic lab=cd3}
+C {lab_pin.sym} 2460 -50 0 1 {name=l195 sig_type=std_logic lab=cd3}
+C {lab_pin.sym} 2460 -80 0 1 {name=l196 sig_type=std_logic lab=cmid}
+T {matched stack} 2530 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 100 0 0 {name=MDB2
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 70 0 1 {name=l197 sig_type=std_logic lab=cd3}
+C {lab_pin.sym} 2420 100 0 0 {name=l198 sig_type=std_logic lab=cd4}
+C {lab_pin.sym} 2460 130 0 1 {name=l199 sig_type=std_logic lab=cd4}
+C {lab_pin.sym} 2460 100 0 1 {name=l200 sig_type=std_logic lab=cd3}
+T {matched stack} 2530 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 280 0 0 {name=MDB3
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2460 250 0 1 {name=l201 sig_type=std_logic lab=cd4}
+C {lab_pin.sym} 2420 280 0 0 {name=l202 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 2460 310 0 1 {name=l203 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 2460 280 0 1 {name=l204 sig_type=std_logic lab=cd4}
+T {matched stack} 2530 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -260 0 0 {name=MCL1
 L=0.5
 W=10

@@ -33,5 +33,11 @@ T {vbp} -55 124 0 0 0.15 0.15 {}
 B 5 -82.5 147.5 -77.5 152.5 {name=VL dir=inout}
 L 4 -80 150 -60 150 {}
 T {VL} -55 144 0 0 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=ao dir=out}
+L 4 80 10 60 10 {}
+T {ao} 55 4 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=sg dir=in}
+L 4 80 30 60 30 {}
+T {sg} 55 24 0 1 0.15 0.15 {}
 T {@symname} -40 -30 0 0 0.2 0.2 {}
 T {@name} -40 -50 0 0 0.2 0.2 {}

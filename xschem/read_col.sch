@@ -10,6 +10,8 @@ C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=FZ}
 C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=rden}
 C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=strobe}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=q}
+C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=FB}
+T {reference and latch input capacitors return to the fuse return FB, so a ground bounce is common to both sides} -360 -420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P
 W=1
 L=0.15
@@ -225,20 +227,20 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 270 0 1 {name=l54 sig_type=std_logic lab=reference_top}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 330 0 1 {name=l55 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {1.5 kohm threshold between 300 ohm and 5 kohm} 1130 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=reference_top}
-C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=FB}
 T {0.25 pf, stands for the fuse pin, evens kickback} 1130 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 700 630 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 630 0 1 {name=l60 sig_type=std_logic lab=FB}
 T {0.1 pf, takes the kickback} 730 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l61 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 900 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 630 0 1 {name=l62 sig_type=std_logic lab=FB}
 T {0.1 pf, matches c2} 930 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M10
 W=0.5
