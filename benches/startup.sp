@@ -53,8 +53,8 @@ save xrig_r.xdut.vr xrig_m.xdut.vr fb_r fz0_r vdd vpp_r xrig_r.rden xrig_r.vref 
 + xrig_r.xdut.xcolumn0.xread.reference_top xrig_r.xdut.xcolumn0.xread.sense
 + xrig_r.xdut.xcolumn0.xshift.cascode xrig_r.xdut.xcolumn0.xshift.mirror xrig_r.xdut.xfooter.fgate
 + xrig_r.xdut.xrail.bd xrig_r.xdut.xrail.ca xrig_r.xdut.xrail.cc xrig_r.xdut.xrail.hold xrig_r.xdut.xrail.k1
-+ xrig_r.xdut.xrail.k2 xrig_r.xdut.xrail.k3 xrig_r.xdut.xrail.rm xrig_r.xdut.xrail.sg xrig_r.xdut.xrail.ssrc
-+ xrig_r.xdut.xrail.tail xrig_r.xdut.xrail.vcs fb_m fz0_m vpp_m xrig_m.rden xrig_m.vref xrig_m.xdut.en
++ xrig_r.xdut.xrail.k2 xrig_r.xdut.xrail.k3 xrig_r.xdut.xrail.rm xrig_r.xdut.sg xrig_r.xdut.xrail.ssrc
++ xrig_r.xdut.xrail.tail xrig_r.xdut.xrail.vc fb_m fz0_m vpp_m xrig_m.rden xrig_m.vref xrig_m.xdut.en
 + xrig_m.xdut.va xrig_m.xdut.vb xrig_m.xdut.vbn_ls xrig_m.xdut.vbp xrig_m.xdut.vl xrig_m.xdut.xbias.dcut
 + xrig_m.xdut.xbias.enb xrig_m.xdut.xbias.g2 xrig_m.xdut.xbias.g3 xrig_m.xdut.xbias.go xrig_m.xdut.xbias.ob
 + xrig_m.xdut.xbias.om xrig_m.xdut.xbias.om1 xrig_m.xdut.xbias.rcut xrig_m.xdut.xbias.scut
@@ -69,8 +69,8 @@ save xrig_r.xdut.vr xrig_m.xdut.vr fb_r fz0_r vdd vpp_r xrig_r.rden xrig_r.vref 
 + xrig_m.xdut.xcolumn0.xread.reference_top xrig_m.xdut.xcolumn0.xread.sense
 + xrig_m.xdut.xcolumn0.xshift.cascode xrig_m.xdut.xcolumn0.xshift.mirror xrig_m.xdut.xfooter.fgate
 + xrig_m.xdut.xrail.bd xrig_m.xdut.xrail.ca xrig_m.xdut.xrail.cc xrig_m.xdut.xrail.hold xrig_m.xdut.xrail.k1
-+ xrig_m.xdut.xrail.k2 xrig_m.xdut.xrail.k3 xrig_m.xdut.xrail.rm xrig_m.xdut.xrail.sg xrig_m.xdut.xrail.ssrc
-+ xrig_m.xdut.xrail.tail xrig_m.xdut.xrail.vcs
++ xrig_m.xdut.xrail.k2 xrig_m.xdut.xrail.k3 xrig_m.xdut.xrail.rm xrig_m.xdut.sg xrig_m.xdut.xrail.ssrc
++ xrig_m.xdut.xrail.tail xrig_m.xdut.xrail.vc
 tran 10n 111u uic
 
 * I0 within 1 % of final, from the release and from the end of the ramp
@@ -140,7 +140,7 @@ let step = vecmax(abs(v(xrig_r.xdut.xbias.scut) - v(xrig_r.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.va) - v(xrig_r.xdut.xrail.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.tail) - v(xrig_r.xdut.xrail.vcs)))
+let step = vecmax(abs(v(xrig_r.xdut.xrail.tail) - v(xrig_r.xdut.xrail.vc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.vb) - v(xrig_r.xdut.xrail.ca)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -148,9 +148,9 @@ let step = vecmax(abs(v(xrig_r.xdut.vb) - v(xrig_r.xdut.xrail.cc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.rm)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.sg) - v(xrig_r.xdut.xrail.ssrc)))
+let step = vecmax(abs(v(xrig_r.xdut.sg) - v(xrig_r.xdut.xrail.ssrc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.sg)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.xrail.k2)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -252,7 +252,7 @@ let step = vecmax(abs(v(xrig_m.xdut.xbias.scut) - v(xrig_m.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.va) - v(xrig_m.xdut.xrail.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.tail) - v(xrig_m.xdut.xrail.vcs)))
+let step = vecmax(abs(v(xrig_m.xdut.xrail.tail) - v(xrig_m.xdut.xrail.vc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.vb) - v(xrig_m.xdut.xrail.ca)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -260,9 +260,9 @@ let step = vecmax(abs(v(xrig_m.xdut.vb) - v(xrig_m.xdut.xrail.cc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.rm)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.sg) - v(xrig_m.xdut.xrail.ssrc)))
+let step = vecmax(abs(v(xrig_m.xdut.sg) - v(xrig_m.xdut.xrail.ssrc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.sg)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.xrail.k2)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -382,19 +382,19 @@ let step = vecmax(abs(v(xrig_r.xdut.xrail.ca) - v(xrig_r.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.cc) - v(xrig_r.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.ca) - v(xrig_r.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_r.xdut.xrail.ca) - v(xrig_r.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.cc) - v(xrig_r.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_r.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.vl) - v(xrig_r.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_r.xdut.xrail.k1) - v(xrig_r.xdut.xrail.k2)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
@@ -521,19 +521,19 @@ let step = vecmax(abs(v(xrig_m.xdut.xrail.ca) - v(xrig_m.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.cc) - v(xrig_m.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.ca) - v(xrig_m.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_m.xdut.xrail.ca) - v(xrig_m.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.cc) - v(xrig_m.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_m.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.vl) - v(xrig_m.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig_m.xdut.xrail.k1) - v(xrig_m.xdut.xrail.k2)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2

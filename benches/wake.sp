@@ -46,7 +46,7 @@ save vpp xrig.xdut.vl fb fz0 vdd xrig.rden xrig.vref xrig.xdut.en xrig.xdut.va x
 + xrig.xdut.xcolumn0.xread.reference_top xrig.xdut.xcolumn0.xread.sense xrig.xdut.xcolumn0.xshift.cascode
 + xrig.xdut.xcolumn0.xshift.mirror xrig.xdut.xfooter.fgate xrig.xdut.xrail.bd xrig.xdut.xrail.ca
 + xrig.xdut.xrail.cc xrig.xdut.xrail.hold xrig.xdut.xrail.k1 xrig.xdut.xrail.k2 xrig.xdut.xrail.k3
-+ xrig.xdut.xrail.rm xrig.xdut.xrail.sg xrig.xdut.xrail.ssrc xrig.xdut.xrail.tail xrig.xdut.xrail.vcs
++ xrig.xdut.xrail.rm xrig.xdut.sg xrig.xdut.xrail.ssrc xrig.xdut.xrail.tail xrig.xdut.xrail.vc
 tran 10n 100u uic
 
 * drive 5 us after release (a pwl corner puts a time point there) and at the end
@@ -98,7 +98,7 @@ let step = vecmax(abs(v(xrig.xdut.xbias.scut) - v(xrig.xdut.xbias.sdet)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.va) - v(xrig.xdut.xrail.tail)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.tail) - v(xrig.xdut.xrail.vcs)))
+let step = vecmax(abs(v(xrig.xdut.xrail.tail) - v(xrig.xdut.xrail.vc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xrail.ca)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -106,9 +106,9 @@ let step = vecmax(abs(v(xrig.xdut.vb) - v(xrig.xdut.xrail.cc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.rm)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.sg) - v(xrig.xdut.xrail.ssrc)))
+let step = vecmax(abs(v(xrig.xdut.sg) - v(xrig.xdut.xrail.ssrc)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.sg)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.k2)))
 let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
@@ -227,19 +227,19 @@ let step = vecmax(abs(v(xrig.xdut.xrail.ca) - v(xrig.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.cc) - v(xrig.xdut.xrail.tail)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.ca) - v(xrig.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig.xdut.xrail.ca) - v(xrig.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.cc) - v(xrig.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.rm)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.vl) - v(xrig.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.ssrc)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.sg)))
+let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.sg)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
 let step = vecmax(abs(v(xrig.xdut.xrail.k1) - v(xrig.xdut.xrail.k2)))
 let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
