@@ -29,11 +29,13 @@ xcolumn6 VPP VDD VSS VL vbn_ls col_en6 rden strobe FZ6 FB q6 column
 xcolumn7 VPP VDD VSS VL vbn_ls col_en7 rden strobe FZ7 FB q7 column
 
 * wire loads along the row, estimated
-cvl VL VSS 400f
+* VPP-referenced lines run between VPP shields, so a fast VPP ramp finds no
+* ground capacitance to charge through the string
+cvl VL VPP 400f
 cfb FB VSS 1p
-cva va VSS 200f
-cvb vb VSS 200f
-cvbp vbp VSS 300f
+cva va VPP 200f
+cvb vb VPP 200f
+cvbp vbp VPP 300f
 cvbn vbn_ls VSS 500f
 cen en VSS 100f
 cfen fen VSS 50f
