@@ -1,12 +1,14 @@
-# snapfuse build: xschem netlists, fuse model, logic
+# snapfuse build: xschem netlists, fuse model, logic, layouts
 SHELL := /bin/bash
 CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
-.PHONY: all netlists osdi test signoff sim clean
-all: netlists osdi cosim
+.PHONY: all netlists osdi layout test signoff sim clean
+all: netlists osdi cosim layout
 
 netlists: $(NETLISTS)
 osdi: $(OSDI)
@@ -21,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga

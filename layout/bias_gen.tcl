@@ -29,7 +29,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# met1 to met4 on one spot; met3 is widened to its minimum area
+# stacked vias from met1 to met4, with met3 widened to its minimum area
 proc stack {x y} {
     via1 $x $y
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -77,6 +77,7 @@ mos bias_gen_n4l1 nfet 4 1
 mos bias_gen_n20l1 nfet 20 1
 
 # one res_high_po row: a dummy at each end and 99 units between
+# The 0p69 generator draws the schematic's W 1 um unit as asked. Only its parameter check would clamp the width.
 set units 101
 set pitch 1.48
 device bias_gen_res res_high_po_0p69 w 1.0 l 45 nx $units viagl 100 viagr 100
@@ -90,14 +91,15 @@ proc put {cell x y} {
     getcell $cell child 0 0
 }
 
-# every connection to the routing channel: device terminals reach down on met2, the resistor row and
-# the capacitors reach up on met4
+# connections to the routing channel: device terminals reach down on met2, the resistor row and the
+# capacitors reach up on met4
 set stubs {}
 set risers {}
 proc stub {net x y} { global stubs; via1 $x $y; lappend stubs [list $net $x $y] }
 proc riser {net x y} { global risers; lappend risers [list $net $x $y] }
 
-# transistor row: groups of abutted guard rings, each ring on its body net
+# transistor row, one group of guard rings for each body net
+# Rings stand 0.8 um apart, because abutted rings clash in their contacts and in HV N+ implant spacing.
 set groups {
     VPP {
         MREF bias_gen_p8l2 vbp vbp VPP
@@ -160,11 +162,11 @@ foreach {body members} $groups {
         stub $source [expr {$xc - $l / 2.0 - 0.245}] $yd
         stub $drain [expr {$xc + $l / 2.0 + 0.245}] $yd
         stub $gate $xc [expr {$yc - $w / 2.0 - $gpc}]
-        set cursor [expr {$xc + $hx}]
+        set cursor [expr {$xc + $hx + 0.8}]
     }
-    rect m1 [expr {$left - 0.9}] [expr {$row_y - 0.115}] [expr {$left + 0.2}] [expr {$row_y + 0.115}]
+    rect m1 [expr {$left - 0.9}] [expr {$row_y - 0.115}] [expr {$cursor - 0.8}] [expr {$row_y + 0.115}]
     stub $body [expr {$left - 0.65}] $row_y
-    set cursor [expr {$cursor + 4.0}]
+    set cursor [expr {$cursor + 3.2}]
 }
 set row_right $cursor
 
