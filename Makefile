@@ -4,10 +4,12 @@ CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# an interpreter with the klayout module
+PYTHON_EXE ?= python3
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
-.PHONY: all netlists osdi layout test signoff sim clean
+.PHONY: all netlists osdi layout layout-plot test signoff sim clean
 all: netlists osdi cosim layout
 
 netlists: $(NETLISTS)
@@ -31,6 +33,9 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+layout-plot: build/layout/bias_gen.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/bias_gen_layout.png
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga
