@@ -86,7 +86,7 @@ Layout
 bias_gen failed DRC with its guard rings abutted
    The first cut of the transistor row shared one ring side between neighbouring devices. The two rings' contact
    rows on that side did not line up (licon.2), the generator's met1 strips along the ring bottoms ended short of
-   each other (met1.2), and the HV N+ implants of neighbouring NMOS came 0.68 um apart against the 0.7 um of
-   hvntm.2. The rings now stand 0.8 um apart, and one painted met1 strip runs along the bottom of each group of
-   rings. The figures come from ``signoff run signoff/bias_gen.toml --only drc,lvs`` on the extracted layout, which
-   has passed both DRC decks since.
+   each other (met1.2), and the HV N+ implants of neighbouring NMOS came closer than the 0.7 um of hvntm.2. The
+   rings now stand 0.8 um apart, and one painted met1 strip runs along the bottom of each group of rings. The
+   violations were reported by both decks in ``signoff run signoff/bias_gen.toml --only drc,lvs``, and the layout
+   has passed both since.
