@@ -55,6 +55,7 @@ proc device {cell kind args} {
     save $cell
 }
 
+# the generator puts the gate contacts 0.32 um (pfet) or 0.275 um (nfet) beyond the channel ends
 proc mos {cell kind w l} {
     global size
     device $cell ${kind}_g5v0d10v5 w $w l $l viagb 100
@@ -77,7 +78,8 @@ mos bias_gen_n4l1 nfet 4 1
 mos bias_gen_n20l1 nfet 20 1
 
 # one res_high_po row: a dummy at each end and 99 units between
-# The 0p69 generator draws the schematic's W 1 um unit as asked. Only its parameter check would clamp the width.
+# The kit has no W 1 um generator. The 0p69 one draws any width given to its draw procedure, and only its
+# parameter check, which is not called here, would clamp it to 0.69 um.
 set units 101
 set pitch 1.48
 device bias_gen_res res_high_po_0p69 w 1.0 l 45 nx $units viagl 100 viagr 100
@@ -158,6 +160,7 @@ foreach {body members} $groups {
         set xc [expr {$cursor + $hx}]
         set yc [expr {$row_y + $hy}]
         put $cell $xc $yc
+        # source and drain vias sit 0.1 um outside their contact columns to leave room for the gate via at L 0.5 um
         set yd [expr {$yc - $w / 2.0 + 0.16}]
         stub $source [expr {$xc - $l / 2.0 - 0.245}] $yd
         stub $drain [expr {$xc + $l / 2.0 + 0.245}] $yd
@@ -168,7 +171,6 @@ foreach {body members} $groups {
     stub $body [expr {$left - 0.65}] $row_y
     set cursor [expr {$cursor + 3.2}]
 }
-set row_right $cursor
 
 # channel: one met3 track for each net
 set nets {VPP VSS VDD VREF en enb vrs vr go om tail om1 ob x VB g2 g3 xr xr3 vrr rcut dcut vbp copy vbn_ls
