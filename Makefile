@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
+BLOCK_CONFIGS := signoff/bias_gen.toml
 
 .PHONY: all netlists osdi layout layout-plot test signoff sim clean
 all: netlists osdi cosim layout
@@ -43,6 +44,7 @@ $(OSDI): veriloga/efuse.va
 
 test: all
 	python3 -m pytest -q tests
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	cat signoff/pending
 

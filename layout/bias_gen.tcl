@@ -160,7 +160,8 @@ foreach {body members} $groups {
         set xc [expr {$cursor + $hx}]
         set yc [expr {$row_y + $hy}]
         put $cell $xc $yc
-        # source and drain vias sit 0.1 um outside their contact columns to leave room for the gate via at L 0.5 um
+        # source and drain vias sit 0.1 um outside their contact columns, which leaves room for the gate via
+        # at L 0.5 um
         set yd [expr {$yc - $w / 2.0 + 0.16}]
         stub $source [expr {$xc - $l / 2.0 - 0.245}] $yd
         stub $drain [expr {$xc + $l / 2.0 + 0.245}] $yd
