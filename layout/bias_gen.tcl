@@ -289,10 +289,10 @@ foreach side {top bottom} {
 stack [expr {$ring_left - 0.5}] $pad(top)
 riser VSS [expr {$ring_left - 0.5}] $pad(top)
 
-# capacitors right of the resistor row: CSS (two units, VPP over VA) and CC (go over VSS)
+# capacitors right of the resistor row: CSS (four units, VA over VPP) and CC (go over VSS)
 set mim_yc [expr {$channel_bottom - 3.5 - 10.2}]
 set mim_x [expr {$ring_right + 3.0 + 10.93}]
-foreach {top bottom} {VPP VA VPP VA go VSS} {
+foreach {top bottom} {VA VPP VA VPP VA VPP VA VPP go VSS} {
     put bias_gen_mim $mim_x $mim_yc
     riser $top [expr {$mim_x - 0.73}] [expr {$mim_yc + 9.5}]
     riser $bottom [expr {$mim_x + 10.67}] [expr {$mim_yc + 9.5}]
