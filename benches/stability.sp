@@ -20,9 +20,9 @@ vc7 c7 0 0
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
 + vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
 
-* intact fuses; column 7's at the worst resistance, as in the row
+* intact fuses; column 7's at the worst resistance, as in the row, and held intact through the load steps
 .model fuse_intact efuse r_intact=200
-.model fuse_programmed efuse r_intact=300
+.model fuse_programmed efuse r_intact=300 e_blow=1
 nf0 fz0 fb fuse_intact
 nf1 fz1 fb fuse_intact
 nf2 fz2 fb fuse_intact
@@ -35,6 +35,9 @@ nf7 fz7 fb fuse_programmed
 * probes across the met1 links above the blocks; the links are opened below, so each loop closes through its probe
 vrail_probe xrig.xdut.sg xrig.xdut.ao dc 0 ac 0
 irail_probe 0 xrig.xdut.ao dc 0 ac 0
+* load step on VL, 20 uA from VPP for 8 us
+iload_rail vpp xrig.xdut.vl dc 0 pulse(0 20u 2u 20n 20n 8u 100u)
+
 vbias_probe xrig.xdut.vrs xrig.xdut.vr dc 0 ac 0
 ibias_probe 0 xrig.xdut.vr dc 0 ac 0
 
@@ -44,6 +47,10 @@ save xrig.xdut.sg vrail_probe#branch xrig.xdut.vrs vbias_probe#branch
 + vdd vpp xrig.xdut.vl fz7 fb
 set wr_singlescale
 set wr_vecnames
+let link_rail = @r.xrig.xdut.rrail_link[resistance]
+let link_bias = @r.xrig.xdut.rbias_link[resistance]
+set link_rail_value = "$&link_rail"
+set link_bias_value = "$&link_bias"
 alter r.xrig.xdut.rrail_link resistance = 1e15
 alter r.xrig.xdut.rbias_link resistance = 1e15
 op
@@ -109,5 +116,16 @@ alter vrail_probe acmag = 0
 alter irail_probe acmag = 1
 ac dec 20 10 1g
 wrdata rail_heavy_i.txt v(xrig.xdut.sg) i(vrail_probe)
+alter irail_probe acmag = 0
+alter c.xrig.xdut.cvl capacitance = 400f
+
+* load steps with both loops closed, programming and then idle
+alter r.xrig.xdut.rrail_link resistance = $link_rail_value
+alter r.xrig.xdut.rbias_link resistance = $link_bias_value
+tran 5n 14u
+wrdata step_program.txt v(vpp) - v(xrig.xdut.vl)
+alter vc7 dc = 0
+tran 5n 14u
+wrdata step_idle.txt v(vpp) - v(xrig.xdut.vl)
 .endc
 .end

@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from snapfuse_measure import MeasureError, read_wrdata, worst  # noqa: E402
 
 RAIL_STATES = ("idle", "light", "switch", "heavy")
+STEP_STATES = ("idle", "program")
+STEP_ON = 2e-6
+STEP_OFF = 10e-6
 
 
 def read_probe(path):
@@ -42,14 +45,9 @@ def phase_margin(freq, gain):
     if len(below) == 0:
         raise MeasureError(f"|T| stays above 1 up to {freq[-1]:g} Hz")
 
-    # A loop gain that starts near -180 deg is accepted only if its phase then rises toward -90 deg.
-    # That is one right-half-plane pole of the opened loop (a second path closes around the break,
-    # here the pad drop under program current), and the closed loop is stable when |T| > 1 there.
-    # A phase that falls from -180 deg is true positive feedback.
+    # negative feedback starts near 0 deg; anything else is a break that leaves a second loop closed
     if abs(phase[0]) > 90:
-        phase = phase - 360 * np.round((phase[0] + 180) / 360)
-        if phase[below[0]] <= -180:
-            raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
+        raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
 
     # interpolate in log frequency and log magnitude
     k = below[0]
@@ -58,6 +56,32 @@ def phase_margin(freq, gain):
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
     crossing = 10 ** (np.log10(freq[k - 1]) + share * np.log10(freq[k] / freq[k - 1]))
     return 180 + crossing_phase, crossing
+
+
+def step_overshoot(time, value, start, end):
+    """Ring-back of a load-step response, in percent of its first excursion.
+
+    The response is taken against its final value (the last tenth of start to end). After the largest
+    excursion, the largest swing to the other side of the final value is the overshoot.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"fewer than ten samples from {start:g} to {end:g} s")
+    time, value = time[window], value[window]
+    final = value[time >= end - 0.1 * (end - start)].mean()
+    deviation = value - final
+    first = int(np.argmax(np.abs(deviation)))
+    excursion = deviation[first]
+    if excursion == 0:
+        raise MeasureError("the response never leaves its final value")
+    ring = -np.sign(excursion) * deviation[first:]
+    return 100 * max(0.0, float(ring.max())) / abs(excursion), abs(excursion)
+
+
+def read_step(path):
+    time, columns = read_wrdata(path, ["drive"])
+    return time, columns["drive"]
 
 
 def margin(folder, name):
@@ -72,6 +96,9 @@ def main(argv):
         rail = {state: margin(folder, f"rail_{state}") for state in RAIL_STATES}
         bias = margin(folder, "bias")
         _, rail_worst = worst({state: pm for state, (pm, _) in rail.items()}, "min")
+        steps = {state: step_overshoot(*read_step(Path(folder) / f"step_{state}.txt"), STEP_ON, STEP_OFF)
+                 for state in STEP_STATES}
+        _, step_worst = worst({state: pct for state, (pct, _) in steps.items()}, "max")
     except MeasureError as error:
         print(f"stability_post: {error}", file=sys.stderr)
         return 1
@@ -80,6 +107,10 @@ def main(argv):
         print(f"rail_{state}_pm_deg = {pm:.2f}")
         print(f"rail_{state}_unity_khz = {unity / 1e3:.1f}")
     print(f"rail_pm_deg = {rail_worst:.2f}")
+    for state, (pct, excursion) in steps.items():
+        print(f"rail_step_{state}_overshoot_pct = {pct:.2f}")
+        print(f"rail_step_{state}_excursion_mv = {1e3 * excursion:.2f}")
+    print(f"rail_step_overshoot_pct = {step_worst:.2f}")
     print(f"bias_pm_deg = {bias[0]:.2f}")
     print(f"bias_unity_khz = {bias[1] / 1e3:.1f}")
     return 0

@@ -30,13 +30,6 @@ def rhp_pole(gain, pole1, pole2):
     return -gain / ((1 - s / pole1) * (1 + s / pole2))
 
 
-def rhp_pole_margin(gain, pole1, pole2):
-    b = 1 / pole1**2 + 1 / pole2**2
-    a = 1 / (pole1**2 * pole2**2)
-    unity = np.sqrt((-b + np.sqrt(b**2 - 4 * a * (1 - gain**2))) / (2 * a))
-    return np.degrees(np.arctan(unity / pole1) - np.arctan(unity / pole2)), unity
-
-
 def write_probe(folder, name, loop, share=0.3):
     """Probe files as the deck writes them; share splits 1 / (1 + T) between V1 and I2."""
     closed = 1 / (1 + loop)
@@ -49,10 +42,28 @@ def write_probe(folder, name, loop, share=0.3):
         np.savetxt(folder / f"{name}_{suffix}.txt", table, header=header, comments="")
 
 
-def write_all(folder, margins):
+def ringing(damping, sign=1.0, excursion=0.05, final=4.5):
+    """A load-step response: a damped sine of natural frequency 1 MHz from the step at STEP_ON."""
+    time = np.linspace(0, 14e-6, 2801)
+    omega = 2 * np.pi * 1e6
+    damped = omega * np.sqrt(1 - damping**2)
+    after = np.clip(time - stability_post.STEP_ON, 0, None)
+    shape = np.exp(-damping * omega * after) * np.sin(damped * after)
+    peak = np.abs(shape).max()
+    return time, final + sign * excursion * shape / peak
+
+
+def write_step(folder, state, response):
+    time, value = response
+    np.savetxt(folder / f"step_{state}.txt", np.column_stack([time, value]), header="time drive", comments="")
+
+
+def write_all(folder, margins, steps=None):
     for state in stability_post.RAIL_STATES:
         write_probe(folder, f"rail_{state}", two_pole(1e4, 1e2, margins.get(state, 1e7)))
     write_probe(folder, "bias", two_pole(1e3, 1e3, 3e6))
+    for state in stability_post.STEP_STATES:
+        write_step(folder, state, ringing((steps or {}).get(state, 0.7)))
 
 
 def run(folder):
@@ -73,21 +84,12 @@ def test_two_pole_margin(tmp_path):
     assert unity == pytest.approx(expected_unity, rel=0.02)
 
 
-def test_rhp_pole_margin(tmp_path):
-    write_probe(tmp_path, "loop", rhp_pole(300, 1e4, 1e7))
-    pm, unity = stability_post.margin(tmp_path, "loop")
-    expected_pm, expected_unity = rhp_pole_margin(300, 1e4, 1e7)
-    assert expected_pm == pytest.approx(73.6, abs=0.3)
-    assert pm == pytest.approx(expected_pm, abs=0.3)
-    assert unity == pytest.approx(expected_unity, rel=0.02)
-
-
-def test_rhp_pole_state_is_judged(tmp_path):
+def test_right_half_plane_pole_fails(tmp_path):
     write_all(tmp_path, {})
     write_probe(tmp_path, "rail_switch", rhp_pole(300, 1e4, 1e7))
     code, figures = run(tmp_path)
-    assert code == 0
-    assert figures["rail_switch_pm_deg"] == pytest.approx(rhp_pole_margin(300, 1e4, 1e7)[0], abs=0.3)
+    assert code != 0
+    assert "rail_pm_deg" not in figures
 
 
 @pytest.mark.parametrize("low", ["idle", "heavy"])
@@ -122,3 +124,40 @@ def test_positive_feedback_fails(tmp_path):
     write_probe(tmp_path, "rail_light", -two_pole(1e4, 1e2, 1e7))
     code, _ = run(tmp_path)
     assert code != 0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_overshoot_of_a_known_damping(sign):
+    damping = 0.42
+    expected = 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping**2))
+    assert expected == pytest.approx(23.3, abs=0.2)
+    time, value = ringing(damping, sign)
+    pct, excursion = stability_post.step_overshoot(time, value, stability_post.STEP_ON, stability_post.STEP_OFF)
+    assert pct == pytest.approx(expected, abs=0.5)
+    assert excursion == pytest.approx(0.05, rel=0.01)
+
+
+def test_overdamped_step_has_no_overshoot():
+    time = np.linspace(0, 14e-6, 2801)
+    value = 4.5 - 0.05 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.3e-6) * (time >= 2e-6)
+    pct, excursion = stability_post.step_overshoot(time, value, 2e-6, 10e-6)
+    assert pct == pytest.approx(0, abs=0.01)
+    assert excursion == pytest.approx(0.05, rel=0.01)
+
+
+@pytest.mark.parametrize("ringing_state", ["idle", "program"])
+def test_worst_step_picked(tmp_path, ringing_state):
+    calm = "program" if ringing_state == "idle" else "idle"
+    write_all(tmp_path, {}, {ringing_state: 0.3, calm: 0.6})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["rail_step_overshoot_pct"] == figures[f"rail_step_{ringing_state}_overshoot_pct"]
+    assert figures[f"rail_step_{ringing_state}_overshoot_pct"] > figures[f"rail_step_{calm}_overshoot_pct"] + 20
+
+
+def test_missing_step_fails(tmp_path):
+    write_all(tmp_path, {})
+    (tmp_path / "step_program.txt").unlink()
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "rail_step_overshoot_pct" not in figures
