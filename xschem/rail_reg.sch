@@ -222,7 +222,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -440 0 0 {name=CMA
 model=cap_mim_m3_1
 W=30
 L=30
-MF=2
+MF=3
 spiceprefix=X}
 C {lab_pin.sym} 740 -470 0 1 {name=l45 sig_type=std_logic lab=cmid}
 C {lab_pin.sym} 740 -410 0 1 {name=l46 sig_type=std_logic lab=VL}
@@ -231,7 +231,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -800 0 0 {name=CMB
 model=cap_mim_m3_1
 W=30
 L=30
-MF=2
+MF=3
 spiceprefix=X}
 C {lab_pin.sym} 2440 -830 0 1 {name=l179 sig_type=std_logic lab=cmid}
 C {lab_pin.sym} 2440 -770 0 1 {name=l180 sig_type=std_logic lab=zm}
