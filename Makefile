@@ -5,8 +5,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
-.PHONY: all netlists osdi test signoff sim clean
-all: netlists osdi cosim
+.PHONY: all netlists osdi layout test signoff sim clean
+all: netlists osdi cosim layout
 
 netlists: $(NETLISTS)
 osdi: $(OSDI)
@@ -21,6 +21,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# drawn blocks: each script writes its GDS and leaves its log beside it
+LAYOUTS := rail_reg
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga
