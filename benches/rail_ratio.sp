@@ -23,9 +23,21 @@ xra13 ra12 ra13 0 sky130_fd_pr__res_high_po w=1 l=45
 xra14 ra13 ra14 0 sky130_fd_pr__res_high_po w=1 l=45
 xra15 ra14 va 0 sky130_fd_pr__res_high_po w=1 l=45
 
+* I0 = VREF / R1 as bias_gen sets it, so that VB keeps its 23 units at every corner
+vref r1_top 0 1.2
+xr1_1 r1_top r1_1 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_2 r1_1 r1_2 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_3 r1_2 r1_3 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_4 r1_3 r1_4 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_5 r1_4 r1_5 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_6 r1_5 r1_6 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_7 r1_6 r1_7 0 sky130_fd_pr__res_high_po w=1 l=45
+xr1_8 r1_7 r1_bottom 0 sky130_fd_pr__res_high_po w=1 l=45
+vi0 r1_bottom 0 0
+
 * bias_gen's mirror: vbp diode and the string to VB, both at I0
 xmref vbp vbp vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-iref vbp 0 10u
+fvbp vbp 0 vi0 1
 xrb1 vpp rb1 0 sky130_fd_pr__res_high_po w=1 l=45
 xrb2 rb1 rb2 0 sky130_fd_pr__res_high_po w=1 l=45
 xrb3 rb2 rb3 0 sky130_fd_pr__res_high_po w=1 l=45
@@ -49,7 +61,7 @@ xrb20 rb19 rb20 0 sky130_fd_pr__res_high_po w=1 l=45
 xrb21 rb20 rb21 0 sky130_fd_pr__res_high_po w=1 l=45
 xrb22 rb21 rb22 0 sky130_fd_pr__res_high_po w=1 l=45
 xrb23 rb22 vb 0 sky130_fd_pr__res_high_po w=1 l=45
-ivb vb 0 10u
+fvb vb 0 vi0 1
 
 * enable from the core
 xen vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -72,7 +84,7 @@ rfuse fz 0 200
 
 .control
 set num_threads=1
-save vpp va vl
+save vpp va vl vb
 dc vsrc 5.5 9.0 0.25
 let vdrv = v(vpp) - v(vl)
 let ratio = vdrv / (v(vpp) - v(va))
@@ -82,11 +94,13 @@ let ratio_min = vecmin(ratio)
 let ratio_max = vecmax(ratio)
 let vdrv_min = vecmin(vdrv)
 let vdrv_max = vecmax(vdrv)
+let vb_drop = vecmax(v(vpp) - v(vb))
 print ratio
 echo "err_pct = $&err_pct"
 echo "ratio_min = $&ratio_min"
 echo "ratio_max = $&ratio_max"
 echo "vdrv_min = $&vdrv_min"
 echo "vdrv_max = $&vdrv_max"
+echo "vb_drop = $&vb_drop"
 .endc
 .end
