@@ -1,8 +1,4 @@
-# rail_reg: floating low rail regulator, drawn with the kit's device generators.
-# Devices sit in rows. Each row has a channel of met2 tracks above it (sources,
-# drains and taps, reached by met1 risers) and one below it (gates). A net seen
-# in more than one channel gets a met3 trunk at the left. The MIM array sits on
-# the right and reaches the trunks on met5.
+# rail_reg layout, drawn with the kit's device generators
 
 set cell rail_reg
 file mkdir build/layout
@@ -15,12 +11,12 @@ cellname rename (UNNAMED) $cell
 proc g {v} {expr {round($v * 200) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
         [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
-# cut size, lower metal surround, upper metal surround
+# cut size, lower metal and surround, upper metal and surround
 set viarule {
     1 {0.26 m1 0.06 m2 0.06}
     2 {0.28 m2 0.10 m3 0.06}
@@ -50,21 +46,20 @@ proc tap {type x y} {
 
 # device cells
 
-# the kit's generator draws at the origin of the cell being edited, so every
-# device size gets its own cell, placed by its origin
+# The generator draws at the origin of the cell being edited, so each device
+# size gets a cell of its own, placed by its origin.
 proc devcell {name generator params} {
     global cell
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name
-        set p [dict merge [sky130::${generator}_defaults] $params]
-        sky130::${generator}_draw $p
+        sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
         load $cell
     }
     return $name
 }
 
 proc place {name x y} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $name child 0 0
 }
 
@@ -74,15 +69,15 @@ proc mos {type w l} {
         [list w $w l $l nf 1 guard 0 topc 0 botc 1]
 }
 
-# gate contact centre below the channel edge, and the lift of the channel
-# above the cell origin that the generator adds when there is no top contact
+# Gate contact centre below the channel edge. With no top contact the
+# generator also lifts the channel above the cell origin.
 set gate_offset {p 0.32 n 0.275}
 set lift {p 0.18 n 0.155}
 
 # placement
-# rows from the top: {name well items}; an item is tap or
-# {name type w l source gate drain ?body?}; well own gives each device its
-# own n-well, tapped on both sides to its body
+# Rows run from the top down as {name well items}. An item is a tap or
+# {name type w l source gate drain ?body?}. In a row of well own, each device
+# has an n-well of its own, tapped to its body on both sides.
 
 set rows {
     {amp VPP {
@@ -146,12 +141,12 @@ set rows {
     }}
 }
 
-# divider: R4 and R5 interleaved as ABBA, RZ beside them, dummies at the ends
+# divider: R5 and R4 interleaved as ABBA, RZ beside them, dummies at the ends
 
 set unit_l 62.6
 set unit_pitch 1.89
 
-# top and bottom nets of unit k of a series chain of n units
+# top and bottom nets of unit k of a chain of n units in series
 proc chain {prefix k n first last} {
     set in [expr {$k == 1 ? $first : "${prefix}_[expr {$k - 1}]"}]
     set out [expr {$k == $n ? $last : "${prefix}_$k"}]
@@ -168,12 +163,12 @@ for {set p 0} {$p < 30} {incr p} {
         lappend units [chain r4 [incr b] 15 vc VL]
     }
 }
-lappend units {VSS VSS}
-lappend units [chain rz 1 2 sg zm] [chain rz 2 2 sg zm] {VSS VSS}
+lappend units {VSS VSS} [chain rz 1 2 sg zm] [chain rz 2 2 sg zm] {VSS VSS}
 
-# first pass: x positions and terminals
-# a terminal is {net x dy}, dy from the row centre; up terminals rise to the
-# channel above, down terminals drop to the channel below
+# x positions and terminals
+# A terminal is {net x dy}, with dy from the row centre. Up terminals rise on
+# met1 to a met2 track in the channel above the row, down terminals (gates)
+# drop to the channel below.
 
 load $cell
 set trunk_x0 1.0
@@ -181,6 +176,14 @@ set trunk_pitch 1.0
 set row_x0 24.0
 set gap 1.0
 set well_gap 4.0
+
+proc row_tap {type net} {
+    upvar x x devices devices up up
+    set x [expr {$x + 0.145}]
+    lappend devices [list tap $type $x]
+    lappend up [list $net $x 1.0]
+    set x [expr {$x + 0.145}]
+}
 
 set placed {}
 foreach row $rows {
@@ -194,10 +197,8 @@ foreach row $rows {
     set bottom 1.0
     foreach item $items {
         if {$item eq "tap"} {
-            set x [expr {$x + 0.145}]
-            lappend devices [list tap [expr {$well eq "VSS" ? "p" : "n"}] $x]
-            lappend up [list $well $x 1.0]
-            set x [expr {$x + 0.145 + $gap}]
+            row_tap [expr {$well eq "VSS" ? "p" : "n"}] $well
+            set x [expr {$x + $gap}]
             continue
         }
         lassign $item dev type w l s gt d body
@@ -206,10 +207,8 @@ foreach row $rows {
         set sdtop [expr {$w / 2.0 + [dict get $lift $type]}]
         if {$well eq "own"} {
             set left [expr {$x - 1.0}]
-            set x [expr {$x + 0.145}]
-            lappend devices [list tap n $x]
-            lappend up [list $body $x 1.0]
-            set x [expr {$x + 0.145 + $gap}]
+            row_tap n $body
+            set x [expr {$x + $gap}]
         }
         set xc [expr {$x + $l / 2.0 + 0.29}]
         lappend devices [list mos [mos $type $w $l] $xc $type $w $l [expr {$gt eq $d}]]
@@ -219,26 +218,24 @@ foreach row $rows {
         }
         set top [expr {max($top, $sdtop)}]
         set bottom [expr {max($bottom, $w / 2.0 + $goff + 0.115)}]
-        set x [expr {$xc + $l / 2.0 + 0.29}]
+        set x [expr {$xc + $l / 2.0 + 0.29 + $gap}]
         if {$well eq "own"} {
-            set x [expr {$x + $gap + 0.145}]
-            lappend devices [list tap n $x]
-            lappend up [list $body $x 1.0]
-            set x [expr {$x + 0.145}]
+            row_tap n $body
             lappend wells [list $left [expr {$x + 1.0}]]
-            set x [expr {$x + $well_gap}]
+            set x [expr {$x + $well_gap + $gap}]
         }
-        set x [expr {$x + $gap}]
     }
     lappend placed [dict create name $name well $well devices $devices up $up down $down \
         top $top bottom $bottom wells $wells right $x]
 }
 
+# the divider's ring is tapped to VSS from its left side
 set ring_half [expr {($unit_l - 0.16) / 2.0 + 2.725}]
 set pad [expr {($unit_l - 0.16) / 2.0 + 2.0}]
 set nunits [llength $units]
-set div_xc [expr {$row_x0 + 1.5 + ($nunits - 1) / 2.0 * $unit_pitch + 1.27}]
-set up [list [list VSS [expr {$div_xc - ($nunits - 1) / 2.0 * $unit_pitch - 1.27}] [expr {$ring_half - 2.0}]]]
+set span [expr {($nunits - 1) / 2.0 * $unit_pitch + 1.27}]
+set div_xc [expr {$row_x0 + 1.5 + $span}]
+set up [list [list VSS [expr {$div_xc - $span}] [expr {$ring_half - 2.0}]]]
 set down {}
 for {set u 0} {$u < $nunits} {incr u} {
     set xu [expr {$div_xc + ($u - ($nunits - 1) / 2.0) * $unit_pitch}]
@@ -246,9 +243,11 @@ for {set u 0} {$u < $nunits} {incr u} {
     lappend down [list [lindex $units $u 1] $xu [expr {-$pad}]]
 }
 lappend placed [dict create name divider well VSS devices [list [list divider $div_xc]] up $up down $down \
-    top [expr {$ring_half + 0.2}] bottom [expr {$ring_half + 0.2}] wells {} right [expr {$div_xc + $nunits * $unit_pitch / 2.0 + 2.0}]]
+    top [expr {$ring_half + 0.2}] bottom [expr {$ring_half + 0.2}] wells {} right [expr {$div_xc + $span + 2.0}]]
 
-# tracks: one for each net in each channel
+# channels and trunks
+# Each channel has one track for each of its nets. A net in more than one
+# channel, or on a MIM plate, also gets a met3 trunk at the left.
 
 set track_pitch 0.7
 set track_first 0.9
@@ -256,7 +255,7 @@ set track_first 0.9
 proc nets_of {terms} {
     set nets {}
     foreach t [lsort -real -index 1 $terms] {
-        if {[lsearch -exact $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}
+        if {[lindex $t 0] ni $nets} {lappend nets [lindex $t 0]}
     }
     return $nets
 }
@@ -270,24 +269,20 @@ foreach row $placed {
     }
 }
 
-# the MIM plates reach the rest only through trunks
 set mim_nets {VPP VL cmid zm}
-set trunk_nets {}
-dict for {net chans} $channels {
-    if {[llength $chans] > 1 || $net in $mim_nets} {lappend trunk_nets $net}
-}
 set trunk_x {}
-set k 0
-foreach net $trunk_nets {
-    dict set trunk_x $net [expr {$trunk_x0 + $k * $trunk_pitch}]
-    incr k
+dict for {net chans} $channels {
+    if {[llength $chans] > 1 || $net in $mim_nets} {
+        dict set trunk_x $net [expr {$trunk_x0 + [dict size $trunk_x] * $trunk_pitch}]
+    }
 }
 
-# second pass: rows from the top down
+# rows, from the top down
 
 set y 0.0
 set tracks {}
 set well_boxes {}
+set vpp_well {}
 foreach row $placed {
     set nup [llength [nets_of [dict get $row up]]]
     set ndown [llength [nets_of [dict get $row down]]]
@@ -302,15 +297,15 @@ foreach row $placed {
                 lassign $d - name xc type w l diode
                 place $name $xc $yc
                 if {$diode} {
+                    # strap from the bottom gate contact to the drain
                     set goff [expr {[dict get $gate_offset $type] - [dict get $lift $type]}]
                     rect m1 $xc [expr {$yc - $w / 2.0 - $goff - 0.115}] \
                         [expr {$xc + ($l + 0.29) / 2.0 + 0.115}] [expr {$yc - $w / 2.0 + [dict get $lift $type] + 0.1}]
                 }
             }
             divider {
-                set name [devcell rail_reg_res_unit_array sky130_fd_pr__res_high_po_1p41 \
-                    [list l $unit_l nx $nunits guard 1 viagl 100]]
-                place $name [lindex $d 1] $yc
+                place [devcell rail_reg_res_array sky130_fd_pr__res_high_po_1p41 \
+                    [list l $unit_l nx $nunits guard 1 viagl 100]] [lindex $d 1] $yc
             }
         }
     }
@@ -318,7 +313,7 @@ foreach row $placed {
         lappend well_boxes [list [lindex $w 0] [expr {$yc - 2.0}] [lindex $w 1] [expr {$yc + 2.0}]]
     }
     if {[dict get $row well] eq "VPP"} {
-        lappend vpp_well [expr {$ytop + 1.0}] [expr {$ybot - 0.5}] [dict get $row right]
+        lappend vpp_well [list [expr {$ytop + 1.0}] [expr {$ybot - 0.5}] [dict get $row right]]
     }
 
     foreach side {up down} sign {1 -1} edge [list $ytop $ybot] {
@@ -329,8 +324,7 @@ foreach row $placed {
             foreach t [dict get $row $side] {
                 lassign $t tnet xt dy
                 if {$tnet ne $net} continue
-                set y0 [expr {$yc + $dy - $sign * 0.1}]
-                rect m1 [expr {$xt - 0.13}] $y0 [expr {$xt + 0.13}] $yt
+                rect m1 [expr {$xt - 0.13}] [expr {$yc + $dy - $sign * 0.1}] [expr {$xt + 0.13}] $yt
                 via 1 $xt $yt
                 lappend xs $xt
             }
@@ -338,91 +332,82 @@ foreach row $placed {
                 lappend xs [dict get $trunk_x $net]
                 via 2 [dict get $trunk_x $net] $yt
             }
-            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yt - 0.15}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yt + 0.15}]
-            dict lappend tracks $net [list [tcl::mathfunc::min {*}$xs] $yt]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            rect m2 [expr {$x1 - 0.25}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yt + 0.15}]
+            dict lappend tracks $net [list $x1 $yt]
             incr k
         }
-        if {$side eq "up"} {set y_lowest [expr {$ybot - $track_first - ($ndown - 1) * $track_pitch}]}
     }
-    set y [expr {$y_lowest - 1.5}]
+    set y [expr {$ybot - $track_first - ($ndown - 1) * $track_pitch - 1.5}]
     if {[dict get $row well] ne "VPP"} {set y [expr {$y - 1.5}]}
 }
-set y_block_bottom $y
 
 # wells
 
-set tops {}
-set bots {}
-set rights {}
-foreach {t b r} $vpp_well {lappend tops $t; lappend bots $b; lappend rights $r}
-rect nwell [expr {$row_x0 - 1.0}] [tcl::mathfunc::max {*}$tops] [tcl::mathfunc::max {*}$rights] [tcl::mathfunc::min {*}$bots]
+set tops [lmap w $vpp_well {lindex $w 0}]
+set bottoms [lmap w $vpp_well {lindex $w 1}]
+set rights [lmap w $vpp_well {lindex $w 2}]
+rect nwell [expr {$row_x0 - 1.0}] [tcl::mathfunc::max {*}$tops] [tcl::mathfunc::max {*}$rights] [tcl::mathfunc::min {*}$bottoms]
 foreach w $well_boxes {rect nwell {*}$w}
 
-# MIM array: columns of units from the generator, CO on the left
+# MIM array: columns of units, CO on the left, CMA and CMB on the right
 
 set mim_x0 [expr {[tcl::mathfunc::max {*}[lmap r $placed {dict get $r right}]] + 8.0}]
 set mim_pitch 33.06
-set mim_top -2.0
-set columns {
-    {CO 4} {CO 4} {CO 3} {CMA 4} {CMB 4}
-}
+set mim_half 15.93
+set mim_yc -64.6
+set columns {{CO 4} {CO 4} {CO 3} {CMA 4} {CMB 4}}
 set c 0
 foreach col $columns {
     lassign $col dev ny
-    set name [devcell rail_reg_mim_$ny sky130_fd_pr__cap_mim_m3_1 [list w 30 l 30 nx 1 ny $ny]]
-    set xc [expr {$mim_x0 + 15.93 + $c * $mim_pitch}]
-    set yc [expr {$mim_top - 62.6}]
-    place $name $xc $yc
-    dict set mim_col $c [list $dev $xc $yc $ny]
+    set xc [expr {$mim_x0 + $mim_half + $c * $mim_pitch}]
+    place [devcell rail_reg_mim_$ny sky130_fd_pr__cap_mim_m3_1 [list w 30 l 30 nx 1 ny $ny]] $xc $mim_yc
+    lappend mim_cols [list $dev $xc]
     incr c
 }
-set mim_yc [expr {$mim_top - 62.6}]
 
 # bottom plates of CO and CMA joined on met3
-for {set c 0} {$c < 3} {incr c} {
-    set xr [expr {[lindex [dict get $mim_col $c] 1] + 15.93}]
-    rect m3 [expr {$xr - 0.5}] [expr {$mim_yc - 45.0}] [expr {$xr + $mim_pitch - 31.86 + 0.5}] [expr {$mim_yc + 45.0}]
+foreach col [lrange $mim_cols 0 2] {
+    set xr [expr {[lindex $col 1] + $mim_half}]
+    rect m3 [expr {$xr - 0.5}] [expr {$mim_yc - 45.0}] [expr {$xr + $mim_pitch - 2 * $mim_half + 0.5}] [expr {$mim_yc + 45.0}]
 }
 
-# met5 straps to the trunks
-set strap(VPP) [expr {$mim_yc + 40.0}]
-set strap(cmid) [expr {$mim_yc + 10.0}]
-set strap(VL) [expr {$mim_yc - 20.0}]
-set strap(zm) [expr {$mim_yc - 40.0}]
-set strap_right {}
-dict for {c col} $mim_col {
+# met5 straps from the plates to the trunks
+set strap [dict create VPP [expr {$mim_yc + 40.0}] cmid [expr {$mim_yc + 10.0}] \
+    VL [expr {$mim_yc - 20.0}] zm [expr {$mim_yc - 40.0}]]
+foreach col $mim_cols {
     lassign $col dev xc
-    switch $dev {
-        CO {via 4 [expr {$xc - 5.0}] $strap(VPP); dict set strap_right VPP [expr {$xc - 5.0}]}
-        CMA - CMB {via 4 [expr {$xc - 5.0}] $strap(cmid); dict set strap_right cmid [expr {$xc - 5.0}]}
-    }
+    set net [expr {$dev eq "CO" ? "VPP" : "cmid"}]
+    via 4 [expr {$xc - 5.0}] [dict get $strap $net]
+    dict set strap_end $net [expr {$xc - 5.0}]
 }
-set x0 [expr {[lindex [dict get $mim_col 0] 1] - 15.93}]
-rect m3 [expr {$x0 - 4.0}] [expr {$strap(VL) - 1.0}] [expr {$x0 + 0.5}] [expr {$strap(VL) + 1.0}]
-via 3 [expr {$x0 - 1.0}] $strap(VL)
-rect m4 [expr {$x0 - 3.4}] [expr {$strap(VL) - 0.8}] [expr {$x0 - 0.6}] [expr {$strap(VL) + 0.8}]
-via 4 [expr {$x0 - 2.6}] $strap(VL)
-dict set strap_right VL [expr {$x0 - 2.6}]
-set x4 [expr {[lindex [dict get $mim_col 4] 1] + 15.43}]
-rect m4 $x4 [expr {$strap(zm) - 0.8}] [expr {$x4 + 3.0}] [expr {$strap(zm) + 0.8}]
-via 4 [expr {$x4 + 2.0}] $strap(zm)
-dict set strap_right zm [expr {$x4 + 2.0}]
+set x0 [expr {[lindex $mim_cols 0 1] - $mim_half}]
+set ys [dict get $strap VL]
+rect m3 [expr {$x0 - 4.0}] [expr {$ys - 1.0}] [expr {$x0 + 0.5}] [expr {$ys + 1.0}]
+rect m4 [expr {$x0 - 3.4}] [expr {$ys - 0.8}] [expr {$x0 - 0.6}] [expr {$ys + 0.8}]
+via 3 [expr {$x0 - 1.0}] $ys
+via 4 [expr {$x0 - 2.6}] $ys
+dict set strap_end VL [expr {$x0 - 2.6}]
+# the generator's bottom plate contact runs up the right edge of each column
+set x4 [expr {[lindex $mim_cols end 1] + 15.43}]
+set ys [dict get $strap zm]
+rect m4 $x4 [expr {$ys - 0.8}] [expr {$x4 + 3.0}] [expr {$ys + 0.8}]
+via 4 [expr {$x4 + 2.0}] $ys
+dict set strap_end zm [expr {$x4 + 2.0}]
 
 foreach net $mim_nets {
     set xt [dict get $trunk_x $net]
-    set ys $strap($net)
-    via 3 $xt $ys
+    set ys [dict get $strap $net]
     rect m4 [expr {$xt - 0.3}] [expr {$ys - 0.8}] [expr {$xt + 1.6}] [expr {$ys + 0.8}]
+    via 3 $xt $ys
     via 4 [expr {$xt + 0.9}] $ys
-    rect m5 [expr {$xt + 0.1}] [expr {$ys - 0.8}] [expr {[dict get $strap_right $net] + 0.8}] [expr {$ys + 0.8}]
+    rect m5 [expr {$xt + 0.1}] [expr {$ys - 0.8}] [expr {[dict get $strap_end $net] + 0.8}] [expr {$ys + 0.8}]
     dict lappend tracks $net [list $xt $ys]
 }
 
 # trunks
 
-foreach net $trunk_nets {
-    set xt [dict get $trunk_x $net]
+dict for {net xt} $trunk_x {
     set ys [lmap t [dict get $tracks $net] {lindex $t 1}]
     rect m3 [expr {$xt - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
         [expr {$xt + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
@@ -430,32 +415,27 @@ foreach net $trunk_nets {
 
 foreach c $cuts {rect {*}$c}
 
-# labels: ports in the schematic's order, then every internal net
+# labels: ports in the schematic's order, then every internal net, each on
+# its trunk or else on its first track
 
 set ports {VPP VSS VDD en VA VB vbp VL ao sg}
-set index 0
 dict for {net where} $tracks {
     if {[dict exists $trunk_x $net]} {
-        set xt [dict get $trunk_x $net]
         set ys [lmap t $where {lindex $t 1}]
-        set at [list $xt [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}] m3]
+        set at [list [dict get $trunk_x $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}] m3]
     } else {
         lassign [lindex $where 0] xt yt
         set at [list [expr {$xt + 0.2}] $yt m2]
     }
     dict set label_at $net $at
 }
-foreach net $ports {
+set index 0
+foreach net [concat $ports [lsort [dict keys $label_at]]] {
+    if {$index >= [llength $ports] && $net in $ports} continue
     lassign [dict get $label_at $net] x y layer
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $net c $layer
-    port make [incr index]
-}
-dict for {net at} $label_at {
-    if {$net in $ports} continue
-    lassign $at x y layer
-    box [g $x]um [g $y]um [g $x]um [g $y]um
-    label $net c $layer
+    if {[incr index] <= [llength $ports]} {port make $index}
 }
 
 select top cell
