@@ -416,13 +416,13 @@ dict for {net xt} $trunk_x {
 foreach c $cuts {rect {*}$c}
 
 # labels: ports in the schematic's order, then every internal net, each on
-# its trunk or else on its first track
+# its trunk just above the top via or else on its first track beside a via
 
 set ports {VPP VSS VDD en VA VB vbp VL ao sg}
 dict for {net where} $tracks {
     if {[dict exists $trunk_x $net]} {
         set ys [lmap t $where {lindex $t 1}]
-        set at [list [dict get $trunk_x $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}] m3]
+        set at [list [dict get $trunk_x $net] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] m3]
     } else {
         lassign [lindex $where 0] xt yt
         set at [list [expr {$xt + 0.2}] $yt m2]
