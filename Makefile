@@ -1,11 +1,16 @@
-# snapfuse build: xschem netlists, fuse model, logic
+# snapfuse build: xschem netlists, fuse model, logic, layouts
 SHELL := /bin/bash
 CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# an interpreter with the klayout module
+PYTHON_EXE ?= python3
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
+BLOCK_CONFIGS := signoff/rail_reg.toml
 
-.PHONY: all netlists osdi layout test signoff sim clean
+.PHONY: all netlists osdi layout layout-plot test signoff sim clean
 all: netlists osdi cosim layout
 
 netlists: $(NETLISTS)
@@ -22,18 +27,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-# drawn blocks: each script writes its GDS and leaves its log beside it
-LAYOUTS := rail_reg
-GDS := $(LAYOUTS:%=build/layout/%.gds)
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-layout: $(GDS)
+layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+layout-plot: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga
@@ -41,6 +46,7 @@ $(OSDI): veriloga/efuse.va
 
 test: all
 	python3 -m pytest -q tests
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	cat signoff/pending
 
