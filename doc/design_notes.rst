@@ -83,13 +83,6 @@ Comparisons in ngspice control scripts
 Layout
 ------
 
-rail_reg divider units could not be drawn at W 1 um
-   The kit's Magic generator draws res_high_po only at its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
-   Magic extracts such a unit as res_high_po_1p41 and its like, which LVS does not equate with a W 1 um
-   res_high_po. R4, R5 and RZ are now 32 equal res_high_po_1p41 units of L 62.6 um. A plain ngspice operating point
-   on the kit's tt models at 27 C gave 14.658 kOhm for the new unit and 14.653 kOhm for the old one, so the divider
-   current and the Miller zero keep their values, and the wider unit matches better.
-
 rail_reg diode-connected devices open in LVS
    Without a top gate contact the kit's MOS generator lifts the channel above the cell's origin, by 0.18 um for the
    pfet_g5v0d10v5 and 0.155 um for the nfet_g5v0d10v5. The met1 straps from the bottom gate contact to the drain

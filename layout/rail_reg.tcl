@@ -143,8 +143,13 @@ set rows {
 
 # divider: R5 and R4 interleaved as ABBA, RZ beside them, dummies at the ends
 
-set unit_l 62.6
-set unit_pitch 1.89
+# The kit has no generator for W 1 um. The 0p69 one draws any width passed to
+# its draw procedure; only its parameter check, not called here, clamps it.
+set unit_w 1.0
+set unit_l 45
+set unit_pitch [expr {$unit_w + 0.48}]
+# guard ring centre beyond the outer units
+set ring_gap [expr {$unit_w / 2.0 + 0.48 + 0.085}]
 
 # top and bottom nets of unit k of a chain of n units in series
 proc chain {prefix k n first last} {
@@ -233,7 +238,7 @@ foreach row $rows {
 set ring_half [expr {($unit_l - 0.16) / 2.0 + 2.725}]
 set pad [expr {($unit_l - 0.16) / 2.0 + 2.0}]
 set nunits [llength $units]
-set span [expr {($nunits - 1) / 2.0 * $unit_pitch + 1.27}]
+set span [expr {($nunits - 1) / 2.0 * $unit_pitch + $ring_gap}]
 set div_xc [expr {$row_x0 + 1.5 + $span}]
 set up [list [list VSS [expr {$div_xc - $span}] [expr {$ring_half - 2.0}]]]
 set down {}
@@ -304,8 +309,8 @@ foreach row $placed {
                 }
             }
             divider {
-                place [devcell rail_reg_res_array sky130_fd_pr__res_high_po_1p41 \
-                    [list l $unit_l nx $nunits guard 1 viagl 100]] [lindex $d 1] $yc
+                place [devcell rail_reg_res_array sky130_fd_pr__res_high_po_0p69 \
+                    [list w $unit_w l $unit_l nx $nunits guard 1 viagl 100]] [lindex $d 1] $yc
             }
         }
     }

@@ -178,18 +178,20 @@ C {lab_pin.sym} 380 820 0 0 {name=l36 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 850 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 820 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {cuts the sink without VDD} 490 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 -800 0 0 {name=RZ_1
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 740 -800 0 0 {name=RZ_1
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 740 -830 0 1 {name=l39 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 740 -770 0 1 {name=l40 sig_type=std_logic lab=rz_1}
 C {lab_pin.sym} 720 -800 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {miller zero} 780 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 -620 0 0 {name=RZ_2
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 740 -620 0 0 {name=RZ_2
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 740 -650 0 1 {name=l42 sig_type=std_logic lab=rz_1}
@@ -484,270 +486,300 @@ C {lab_pin.sym} 1060 -620 0 0 {name=l80 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1100 -590 0 1 {name=l81 sig_type=std_logic lab=bd}
 C {lab_pin.sym} 1100 -620 0 1 {name=l82 sig_type=std_logic lab=VPP}
 T {about 1/20 of the reference} 1170 -590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 -440 0 0 {name=R5_1
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 -440 0 0 {name=R5_1
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 -470 0 1 {name=l83 sig_type=std_logic lab=VPP}
 C {lab_pin.sym} 1080 -410 0 1 {name=l84 sig_type=std_logic lab=r5_1}
 C {lab_pin.sym} 1060 -440 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {fifteen units, VPP to VC} 1120 -430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 -260 0 0 {name=R5_2
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 -260 0 0 {name=R5_2
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 -290 0 1 {name=l86 sig_type=std_logic lab=r5_1}
 C {lab_pin.sym} 1080 -230 0 1 {name=l87 sig_type=std_logic lab=r5_2}
 C {lab_pin.sym} 1060 -260 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {unit 2 of 15} 1120 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 -80 0 0 {name=R5_3
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 -80 0 0 {name=R5_3
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 -110 0 1 {name=l89 sig_type=std_logic lab=r5_2}
 C {lab_pin.sym} 1080 -50 0 1 {name=l90 sig_type=std_logic lab=r5_3}
 C {lab_pin.sym} 1060 -80 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {unit 3 of 15} 1120 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 100 0 0 {name=R5_4
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 100 0 0 {name=R5_4
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 70 0 1 {name=l92 sig_type=std_logic lab=r5_3}
 C {lab_pin.sym} 1080 130 0 1 {name=l93 sig_type=std_logic lab=r5_4}
 C {lab_pin.sym} 1060 100 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {unit 4 of 15} 1120 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 280 0 0 {name=R5_5
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 280 0 0 {name=R5_5
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 250 0 1 {name=l95 sig_type=std_logic lab=r5_4}
 C {lab_pin.sym} 1080 310 0 1 {name=l96 sig_type=std_logic lab=r5_5}
 C {lab_pin.sym} 1060 280 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {unit 5 of 15} 1120 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 460 0 0 {name=R5_6
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 460 0 0 {name=R5_6
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 430 0 1 {name=l98 sig_type=std_logic lab=r5_5}
 C {lab_pin.sym} 1080 490 0 1 {name=l99 sig_type=std_logic lab=r5_6}
 C {lab_pin.sym} 1060 460 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {unit 6 of 15} 1120 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 640 0 0 {name=R5_7
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 640 0 0 {name=R5_7
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 610 0 1 {name=l101 sig_type=std_logic lab=r5_6}
 C {lab_pin.sym} 1080 670 0 1 {name=l102 sig_type=std_logic lab=r5_7}
 C {lab_pin.sym} 1060 640 0 0 {name=l103 sig_type=std_logic lab=VSS}
 T {unit 7 of 15} 1120 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1080 820 0 0 {name=R5_8
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1080 820 0 0 {name=R5_8
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1080 790 0 1 {name=l104 sig_type=std_logic lab=r5_7}
 C {lab_pin.sym} 1080 850 0 1 {name=l105 sig_type=std_logic lab=r5_8}
 C {lab_pin.sym} 1060 820 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {unit 8 of 15} 1120 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -800 0 0 {name=R5_9
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 -800 0 0 {name=R5_9
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 -830 0 1 {name=l107 sig_type=std_logic lab=r5_8}
 C {lab_pin.sym} 1420 -770 0 1 {name=l108 sig_type=std_logic lab=r5_9}
 C {lab_pin.sym} 1400 -800 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {unit 9 of 15} 1460 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -620 0 0 {name=R5_10
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 -620 0 0 {name=R5_10
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 -650 0 1 {name=l110 sig_type=std_logic lab=r5_9}
 C {lab_pin.sym} 1420 -590 0 1 {name=l111 sig_type=std_logic lab=r5_10}
 C {lab_pin.sym} 1400 -620 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {unit 10 of 15} 1460 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -440 0 0 {name=R5_11
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 -440 0 0 {name=R5_11
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 -470 0 1 {name=l113 sig_type=std_logic lab=r5_10}
 C {lab_pin.sym} 1420 -410 0 1 {name=l114 sig_type=std_logic lab=r5_11}
 C {lab_pin.sym} 1400 -440 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {unit 11 of 15} 1460 -430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -260 0 0 {name=R5_12
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 -260 0 0 {name=R5_12
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 -290 0 1 {name=l116 sig_type=std_logic lab=r5_11}
 C {lab_pin.sym} 1420 -230 0 1 {name=l117 sig_type=std_logic lab=r5_12}
 C {lab_pin.sym} 1400 -260 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {unit 12 of 15} 1460 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -80 0 0 {name=R5_13
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 -80 0 0 {name=R5_13
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 -110 0 1 {name=l119 sig_type=std_logic lab=r5_12}
 C {lab_pin.sym} 1420 -50 0 1 {name=l120 sig_type=std_logic lab=r5_13}
 C {lab_pin.sym} 1400 -80 0 0 {name=l121 sig_type=std_logic lab=VSS}
 T {unit 13 of 15} 1460 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 100 0 0 {name=R5_14
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 100 0 0 {name=R5_14
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 70 0 1 {name=l122 sig_type=std_logic lab=r5_13}
 C {lab_pin.sym} 1420 130 0 1 {name=l123 sig_type=std_logic lab=r5_14}
 C {lab_pin.sym} 1400 100 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {unit 14 of 15} 1460 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 280 0 0 {name=R5_15
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 280 0 0 {name=R5_15
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 250 0 1 {name=l125 sig_type=std_logic lab=r5_14}
 C {lab_pin.sym} 1420 310 0 1 {name=l126 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1400 280 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {unit 15 of 15} 1460 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 460 0 0 {name=R4_1
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 460 0 0 {name=R4_1
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 430 0 1 {name=l128 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1420 490 0 1 {name=l129 sig_type=std_logic lab=r4_1}
 C {lab_pin.sym} 1400 460 0 0 {name=l130 sig_type=std_logic lab=VSS}
 T {fifteen units, VC to VL} 1460 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 640 0 0 {name=R4_2
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 640 0 0 {name=R4_2
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 610 0 1 {name=l131 sig_type=std_logic lab=r4_1}
 C {lab_pin.sym} 1420 670 0 1 {name=l132 sig_type=std_logic lab=r4_2}
 C {lab_pin.sym} 1400 640 0 0 {name=l133 sig_type=std_logic lab=VSS}
 T {unit 2 of 15} 1460 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1420 820 0 0 {name=R4_3
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1420 820 0 0 {name=R4_3
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1420 790 0 1 {name=l134 sig_type=std_logic lab=r4_2}
 C {lab_pin.sym} 1420 850 0 1 {name=l135 sig_type=std_logic lab=r4_3}
 C {lab_pin.sym} 1400 820 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {unit 3 of 15} 1460 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 -800 0 0 {name=R4_4
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 -800 0 0 {name=R4_4
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 -830 0 1 {name=l137 sig_type=std_logic lab=r4_3}
 C {lab_pin.sym} 1760 -770 0 1 {name=l138 sig_type=std_logic lab=r4_4}
 C {lab_pin.sym} 1740 -800 0 0 {name=l139 sig_type=std_logic lab=VSS}
 T {unit 4 of 15} 1800 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 -620 0 0 {name=R4_5
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 -620 0 0 {name=R4_5
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 -650 0 1 {name=l140 sig_type=std_logic lab=r4_4}
 C {lab_pin.sym} 1760 -590 0 1 {name=l141 sig_type=std_logic lab=r4_5}
 C {lab_pin.sym} 1740 -620 0 0 {name=l142 sig_type=std_logic lab=VSS}
 T {unit 5 of 15} 1800 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 -440 0 0 {name=R4_6
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 -440 0 0 {name=R4_6
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 -470 0 1 {name=l143 sig_type=std_logic lab=r4_5}
 C {lab_pin.sym} 1760 -410 0 1 {name=l144 sig_type=std_logic lab=r4_6}
 C {lab_pin.sym} 1740 -440 0 0 {name=l145 sig_type=std_logic lab=VSS}
 T {unit 6 of 15} 1800 -430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 -260 0 0 {name=R4_7
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 -260 0 0 {name=R4_7
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 -290 0 1 {name=l146 sig_type=std_logic lab=r4_6}
 C {lab_pin.sym} 1760 -230 0 1 {name=l147 sig_type=std_logic lab=r4_7}
 C {lab_pin.sym} 1740 -260 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {unit 7 of 15} 1800 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 -80 0 0 {name=R4_8
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 -80 0 0 {name=R4_8
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 -110 0 1 {name=l149 sig_type=std_logic lab=r4_7}
 C {lab_pin.sym} 1760 -50 0 1 {name=l150 sig_type=std_logic lab=r4_8}
 C {lab_pin.sym} 1740 -80 0 0 {name=l151 sig_type=std_logic lab=VSS}
 T {unit 8 of 15} 1800 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 100 0 0 {name=R4_9
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 100 0 0 {name=R4_9
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 70 0 1 {name=l152 sig_type=std_logic lab=r4_8}
 C {lab_pin.sym} 1760 130 0 1 {name=l153 sig_type=std_logic lab=r4_9}
 C {lab_pin.sym} 1740 100 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {unit 9 of 15} 1800 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 280 0 0 {name=R4_10
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 280 0 0 {name=R4_10
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 250 0 1 {name=l155 sig_type=std_logic lab=r4_9}
 C {lab_pin.sym} 1760 310 0 1 {name=l156 sig_type=std_logic lab=r4_10}
 C {lab_pin.sym} 1740 280 0 0 {name=l157 sig_type=std_logic lab=VSS}
 T {unit 10 of 15} 1800 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 460 0 0 {name=R4_11
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 460 0 0 {name=R4_11
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 430 0 1 {name=l158 sig_type=std_logic lab=r4_10}
 C {lab_pin.sym} 1760 490 0 1 {name=l159 sig_type=std_logic lab=r4_11}
 C {lab_pin.sym} 1740 460 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {unit 11 of 15} 1800 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 640 0 0 {name=R4_12
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 640 0 0 {name=R4_12
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 610 0 1 {name=l161 sig_type=std_logic lab=r4_11}
 C {lab_pin.sym} 1760 670 0 1 {name=l162 sig_type=std_logic lab=r4_12}
 C {lab_pin.sym} 1740 640 0 0 {name=l163 sig_type=std_logic lab=VSS}
 T {unit 12 of 15} 1800 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 820 0 0 {name=R4_13
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 1760 820 0 0 {name=R4_13
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1760 790 0 1 {name=l164 sig_type=std_logic lab=r4_12}
 C {lab_pin.sym} 1760 850 0 1 {name=l165 sig_type=std_logic lab=r4_13}
 C {lab_pin.sym} 1740 820 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {unit 13 of 15} 1800 830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -800 0 0 {name=R4_14
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 2100 -800 0 0 {name=R4_14
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2100 -830 0 1 {name=l167 sig_type=std_logic lab=r4_13}
 C {lab_pin.sym} 2100 -770 0 1 {name=l168 sig_type=std_logic lab=r4_14}
 C {lab_pin.sym} 2080 -800 0 0 {name=l169 sig_type=std_logic lab=VSS}
 T {unit 14 of 15} 2140 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -620 0 0 {name=R4_15
-L=62.6
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po.sym} 2100 -620 0 0 {name=R4_15
+W=1
+L=45
+model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2100 -650 0 1 {name=l170 sig_type=std_logic lab=r4_14}
