@@ -1,5 +1,3 @@
-# rail_reg layout, drawn with the kit's device generators
-
 set cell rail_reg
 file mkdir build/layout
 cd build/layout
@@ -46,8 +44,8 @@ proc tap {type x y} {
 
 # device cells
 
-# The generator draws at the origin of the cell being edited, so each device
-# size gets a cell of its own, placed by its origin.
+# the generator draws at the origin of the cell being edited, so each device
+# size gets a cell of its own, placed by its origin
 proc devcell {name generator params} {
     global cell
     if {[lsearch [cellname list allcells] $name] < 0} {
@@ -69,15 +67,16 @@ proc mos {type w l} {
         [list w $w l $l nf 1 guard 0 topc 0 botc 1]
 }
 
-# Gate contact centre below the channel edge. With no top contact the
-# generator also lifts the channel above the cell origin.
+# gate contact centre below the channel edge, and the lift of the channel
+# above the cell origin that the generator adds when there is no top contact
 set gate_offset {p 0.32 n 0.275}
 set lift {p 0.18 n 0.155}
 
 # placement
-# Rows run from the top down as {name well items}. An item is a tap or
-# {name type w l source gate drain ?body?}. In a row of well own, each device
-# has an n-well of its own, tapped to its body on both sides.
+# rows run from the top down as {name well items}, and an item is a tap or
+# {name type w l source gate drain ?body?}
+# in a row of well own, each device has an n-well of its own, tapped to its
+# body on both sides
 
 set rows {
     {amp VPP {
@@ -143,8 +142,8 @@ set rows {
 
 # divider: R5 and R4 interleaved as ABBA, RZ beside them, dummies at the ends
 
-# The kit has no generator for W 1 um. The 0p69 one draws any width passed to
-# its draw procedure; only its parameter check, not called here, clamps it.
+# the kit has no generator for W 1 um, but the 0p69 one draws any width passed
+# to its draw procedure, and only its parameter check, not called here, clamps it
 set unit_w 1.0
 set unit_l 45
 set unit_pitch [expr {$unit_w + 0.48}]
@@ -171,9 +170,9 @@ for {set p 0} {$p < 30} {incr p} {
 lappend units {VSS VSS} [chain rz 1 2 sg zm] [chain rz 2 2 sg zm] {VSS VSS}
 
 # x positions and terminals
-# A terminal is {net x dy}, with dy from the row centre. Up terminals rise on
-# met1 to a met2 track in the channel above the row, down terminals (gates)
-# drop to the channel below.
+# a terminal is {net x dy}, with dy from the row centre
+# up terminals rise on met1 to a met2 track in the channel above the row, and
+# down terminals (gates) drop to the channel below
 
 load $cell
 set trunk_x0 1.0
@@ -251,8 +250,8 @@ lappend placed [dict create name divider well VSS devices [list [list divider $d
     top [expr {$ring_half + 0.2}] bottom [expr {$ring_half + 0.2}] wells {} right [expr {$div_xc + $span + 2.0}]]
 
 # channels and trunks
-# Each channel has one track for each of its nets. A net in more than one
-# channel, or on a MIM plate, also gets a met3 trunk at the left.
+# each channel has one track for each of its nets, and a net in more than one
+# channel, or on a MIM plate, also gets a met3 trunk at the left
 
 set track_pitch 0.7
 set track_first 0.9
