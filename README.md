@@ -119,7 +119,8 @@ doc/row_tt.png:
     make row
 
 The second runs every test: the pytest suite (fuse model, measurement library, stability post-processing), then
-`signoff run signoff/snapfuse.toml` on the whole configuration, then it prints `signoff/pending`:
+`signoff run` on each drawn block's own configuration (signoff/rail_reg.toml) and on the whole configuration
+signoff/snapfuse.toml, then it prints `signoff/pending`:
 
     make test
 
