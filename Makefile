@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
-BLOCK_CONFIGS := signoff/bias_gen.toml
+BLOCK_CONFIGS := signoff/bias_gen.toml signoff/rail_reg.toml
 
 .PHONY: all netlists osdi layout layout-plot test signoff sim clean
 all: netlists osdi cosim layout
@@ -35,8 +35,10 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
-layout-plot: build/layout/bias_gen.gds
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/bias_gen_layout.png
+layout-plot: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga

@@ -90,3 +90,15 @@ bias_gen failed DRC with its guard rings abutted
    rings now stand 0.8 um apart, and one painted met1 strip runs along the bottom of each group of rings. The
    violations were reported by both decks in ``signoff run signoff/bias_gen.toml --only drc,lvs``, and the layout
    has passed both since.
+
+rail_reg diode-connected devices open in LVS
+   Without a top gate contact the kit's MOS generator lifts the channel above the cell's origin, by 0.18 um for the
+   pfet_g5v0d10v5 and 0.155 um for the nfet_g5v0d10v5. The met1 straps from the bottom gate contact to the drain
+   stopped short of the drain strips, so ``signoff extract signoff/rail_reg.toml`` found every diode, and the
+   dummies, with a floating gate. The script now adds the lift.
+
+rail_reg latch-up spacing
+   Magic's full rules in ``signoff run signoff/rail_reg.toml --only drc`` reported LU.3 on the midpoint stack
+   devices, whose 20 um channels put the far diffusion more than 15 um from their one n-well tap, and LU.2 in the
+   middle of the NMOS mirror group. Each stack device now has a tap on both sides, and the mirror group a tap at its
+   centre.

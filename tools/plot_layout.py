@@ -1,4 +1,4 @@
-"""Draw a block's GDS as a PNG with the kit's layer colours (make layout-plot writes doc/bias_gen_layout.png)."""
+"""Draw a block's GDS as a PNG with the kit's layer colours (make layout-plot writes doc/bias_gen_layout.png and doc/rail_reg_layout.png)."""
 import argparse
 import os
 import sys
