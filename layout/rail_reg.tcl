@@ -167,7 +167,9 @@ for {set p 0} {$p < 30} {incr p} {
         lappend units [chain r4 [incr b] 15 vc VL]
     }
 }
-lappend units {VSS VSS} [chain rz 1 2 sg zm] [chain rz 2 2 sg zm] {VSS VSS}
+lappend units {VSS VSS}
+for {set k 1} {$k <= 4} {incr k} { lappend units [chain rz $k 4 sg zm] }
+lappend units {VSS VSS}
 
 # x positions and terminals
 # a terminal is {net x dy}, with dy from the row centre
@@ -360,7 +362,7 @@ set mim_x0 [expr {[tcl::mathfunc::max {*}[lmap r $placed {dict get $r right}]] +
 set mim_pitch 33.06
 set mim_half 15.93
 set mim_yc -64.6
-set columns {{CO 4} {CO 4} {CO 3} {CMA 4} {CMB 4}}
+set columns {{CO 4} {CO 4} {CO 3} {CMA 3} {CMB 3}}
 set c 0
 foreach col $columns {
     lassign $col dev ny
