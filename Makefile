@@ -79,3 +79,34 @@ ROW_RUN := build/signoff/snapfuse.sim.row/spec/row/tt
 row: all
 	signoff sim $(CONFIG) row --corner tt
 	python3 tools/plot_row.py $(ROW_RUN)/row_waves.txt doc/row_tt.png
+
+# shortest benches once at the crossings, outside CI; a missed row is a result, a run error fails the target
+.PHONY: crossings crossing-runs
+CROSSING_JOBS ?= 4
+CROSSINGS := ss_cold_vmax ff_hot_vmin ss_rc_low ff_rc_high
+READ_CROSSINGS := $(CROSSINGS) sf_cold sf_hot fs_cold fs_hot
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),bias_gen.bias_offset.$(corner) rail_reg.rail_ratio.$(corner) \
+  snapfuse.pulse.$(corner) snapfuse.program.$(corner) snapfuse.startup.$(corner) snapfuse.drive.$(corner)) \
+  $(READ_CROSSINGS:%=snapfuse.read.%)
+CROSSING_STAMPS := $(CROSSING_RUNS:%=build/crossings/stamps/%.rc)
+CROSSING_INPUTS := $(NETLISTS) $(OSDI) $(LAYOUTS) $(wildcard crossings/*.toml signoff/*.toml benches/* spice/*.spice)
+
+crossings: all
+	python3 -m pytest -q crossings
+	status=0; $(MAKE) -k -j$(CROSSING_JOBS) crossing-runs || status=1; \
+	python3 crossings/collect.py table build/crossings $(CROSSING_RUNS) \
+	  --rst build/crossings/table.rst --md build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; \
+	if [ $$status -ne 0 ]; then echo "CROSSINGS FAILED: a run errored, see build/crossings/logs"; exit 1; fi
+
+crossing-runs: $(CROSSING_STAMPS)
+
+# a run's name is CONFIG.BENCH.CORNER; signoff sim exits 1 on a missed row, which collect.py tells from an error
+build/crossings/stamps/%.rc: $(CROSSING_INPUTS)
+	@mkdir -p build/crossings/stamps build/crossings/logs
+	@rm -f $@
+	@set -- $(subst ., ,$*); out=build/crossings/$$1/$$2/$$3; echo "crossing $*"; \
+	signoff sim crossings/$$1.toml $$2 --corner $$3 --samples 0 -j 1 --out $$out >build/crossings/logs/$*.log 2>&1; \
+	rc=$$?; \
+	if python3 crossings/collect.py status $$out $$rc 2>>build/crossings/logs/$*.log; then echo $$rc >$@; \
+	else echo "CROSSING RUN ERROR $* (signoff sim exit $$rc)"; tail -5 build/crossings/logs/$*.log; exit 1; fi
