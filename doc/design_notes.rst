@@ -102,3 +102,86 @@ rail_reg latch-up spacing
    devices, whose 20 um channels put the far diffusion more than 15 um from their one n-well tap, and LU.2 in the
    middle of the NMOS mirror group. Each stack device now has a tap on both sides, and the mirror group a tap at its
    centre.
+
+Drive mismatch by block
+-----------------------
+
+The drive's mismatch comes from the two blocks in its loop. The drive is twice VPP - VA, which bias_gen sets, and
+rail_reg multiplies VPP - VA by its ratio of 2, so a ratio error enters the drive multiplied by 2.25 V. Each block was
+run alone with 30 fixed-seed samples at tt on its extracted layout: ``signoff sim signoff/bias_gen.toml bias_offset
+--corner tt --samples 30 --at temp=-40,125`` and the same for rail_reg's rail_ratio. Their rows have no samples key.
+There ``--samples 30`` still runs the 30 samples and prints each figure's spread and sigma, but no row judges them.
+The whole macro's figure comes from ``signoff sim signoff/snapfuse.toml drive --corner tt``, made as two runs with
+``--at temp=-40`` and ``--at temp=125``, with bias_gen and rail_reg extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Block figure, sigma at -40 / 125 C
+     - Drive sigma at -40 C
+     - Drive sigma at 125 C
+   * - bias_gen, VPP - VA at VPP 9.0 V
+     - 7.79 / 7.54 mV
+     - 15.6 mV
+     - 15.1 mV
+   * - rail_reg, (VPP - VL) / (VPP - VA)
+     - 0.00332 / 0.00323
+     - 7.5 mV
+     - 7.3 mV
+   * - root sum of squares
+     -
+     - 17.3 mV
+     - 16.7 mV
+   * - whole macro, vdrv_min / vdrv_max
+     -
+     - 15.0 / 15.1 mV
+     - 13.9 / 14.2 mV
+
+The sum of the blocks and the whole macro agree within the spread that 30 samples allow, about 13 % on each sigma.
+The whole macro's 30 samples ranged from 4.470 to 4.536 V, against the drive limits of 4.365 and 4.635 V. The earlier
+figure of about 18 mV came from the whole-row run on the schematics and lies within the same spread.
+
+Two probe decks split each block's share into its sources: ``crossings/bias_split.sp`` and ``crossings/rail_split.sp``
+are copies of the two block benches with the inner nodes printed, run through ``crossings/bias_split.toml`` and
+``crossings/rail_split.toml`` with ``--samples 30`` at tt, 27 C. Each prints the split at VPP 7.0 V. With the same
+seeds and netlist they draw the same samples as the block benches, whose figures they reproduce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Drive sigma, extracted
+     - Drive sigma, schematic
+   * - bias OTA, VR against VREF (forced node sigma 3.9 mV extracted)
+     - 14.5 mV
+     - 15.5 mV
+   * - string ratio RA / R1
+     - 6.2 mV
+     - 7.2 mV
+   * - bias_gen together
+     - 15.3 mV
+     - 16.2 mV
+   * - error amplifier offset, VC against VA (sigma 3.3 mV extracted)
+     - 6.6 mV
+     - 5.4 mV
+   * - divider ratio (R4 + R5) / R4
+     - 3.0 mV
+     - 2.2 mV
+   * - rail_reg together
+     - 7.4 mV
+     - 6.1 mV
+
+The bias OTA's offset makes about three quarters of the drive's variance. Its sigma of about 4 mV at the forced node
+is twice the budget's 2 mV (6 mV at 3 sigma), and the gain of 3.75 turns it into 14.5 mV of drive. The error
+amplifier's 3.3 mV is also above its budget, and the two resistor ratios together give about 7 mV of drive against
+the budget's 4.7 mV (0.3 % at 3 sigma).
+
+Read margin under mismatch
+--------------------------
+
+The read_mismatch row reads 300 Ohm intact and 5 kOhm blown fuses, pattern 10110010, with VPP present. In ``signoff sim
+signoff/snapfuse.toml read_margin --corner tt`` (30 samples, VDD 1.8 V, VPP 7.0 V, read path on the schematic) every
+sample read every bit right. The latch's differential input at the strobe was 21.4 to 25.6 mV (sigma 1.19 mV) on the
+intact bit of column 0 and 62.4 to 73.6 mV (sigma 2.58 mV) on the blown bit of column 1. The latch's own offset is not
+part of these figures, only of the error count.
