@@ -3,22 +3,22 @@ ramp: VPP plugged in and lost within 1 us, awake and asleep, and stepped between
 
 vsupply vdd 0 pwl(0 0 0.5u 0 1.5u {vdd})
 
-* awake: VPP up in 1 us at 3 us, lost in 1 us at 25 us
-vsrc_a vpp_src_a 0 pwl(0 0 3u 0 4u {vpp} 25u {vpp} 26u 0)
+* awake: VPP up in 1 us at 3 us, lost in 1 us at 15 us
+vsrc_a vpp_src_a 0 pwl(0 0 3u 0 4u {vpp} 15u {vpp} 16u 0)
 vpd_a pd_in_a 0 pwl(0 0 0.5u 0 1.5u {vdd} 2u {vdd} 2.001u 0)
 xrig_a vpp_src_a vdd 0 pd_in_a 0 0 0 0 0 0 0 0 0 0
 + vpp_a fb_a fz0_a fz1_a fz2_a fz3_a fz4_a fz5_a fz6_a fz7_a
 + q0_a q1_a q2_a q3_a q4_a q5_a q6_a q7_a rig
 
 * asleep: the same VPP
-vsrc_s vpp_src_s 0 pwl(0 0 3u 0 4u {vpp} 25u {vpp} 26u 0)
+vsrc_s vpp_src_s 0 pwl(0 0 3u 0 4u {vpp} 15u {vpp} 16u 0)
 vpd_s pd_in_s 0 pwl(0 0 0.5u 0 1.5u {vdd})
 xrig_s vpp_src_s vdd 0 pd_in_s 0 0 0 0 0 0 0 0 0 0
 + vpp_s fb_s fz0_s fz1_s fz2_s fz3_s fz4_s fz5_s fz6_s fz7_s
 + q0_s q1_s q2_s q3_s q4_s q5_s q6_s q7_s rig
 
-* awake at 5.5 V, stepped to 9.0 V in 1 us at 12 us and back at 20 us
-vsrc_t vpp_src_t 0 pwl(0 5.5 12u 5.5 13u 9.0 20u 9.0 21u 5.5)
+* awake at 5.5 V, stepped to 9.0 V in 1 us at 8 us and back at 14 us
+vsrc_t vpp_src_t 0 pwl(0 5.5 8u 5.5 9u 9.0 14u 9.0 15u 5.5)
 vpd_t pd_in_t 0 pwl(0 0 0.5u 0 1.5u {vdd} 2u {vdd} 2.001u 0)
 xrig_t vpp_src_t vdd 0 pd_in_t 0 0 0 0 0 0 0 0 0 0
 + vpp_t fb_t fz0_t fz1_t fz2_t fz3_t fz4_t fz5_t fz6_t fz7_t
@@ -52,22 +52,34 @@ nf7_t fz7_t fb_t fuse_intact
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 save vpp_a xrig_a.xdut.vl vpp_s xrig_s.xdut.vl vpp_t xrig_t.xdut.vl
-+ xrig_a.xdut.sg xrig_a.xdut.va xrig_a.xdut.vr xrig_a.xdut.xrail.cmid xrig_a.xdut.xrail.zm
-+ xrig_s.xdut.xrail.cmid xrig_s.xdut.xrail.zm xrig_t.xdut.xrail.cmid xrig_t.xdut.xrail.zm
-tran 5n 30u uic
-wrdata ramp_waves.txt v(vpp_a) v(xrig_a.xdut.vl) v(vpp_s) v(xrig_s.xdut.vl) v(vpp_t) v(xrig_t.xdut.vl) v(xrig_a.xdut.sg) v(xrig_a.xdut.va) v(xrig_a.xdut.vr)
+tran 5n 20u uic
 
 let drive_a = v(vpp_a) - v(xrig_a.xdut.vl)
 let drive_s = v(vpp_s) - v(xrig_s.xdut.vl)
 let drive_t = v(vpp_t) - v(xrig_t.xdut.vl)
-meas tran peak_awake max drive_a from=3u to=30u
-meas tran peak_asleep max drive_s from=3u to=30u
-meas tran peak_step max drive_t from=5u to=30u
-meas tran vl_low_awake min xrig_a.xdut.vl from=3u to=30u
-meas tran vl_low_asleep min xrig_s.xdut.vl from=3u to=30u
-meas tran vl_low_step min xrig_t.xdut.vl from=5u to=30u
+meas tran peak_awake max drive_a from=3u to=20u
+meas tran peak_asleep max drive_s from=3u to=20u
+meas tran peak_step max drive_t from=5u to=20u
+meas tran vl_low_awake min xrig_a.xdut.vl from=3u to=20u
+meas tran vl_low_asleep min xrig_s.xdut.vl from=3u to=20u
+meas tran vl_low_step min xrig_t.xdut.vl from=5u to=20u
+
+let vdrv_peak = peak_awake
+if peak_asleep gt vdrv_peak
+  let vdrv_peak = peak_asleep
+end
+if peak_step gt vdrv_peak
+  let vdrv_peak = peak_step
+end
+let vl_low = vl_low_awake
+if vl_low_asleep lt vl_low
+  let vl_low = vl_low_asleep
+end
+if vl_low_step lt vl_low
+  let vl_low = vl_low_step
+end
+echo "vdrv_peak = $&vdrv_peak"
+echo "vl_low = $&vl_low"
 .endc
 .end

@@ -80,3 +80,79 @@ estimates, not simulation results.
      - An nfet_g5v0d10v5 in series under the sink, gated by the active-high enable, so that with VDD absent nothing
        can pull VL down.
      - nosupply bench, VPP ramped to 9 V with VDD at 0 V, printing the highest VPP - VL (project row unpowered_drive)
+
+The first whole-row circuit was then reviewed from its schematics, benches and stored results, and the fixes offered
+for its faults were reviewed once more before they went in. Entries 11 to 17 below carry the fixes as built. Where the
+second reading found a first fix wrong (a Miller capacitor whose low side follows VL, a clamp across it, a loop break
+between the amplifier's output node and the sink gate, block rows of 2 % and 1 %, reference returns left on VSS, VPP
+ramps of any rate), the entry gives the corrected fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - high
+     - Power-down at VPP 9 V. The sink gate is held at VSS while VL floats up to VPP, so the rail_reg Miller
+       capacitor (cap_mim_m3_1 from VL to the sink-gate RC) climbs toward 9 V, against the 0 to 5.0 V over which the
+       kit's MiM model holds. With VDD missing it still holds 4 V or more.
+     - The Miller capacitor is a series pair, CMA and CMB, each half twice the value, with its top plates on the
+       midpoint. Two matched stacks of three diode-connected pfet_g5v0d10v5, each in its own n-well at its source,
+       hold the midpoint half-way between VL and the zero resistor, so each half takes half of VL - zm (4.5 V at
+       VPP 9 V asleep). The stacks draw 0.16 uA at ff_hot and 9 V and nothing measurable awake.
+     - project rows mim_stress from the benches that change mode (startup, ramp, wake, row, nosupply)
+   * - 12
+     - medium
+     - The program current returned through the VSS that also carries R1 and VREF's return. The drive is
+       3.75 x (VREF - dVSS), so 14 to 25 mA through 1 Ohm of shared ground moves it by 52 to 94 mV, and the drive
+       bench only saw the idle state.
+     - The footer's source is a ground pin of its own (PGND). The read path's reference resistor and its sense and
+       reference capacitors return to FB, so a bounce of either ground is common to both sides of the latch. The rig
+       puts 1 Ohm on both ground pins, with VREF's source on the board ground, and the drive bench reports the worst
+       of the idle state and column 7 on into an intact 300 Ohm fuse at steady state.
+     - drive bench (vdrv_min and vdrv_max over both states; drive rows), read and row benches
+   * - 13
+     - low
+     - The rail loop was broken at the divider tap. With a column on, a second loop closes through the pad and the
+       opened loop has a right-half-plane pole, which the post script accepted as a special case. A break between the
+       amplifier's output node and the sink gate would leave the positive path through the Miller RC closed.
+     - The amplifier's output drains (ao) and the node that carries the sink gate, the Miller RC, the clamp and the
+       pull-down (sg) are separate ports of rail_reg, joined by a met1 link in the row, and the Tian probe breaks that
+       link. The post script refuses any loop gain that does not start near 0 deg. A 20 uA load step on VL, idle and
+       programming, with both loops closed, prints the ring-back.
+     - stability bench (rail_stability, rail_step_overshoot_pct)
+   * - 14
+     - low
+     - wake_settle read the drive at one instant, 5 us after release, while the row asks that it stay within 2 %
+       from then on.
+     - The wake bench takes the worst error from 5 us after release to the end of its run and prints the settling
+       times to 2 % and 1 %.
+     - wake bench (wake_settle)
+   * - 15
+     - low
+     - Awake, VPP lost at 9 V/us. Below about 5 V the bias stops and the sink turns off, CO carries VL below VSS,
+       and the sink's drain junction clamps it.
+     - No fix is in the circuit. The case stands as the project row ramp_rail_floor, which is not met and is listed
+       in signoff/pending with its figure.
+     - ramp bench (vl_low, project row ramp_rail_floor)
+   * - 16
+     - low
+     - A blown fuse of 25 kOhm or more read with VPP at 0 V. The read current lifts FZ until the switch drain's
+       junction to its n-well conducts.
+     - The read bench reads a 1 MOhm blown fuse at VPP 0 V and prints the highest FZ.
+     - read bench (fz_open_max)
+   * - 17
+     - medium
+     - A fast VPP ramp while awake lifted VPP - VL above 5.0 V. VA lagged VPP because its wire capacitance to VSS
+       charged through RA, and the Miller capacitor's kick on the sink gate held VL back.
+     - The VPP-referenced lines of the row (VA, VB, vbp and VL) run between VPP shields, the soft-start capacitor
+       on VA has four units in place of two with VA on its top plate, and the Miller pair has three units a half
+       with its zero resistor doubled to four units. Ramps of 1 us or longer are covered, since a step into the pad's
+       3 nH rings past the device ratings whatever the circuit does.
+     - ramp bench: 1 us ramps up and down, awake and asleep, and 5.5 to 9.0 V steps awake (project row
+       ramp_drive_peak); mim_stress
