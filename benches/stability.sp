@@ -35,8 +35,8 @@ nf7 fz7 fb fuse_programmed
 * probes across the met1 links above the blocks; the links are opened below, so each loop closes through its probe
 vrail_probe xrig.xdut.sg xrig.xdut.ao dc 0 ac 0
 irail_probe 0 xrig.xdut.ao dc 0 ac 0
-* load step on VL, 20 uA from VPP for 8 us
-iload_rail vpp xrig.xdut.vl dc 0 pulse(0 20u 2u 20n 20n 8u 100u)
+* load step on VL, 20 uA from VPP for 4 us
+iload_rail vpp xrig.xdut.vl dc 0 pulse(0 20u 2u 20n 20n 4u 100u)
 
 vbias_probe xrig.xdut.vrs xrig.xdut.vr dc 0 ac 0
 ibias_probe 0 xrig.xdut.vr dc 0 ac 0
@@ -122,10 +122,10 @@ alter c.xrig.xdut.cvl capacitance = 400f
 * load steps with both loops closed, programming and then idle
 alter r.xrig.xdut.rrail_link resistance = $link_rail_value
 alter r.xrig.xdut.rbias_link resistance = $link_bias_value
-tran 5n 14u
+tran 5n 7u
 wrdata step_program.txt v(vpp) - v(xrig.xdut.vl)
 alter vc7 dc = 0
-tran 5n 14u
+tran 5n 7u
 wrdata step_idle.txt v(vpp) - v(xrig.xdut.vl)
 .endc
 .end

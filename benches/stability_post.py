@@ -11,7 +11,7 @@ from snapfuse_measure import MeasureError, read_wrdata, worst  # noqa: E402
 RAIL_STATES = ("idle", "light", "switch", "heavy")
 STEP_STATES = ("idle", "program")
 STEP_ON = 2e-6
-STEP_OFF = 10e-6
+STEP_OFF = 6e-6
 
 
 def read_probe(path):

@@ -44,7 +44,7 @@ def write_probe(folder, name, loop, share=0.3):
 
 def ringing(damping, sign=1.0, excursion=0.05, final=4.5):
     """A load-step response: a damped sine of natural frequency 1 MHz from the step at STEP_ON."""
-    time = np.linspace(0, 14e-6, 2801)
+    time = np.linspace(0, 7e-6, 2801)
     omega = 2 * np.pi * 1e6
     damped = omega * np.sqrt(1 - damping**2)
     after = np.clip(time - stability_post.STEP_ON, 0, None)
@@ -138,9 +138,9 @@ def test_step_overshoot_of_a_known_damping(sign):
 
 
 def test_overdamped_step_has_no_overshoot():
-    time = np.linspace(0, 14e-6, 2801)
+    time = np.linspace(0, 7e-6, 2801)
     value = 4.5 - 0.05 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.3e-6) * (time >= 2e-6)
-    pct, excursion = stability_post.step_overshoot(time, value, 2e-6, 10e-6)
+    pct, excursion = stability_post.step_overshoot(time, value, 2e-6, 6e-6)
     assert pct == pytest.approx(0, abs=0.01)
     assert excursion == pytest.approx(0.05, rel=0.01)
 
