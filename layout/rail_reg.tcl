@@ -168,7 +168,7 @@ for {set p 0} {$p < 30} {incr p} {
     }
 }
 lappend units {VSS VSS}
-for {set k 1} {$k <= 4} {incr k} { lappend units [chain rz $k 4 sg zm] }
+for {set k 1} {$k <= 3} {incr k} { lappend units [chain rz $k 3 sg zm] }
 lappend units {VSS VSS}
 
 # x positions and terminals
@@ -362,7 +362,7 @@ set mim_x0 [expr {[tcl::mathfunc::max {*}[lmap r $placed {dict get $r right}]] +
 set mim_pitch 33.06
 set mim_half 15.93
 set mim_yc -64.6
-set columns {{CO 4} {CO 4} {CO 3} {CMA 3} {CMB 3}}
+set columns {{CO 4} {CO 4} {CO 3} {CMA 4} {CMB 4}}
 set c 0
 foreach col $columns {
     lassign $col dev ny

@@ -187,7 +187,7 @@ mult=1}
 C {lab_pin.sym} 740 -830 0 1 {name=l39 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 740 -770 0 1 {name=l40 sig_type=std_logic lab=rz_1}
 C {lab_pin.sym} 720 -800 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {miller zero, kept at the same frequency as CM halved} 780 -790 0 0 0.15 0.15 {}
+T {miller zero, three units; more lowers the margin at ss_cold} 780 -790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 740 -620 0 0 {name=RZ_2
 W=1
 L=45
@@ -197,7 +197,7 @@ mult=1}
 C {lab_pin.sym} 740 -650 0 1 {name=l42 sig_type=std_logic lab=rz_1}
 C {lab_pin.sym} 740 -590 0 1 {name=l43 sig_type=std_logic lab=rz_2}
 C {lab_pin.sym} 720 -620 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {unit 2 of 4} 780 -610 0 0 0.15 0.15 {}
+T {unit 2 of 3} 780 -610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2780 -800 0 0 {name=RZ_3
 W=1
 L=45
@@ -205,24 +205,14 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2780 -830 0 1 {name=l300 sig_type=std_logic lab=rz_2}
-C {lab_pin.sym} 2780 -770 0 1 {name=l301 sig_type=std_logic lab=rz_3}
+C {lab_pin.sym} 2780 -770 0 1 {name=l301 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 2760 -800 0 0 {name=l302 sig_type=std_logic lab=VSS}
-T {unit 3 of 4} 2820 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2780 -620 0 0 {name=RZ_4
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2780 -650 0 1 {name=l303 sig_type=std_logic lab=rz_3}
-C {lab_pin.sym} 2780 -590 0 1 {name=l304 sig_type=std_logic lab=zm}
-C {lab_pin.sym} 2760 -620 0 0 {name=l305 sig_type=std_logic lab=VSS}
-T {unit 4 of 4} 2820 -610 0 0 0.15 0.15 {}
+T {unit 3 of 3} 2820 -790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -440 0 0 {name=CMA
 model=cap_mim_m3_1
 W=30
 L=30
-MF=3
+MF=4
 spiceprefix=X}
 C {lab_pin.sym} 740 -470 0 1 {name=l45 sig_type=std_logic lab=cmid}
 C {lab_pin.sym} 740 -410 0 1 {name=l46 sig_type=std_logic lab=VL}
@@ -231,7 +221,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -800 0 0 {name=CMB
 model=cap_mim_m3_1
 W=30
 L=30
-MF=3
+MF=4
 spiceprefix=X}
 C {lab_pin.sym} 2440 -830 0 1 {name=l179 sig_type=std_logic lab=cmid}
 C {lab_pin.sym} 2440 -770 0 1 {name=l180 sig_type=std_logic lab=zm}
