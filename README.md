@@ -33,15 +33,15 @@ coefficient drop out of the drive.
 
 | Block | Source | Contents |
 |---|---|---|
-| bias_gen | xschem/bias_gen.sch | OTA, stacked cascode, R1 = 8 units, RA = 15 and RB = 8 units from VPP, replica for vbp and vbn_ls, start-up branch, soft start on VA |
-| rail_reg | xschem/rail_reg.sch | cascoded PMOS pair with NMOS mirror load, sink with an enable switch under it, Miller RC, R4 = R5 = 15 units, 20 pF MIM rail capacitor, gate clamp and power-down pull-down |
+| bias_gen | xschem/bias_gen.sch, layout/bias_gen.tcl | OTA, stacked cascode, R1 = 8 units, RA = 15 and RB = 8 units from VPP, replica for vbp and vbn_ls, start-up branch, soft start on VA (four MIM units) |
+| rail_reg | xschem/rail_reg.sch, layout/rail_reg.tcl | cascoded PMOS pair with NMOS mirror load, sink with an enable switch under it, Miller capacitor as a series pair with its midpoint held by two diode stacks, three-unit zero resistor, R4 = R5 = 15 units, 20 pF MIM rail capacitor, gate clamp and power-down pull-down |
 | level_shift | xschem/level_shift.sch | gated mirror of 10 x I0, cascode at VDD, res_high_po pull-up, VLS low at VPP - 4.0 V |
 | dt_buffer | xschem/dt_buffer.sch | dead-time buffer on the floating rail driving the switch gate |
 | fuse_switch | xschem/fuse_switch.sch | pfet_g5v0d10v5 high-side switch with a res_high_po keeper |
-| footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to VSS, off in power-down |
-| read_col | xschem/read_col.sch | isolation switch, reference, StrongARM latch and output latch |
+| footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to the program ground PGND, off in power-down |
+| read_col | xschem/read_col.sch | isolation switch, reference returned to FB, StrongARM latch and output latch |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
-| snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, footer, eight columns and wire loads |
+| snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, footer, eight columns, the two loop-probe links and wire loads |
 | snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: wake, one 10 us pulse per 1 bit, read strobe and capture |
 | efuse | veriloga/efuse.va | fuse model for testbenches (outside the macro) |
 
@@ -51,12 +51,35 @@ coefficient drop out of the drive.
 |---|---|---|
 | VPP | 5.5 to 9.0 V | program supply |
 | VDD, VSS | 1.8 V core | core supply and ground |
+| PGND | ground | return of the program current, through the footer; kept apart from VSS so that the program current does not move the ground under R1 |
 | VREF | 1.2 V | reference from the SoC |
 | pd | VDD | power-down, active high; every VPP path is cut and the footer is open |
 | col_en0 to col_en7 | VDD | program pulse for one column, active high |
 | rden, strobe | VDD | read enable and latch strobe |
 | FZ0 to FZ7, FB | VPP | fuse terminals; each fuse sits between its FZ pin and the shared return FB |
 | q0 to q7 | VDD | read data, held by the output latches |
+
+## Layout
+
+bias_gen and rail_reg, the blocks that set the drive, are drawn by short Magic Tcl scripts (layout/bias_gen.tcl and
+layout/rail_reg.tcl) that place the kit's own device generators and wire them with painted boxes. `make layout`
+writes build/layout/bias_gen.gds and build/layout/rail_reg.gds, and `make layout-plot` draws the pictures below.
+Every net of each schematic is labelled on metal in the block's top cell, so the macro benches probe the same nodes
+on the extracted netlists as on the schematics.
+
+| Block | Matching |
+|---|---|
+| bias_gen | OTA input pair and load mirrors in halves, placed A B B A with dummies; one row of 101 res_high_po units with R1 and RA interleaved about a common centre, the other strings beside them and a dummy at each end |
+| rail_reg | error amplifier pair, cascodes and mirror as dummy A C C A dummy; one row of R5 and R4 interleaved A B B A with the Miller zero units and dummies; the two midpoint stacks as identical rows, each device in its own well; CO and the Miller pair as columns of 30 x 30 um MIM units |
+
+Both are judged by their own configurations of kind analog (signoff/bias_gen.toml and signoff/rail_reg.toml): zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the
+block's own row (bias offset at most 1.0 %, rail ratio at most 0.5 %) on the extracted netlist at every corner. In
+signoff/snapfuse.toml both blocks run as their extracted layouts in every macro bench.
+
+![bias_gen layout](doc/bias_gen_layout.png)
+
+![rail_reg layout](doc/rail_reg_layout.png)
 
 ## Results
 
@@ -119,7 +142,7 @@ doc/row_tt.png:
     make row
 
 The second runs every test: the pytest suite (fuse model, measurement library, stability post-processing), then
-`signoff run` on each drawn block's own configuration (signoff/rail_reg.toml) and on the whole configuration
+`signoff run` on each drawn block's own configuration (signoff/bias_gen.toml and signoff/rail_reg.toml) and on the whole configuration
 signoff/snapfuse.toml, then it prints `signoff/pending`:
 
     make test
@@ -136,7 +159,7 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in 
 
 ## Requirements
 
-ngspice 45 with XSPICE, OpenVAF, Icarus Verilog 13 (with libvvp, for d_cosim), xschem, the SKY130 kit under
+ngspice 45 with XSPICE, OpenVAF, Icarus Verilog 13 (with libvvp, for d_cosim), xschem, Magic, KLayout's Python module, the SKY130 kit under
 PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
 
 ## Layout of the repository
@@ -148,7 +171,8 @@ PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `sign
 | veriloga/ | fuse model |
 | rtl/ | sequencer and its self-checking testbench |
 | benches/ | ngspice testbenches and their post-processing |
-| tools/ | measurement library and the row plot |
-| signoff/ | sign-off configuration, copy of the locked limits, pending list |
+| layout/ | Magic Tcl scripts of the drawn blocks |
+| tools/ | measurement library, the row and layout plots |
+| signoff/ | sign-off configurations, copies of the locked limits, pending list |
 | tests/ | pytest suite, planted faults (tests/faults/), test inputs (tests/cases/, tests/fixtures/) |
 | doc/ | design review, design notes, plots |
