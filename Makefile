@@ -1,14 +1,21 @@
-# snapfuse build: xschem netlists, fuse model, logic
+# snapfuse build: xschem netlists, device stress lists, fuse model, logic
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STRESS_BENCHES := startup wake row pulse program read idle powerdown nosupply
+STRESS := build/stress/devices.txt build/stress/report.ctl \
+  $(STRESS_BENCHES:%=build/stress/%_save.ctl) $(STRESS_BENCHES:%=build/stress/%_max.ctl)
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 
-.PHONY: all netlists osdi test signoff sim clean
+.PHONY: all netlists stress osdi test signoff sim clean
 all: netlists osdi cosim
 
-netlists: $(NETLISTS)
+# the stress lists follow the netlists, so a fault built with make netlists gets them too
+netlists: $(NETLISTS) stress
+stress: $(STRESS)
 osdi: $(OSDI)
 
 # xschem fails where HOME has no .xschem, so it gets a private one
@@ -21,6 +28,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# every device under the bench rig, flattened, and the control lines each transient bench includes
+STRESS_TOOL := tools/stress_devices.py
+build/stress/devices.txt: $(STRESS_TOOL) $(NETLISTS) spice/column.spice spice/snapfuse.spice benches/rig.spice
+	@test -f "$(KIT_CELLS)" || { echo "no standard cell netlist at $(KIT_CELLS)"; exit 1; }
+	mkdir -p build/stress
+	python3 $(STRESS_TOOL) list --out $@ $(NETLISTS) spice/column.spice spice/snapfuse.spice benches/rig.spice $(KIT_CELLS)
+
+build/stress/%_save.ctl build/stress/%_max.ctl: benches/%.sp build/stress/devices.txt $(STRESS_TOOL)
+	python3 $(STRESS_TOOL) bench --list build/stress/devices.txt --out build/stress/$* $<
+
+build/stress/report.ctl: $(STRESS_TOOL)
+	mkdir -p build/stress
+	python3 $(STRESS_TOOL) report --out $@
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga

@@ -32,6 +32,7 @@ nf7 fz7 fb fuse_intact
 .control
 set num_threads=1
 save vpp fb fz0 xrig.xdut.vl xrig.xdut.xcolumn0.gate i(vsrc)
+.include build/stress/idle_save.ctl
 tran 10n 30u
 meas tran iavg avg i(vsrc) from=25u to=30u
 meas tran vl_end avg xrig.xdut.vl from=25u to=30u
@@ -40,22 +41,9 @@ let ivpp_ua = -iavg*1e6
 let vdrv = vpp_end - vl_end
 echo "ivpp_ua = $&ivpp_ua"
 echo "vdrv = $&vdrv"
-* thick-oxide stress: buffer supply and switch gate; drains of switch, read isolation and footer
-let vgs_hv_max = vecmax(vpp - xrig.xdut.vl)
-let other = vecmax(vpp - xrig.xdut.xcolumn0.gate)
-if other > vgs_hv_max
-  let vgs_hv_max = other
-end
-let vds_hv_max = vecmax(vpp - fz0)
-let other = vecmax(v(fz0))
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-let other = vecmax(vpp - fb)
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-echo "vgs_hv_max = $&vgs_hv_max"
-echo "vds_hv_max = $&vds_hv_max"
+
+* device stress
+.include build/stress/idle_max.ctl
+.include build/stress/report.ctl
 .endc
 .end

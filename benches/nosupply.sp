@@ -33,6 +33,7 @@ nf7 fz7 fb fuse_intact
 .control
 set num_threads=1
 save vpp fb fz0 xrig.xdut.vl xrig.xdut.xcolumn0.gate i(vs0)
+.include build/stress/nosupply_save.ctl
 tran 20n 40u uic
 let drive = vpp - xrig.xdut.vl
 meas tran vdrv_max max drive
@@ -40,22 +41,9 @@ meas tran ifuse_max max i(vs0)
 let ifuse_ua = ifuse_max*1e6
 echo "vdrv_max = $&vdrv_max"
 echo "ifuse_ua = $&ifuse_ua"
-* thick-oxide stress: buffer supply and switch gate; drains of switch, read isolation and footer
-let vgs_hv_max = vecmax(vpp - xrig.xdut.vl)
-let other = vecmax(vpp - xrig.xdut.xcolumn0.gate)
-if other > vgs_hv_max
-  let vgs_hv_max = other
-end
-let vds_hv_max = vecmax(vpp - fz0)
-let other = vecmax(v(fz0))
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-let other = vecmax(vpp - fb)
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-echo "vgs_hv_max = $&vgs_hv_max"
-echo "vds_hv_max = $&vds_hv_max"
+
+* device stress
+.include build/stress/nosupply_max.ctl
+.include build/stress/report.ctl
 .endc
 .end

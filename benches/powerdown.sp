@@ -41,6 +41,7 @@ nf7 f7 fb fuse_intact
 .control
 set num_threads=1
 save vpp fb fz0 xrig.xdut.vl xrig.xdut.xcolumn0.gate i(vsrc) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
+.include build/stress/powerdown_save.ctl
 tran 10n 20u
 meas tran iavg avg i(vsrc) from=10u to=20u
 let iswitch = i(vs0)+i(vs1)+i(vs2)+i(vs3)+i(vs4)+i(vs5)+i(vs6)+i(vs7)
@@ -56,22 +57,9 @@ echo "i_switches_ua = $&i_switches_ua"
 echo "i_rest_ua = $&i_rest_ua"
 echo "v_fb = $&fb_end"
 echo "fb_drift_mv = $&fb_drift_mv"
-* thick-oxide stress: buffer supply and switch gate; drains of switch, read isolation and footer
-let vgs_hv_max = vecmax(vpp - xrig.xdut.vl)
-let other = vecmax(vpp - xrig.xdut.xcolumn0.gate)
-if other > vgs_hv_max
-  let vgs_hv_max = other
-end
-let vds_hv_max = vecmax(vpp - fz0)
-let other = vecmax(v(fz0))
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-let other = vecmax(vpp - fb)
-if other > vds_hv_max
-  let vds_hv_max = other
-end
-echo "vgs_hv_max = $&vgs_hv_max"
-echo "vds_hv_max = $&vds_hv_max"
+
+* device stress
+.include build/stress/powerdown_max.ctl
+.include build/stress/report.ctl
 .endc
 .end

@@ -33,7 +33,9 @@ nf6 fz6 fb fuse_intact
 nf7 fz7 fb fuse_pulsed
 
 .control
-save v(fb) v(fz6) v(fz7) v(vdd) v(vpp) v(xrig.rden) v(xrig.xdut.vl) v(xrig.xdut.xcolumn6.gate) v(xrig.xdut.xcolumn6.vls) v(xrig.xdut.xcolumn6.xbuffer.vn) v(xrig.xdut.xcolumn6.xbuffer.vp) v(xrig.xdut.xcolumn6.xread.sense) v(xrig.xdut.xcolumn6.xshift.cascode) v(xrig.xdut.xcolumn7.gate) v(xrig.xdut.xcolumn7.vls) v(xrig.xdut.xcolumn7.xbuffer.vn) v(xrig.xdut.xcolumn7.xbuffer.vp) v(xrig.xdut.xcolumn7.xread.sense) v(xrig.xdut.xcolumn7.xshift.cascode) v(xrig.xdut.xfooter.fgate)
+set num_threads=1
+save v(fb) v(fz7) v(vpp) v(xrig.xdut.vl) v(xrig.xdut.xcolumn7.gate)
+.include build/stress/program_save.ctl
 tran 1n 13u
 
 * lowest fuse current once the switch is on, 5 ns after its gate passes 90%
@@ -47,62 +49,8 @@ meas tran t_on when vgs = $&on_level rise=1
 let t_start = t_on + 5n
 meas tran ifuse_ma min ifuse from=$&t_start to=12u
 
-* thick-oxide stress
-let vgs_hv_max = 0
-let step = vecmax(abs(v(xrig.xdut.xfooter.fgate)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn7.gate)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn7.xbuffer.vp)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn7.xbuffer.vn) - v(xrig.xdut.vl)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn7.vls)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn7.vls) - v(xrig.xdut.vl)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vdd) - v(xrig.xdut.xcolumn7.xshift.cascode)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.rden) - v(xrig.xdut.xcolumn7.xread.sense)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn6.gate)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn6.xbuffer.vp)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn6.xbuffer.vn) - v(xrig.xdut.vl)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn6.vls)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn6.vls) - v(xrig.xdut.vl)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(vdd) - v(xrig.xdut.xcolumn6.xshift.cascode)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.rden) - v(xrig.xdut.xcolumn6.xread.sense)))
-let vgs_hv_max = (vgs_hv_max + step + abs(vgs_hv_max - step)) / 2
-let vds_hv_max = 0
-let step = vecmax(abs(v(fb)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(fz7)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn7.gate)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn7.gate) - v(xrig.xdut.vl)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn7.vls) - v(xrig.xdut.xcolumn7.xshift.cascode)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(fz7) - v(xrig.xdut.xcolumn7.xread.sense)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(fz6)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(vpp) - v(xrig.xdut.xcolumn6.gate)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn6.gate) - v(xrig.xdut.vl)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(xrig.xdut.xcolumn6.vls) - v(xrig.xdut.xcolumn6.xshift.cascode)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-let step = vecmax(abs(v(fz6) - v(xrig.xdut.xcolumn6.xread.sense)))
-let vds_hv_max = (vds_hv_max + step + abs(vds_hv_max - step)) / 2
-echo "vgs_hv_max = $&vgs_hv_max"
-echo "vds_hv_max = $&vds_hv_max"
+* device stress
+.include build/stress/program_max.ctl
+.include build/stress/report.ctl
 .endc
 .end
