@@ -77,14 +77,19 @@ save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
 + xrig.xdut.xcolumn7.gate xrig.col_en7 xrig.col_en5 xrig.col_en4 xrig.col_en1
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc)
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
+.include build/stress/row_save.ctl
 tran 2n 53.4u
 wrdata row_waves.txt xrig.xdut.vl xrig.xdut.xcolumn7.gate fz7 q7 vpp
 
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-let errors = (v(rdata7)[last] lt half) + (v(rdata6)[last] gt half) + (v(rdata5)[last] lt half)
-+ + (v(rdata4)[last] lt half) + (v(rdata3)[last] gt half) + (v(rdata2)[last] gt half)
-+ + (v(rdata1)[last] lt half) + (v(rdata0)[last] gt half)
+
+* captured rdata against bits 0 to 7 of the pattern 10110010
+compose pattern values 0 1 0 0 1 1 0 1
+let errors = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let errors = errors + ((v(rdata$bit)[last] gt half) ne pattern[$bit])
+end
 echo "errors = $&errors"
 
 * programmed fuses: resistance just before each pulse ends
@@ -116,60 +121,8 @@ end
 let e_unselected_nj = e_worst * 1e9
 echo "e_unselected_nj = $&e_unselected_nj"
 
-* thick-oxide stress: switch and buffer gates, and every drain that can reach VPP
-let vgs_hv = vpp - xrig.xdut.vl
-let vds_hv = vpp - fb
-let stress = vpp - xrig.xdut.xcolumn0.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn1.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn2.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn3.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn4.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn5.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn6.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - xrig.xdut.xcolumn7.gate
-let vgs_hv = (vgs_hv gt stress) * vgs_hv + (vgs_hv le stress) * stress
-let stress = vpp - fz0
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz0)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz1
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz1)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz2
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz2)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz3
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz3)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz4
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz4)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz5
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz5)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz6
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz6)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = vpp - fz7
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let stress = v(fz7)
-let vds_hv = (vds_hv gt stress) * vds_hv + (vds_hv le stress) * stress
-let vgs_hv_max = vecmax(vgs_hv)
-let vds_hv_max = vecmax(vds_hv)
-echo "vgs_hv_max = $&vgs_hv_max"
-echo "vds_hv_max = $&vds_hv_max"
+* device stress
+.include build/stress/row_max.ctl
+.include build/stress/report.ctl
 .endc
 .end
