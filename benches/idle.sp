@@ -29,6 +29,10 @@ nf5 fz5 fb fuse_intact
 nf6 fz6 fb fuse_intact
 nf7 fz7 fb fuse_intact
 
+* the output latches have no reset, and from half-way they resolve faster than the time step can
+* follow and overshoot the 1.8 V rating, so they start low
+.ic v(xrig.xdut.xcolumn0.xread.held)=0 v(xrig.xdut.xcolumn1.xread.held)=0 v(xrig.xdut.xcolumn2.xread.held)=0 v(xrig.xdut.xcolumn3.xread.held)=0 v(xrig.xdut.xcolumn4.xread.held)=0 v(xrig.xdut.xcolumn5.xread.held)=0 v(xrig.xdut.xcolumn6.xread.held)=0 v(xrig.xdut.xcolumn7.xread.held)=0
+
 .control
 set num_threads=1
 save vpp fb fz0 xrig.xdut.vl xrig.xdut.xcolumn0.gate i(vsrc)

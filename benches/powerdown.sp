@@ -37,6 +37,10 @@ nf5 f5 fb fuse_intact
 nf6 f6 fb fuse_intact
 nf7 f7 fb fuse_intact
 
+* the output latches have no reset, and from half-way they resolve faster than the time step can
+* follow and overshoot the 1.8 V rating, so they start low
+.ic v(xrig.xdut.xcolumn0.xread.held)=0 v(xrig.xdut.xcolumn1.xread.held)=0 v(xrig.xdut.xcolumn2.xread.held)=0 v(xrig.xdut.xcolumn3.xread.held)=0 v(xrig.xdut.xcolumn4.xread.held)=0 v(xrig.xdut.xcolumn5.xread.held)=0 v(xrig.xdut.xcolumn6.xread.held)=0 v(xrig.xdut.xcolumn7.xread.held)=0
+
 * FB takes hundreds of microseconds to float up, so the run starts from the operating point
 .control
 set num_threads=1

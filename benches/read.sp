@@ -38,7 +38,7 @@ nf7 fz7 fb fuse_blown
 
 .control
 set num_threads=1
-save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz1 fz4 fz5 fz7
+save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz1 fz4 fz5 fz7 i(vsrc)
 .include build/stress/read_save.ctl
 
 * bits 0 to 7 of the pattern 10110010
@@ -79,7 +79,8 @@ foreach case present absent open
     let open_errors = wrong_bits
     let t_read_open_ns = t_read_run
 
-    * highest fuse node of a blown bit from rden on, where the switch drain meets its well at VPP
+    * highest fuse node of a blown bit from rden on, and the current that the switch drains
+    * then pass into their wells at VPP
     let fz_open_max = 0
     foreach bit 1 4 5 7
       let fz_now = vecmax(v(fz$bit) * (time ge 20n))
@@ -87,6 +88,7 @@ foreach case present absent open
         let fz_open_max = fz_now
       end
     end
+    let i_well_open_ua = 1e6 * vecmax(i(vsrc) * (time ge 20n))
   else
     let errors = errors + wrong_bits
     if t_read_run > t_read_ns
@@ -102,6 +104,7 @@ echo "t_read_ns = $&t_read_ns"
 echo "open_errors = $&open_errors"
 echo "t_read_open_ns = $&t_read_open_ns"
 echo "fz_open_max = $&fz_open_max"
+echo "i_well_open_ua = $&i_well_open_ua"
 
 * device stress, every run
 .include build/stress/report.ctl

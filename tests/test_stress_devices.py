@@ -25,7 +25,7 @@ def test_flatten_names_nets_from_the_top():
     assert devices["xlatch.xc1"].nets == ("sense", "xlatch.hold")
     assert devices["xlatch.xc2"].nets == ("xlatch.hold", "<vss>")
     assert devices["xswitch.xr1"].kind == "poly"
-    assert devices["cfz"] == ("passive", "cfz", "c", ("fz", "<vss>"))
+    assert devices["cfz"] == ("unrated", "cfz", "c", ("fz", "<vss>"))
     assert len(devices) == 8
 
 

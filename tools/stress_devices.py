@@ -1,9 +1,7 @@
-"""Device list for the stress checks, and the ngspice control lines that the benches include.
+"""Device list of the bench rig for the stress checks, and the ngspice lines that the benches include.
 
-The list holds every device under the bench rig, flattened from the schematic netlists and the
-SPICE above them, with its class and terminal nets. Nets are named relative to the rig, and a
-net that is a port of the rig is written <port>. Device names only help a reader: the benches
-probe nets, because an extracted block keeps its net names and renumbers its devices.
+The benches probe nets, never device names, since an extracted block keeps the net names of its
+schematic and renumbers its devices.
 """
 import argparse
 import re
@@ -11,7 +9,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-# kit devices by class, with their terminal names
+# kit devices by class, and terminal names
 THICK_MOS = {"sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"}
 CORE_MOS = {
     "sky130_fd_pr__nfet_01v8",
@@ -24,9 +22,10 @@ MIM = {"sky130_fd_pr__cap_mim_m3_1"}
 POLY = {"sky130_fd_pr__res_high_po"}
 TERMINALS = {"thick_mos": "dgsb", "core_mos": "dgsb", "mim": "ab", "poly": "abw"}
 
-# ratings, and the figures that the benches print. A thick-oxide gate is rated in the sense that
-# turns the device on, towards either diffusion, since source and drain swap with the bias; the
-# other sense is the off state of an extended drain, which the drain rating covers.
+# figures and ratings
+# a thick-oxide gate is rated in the sense that turns the device on, towards either diffusion,
+# since source and drain swap with the bias. The other sense is the off state of the extended
+# drain, which the drain rating covers.
 CORE_PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 CHECKS = [
     ("vgs_hv_max", "thick_mos", 5.5),
@@ -172,12 +171,12 @@ def flatten(subcircuits, top):
                         raise StressError(f"{where}: {model} has {len(child.ports)} ports, {word[0]} gives {len(actual)}")
                     walk(model, instance + ".", dict(zip(child.ports, (net(n) for n in actual))), stack + [name])
                 else:
-                    raise StressError(f"{where}: {model} is neither a rated kit device nor a known subcircuit")
+                    raise StressError(f"{where}: {model} is neither a kit device of a known class nor a known subcircuit")
             elif letter in ELEMENTS:
                 count = ELEMENTS[letter]
                 if len(word) < count + 1:
                     raise StressError(f"{where}: {word[0]} needs {count} nets")
-                devices.append(Device("passive", instance, letter, tuple(net(n) for n in word[1:count + 1])))
+                devices.append(Device("unrated", instance, letter, tuple(net(n) for n in word[1:count + 1])))
             else:
                 raise StressError(f"{where}: element {word[0]} is of no known kind")
 
@@ -210,7 +209,7 @@ def read_list(path):
         if len(word) < 4:
             raise StressError(f"{path}:{number}: too few fields")
         kind, name, model, nets = word[0], word[1], word[2], tuple(word[3:])
-        if kind != "passive":
+        if kind != "unrated":
             if kind not in TERMINALS:
                 raise StressError(f"{path}:{number}: unknown class {kind}")
             if len(nets) != len(TERMINALS[kind]):

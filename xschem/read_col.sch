@@ -656,3 +656,39 @@ C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 sig_type=std_logic lab=VSS}
 T {drives the q wire} 2490 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M26
+W=60
+L=0.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l155 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l156 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {open fuse clamp, wide for 0.4 to 0.6 v at 20 ua, 0.2 ua at 0.15 v} 2790 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 100 0 0 {name=M27
+W=60
+L=0.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 70 0 1 {name=l159 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l160 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 100 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {matches m26, evens load and leakage} 2790 110 0 0 0.15 0.15 {}
