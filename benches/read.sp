@@ -45,6 +45,7 @@ save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz1 fz4 fz5 fz7 i(vsrc)
 compose pattern values 0 1 0 0 1 1 0 1
 let errors = 0
 let t_read_ns = 0
+let i_vpp_absent_ua = 0
 let run = 0
 
 * VPP present, then absent, then absent with the blown fuses at 1 Mohm
@@ -75,6 +76,13 @@ foreach case present absent open
   end
   let t_read_run = (t_last - t_strobe) * 1e9
 
+  * VPP pin current once the read has settled, with VPP at 0 V and 5 kohm fuses, against which
+  * the open run is taken
+  meas tran i_vpp_$case avg i(vsrc) from=60n to=100n
+  if run eq 1
+    let i_vpp_absent_ua = 1e6 * i_vpp_absent
+  end
+
   if run eq 2
     let open_errors = wrong_bits
     let t_read_open_ns = t_read_run
@@ -88,7 +96,7 @@ foreach case present absent open
         let fz_open_max = fz_now
       end
     end
-    let i_well_open_ua = 1e6 * vecmax(i(vsrc) * (time ge 20n))
+    let i_well_open_ua = 1e6 * i_vpp_open - i_vpp_absent_ua
   else
     let errors = errors + wrong_bits
     if t_read_run > t_read_ns
@@ -104,6 +112,7 @@ echo "t_read_ns = $&t_read_ns"
 echo "open_errors = $&open_errors"
 echo "t_read_open_ns = $&t_read_open_ns"
 echo "fz_open_max = $&fz_open_max"
+echo "i_vpp_absent_ua = $&i_vpp_absent_ua"
 echo "i_well_open_ua = $&i_well_open_ua"
 
 * device stress, every run
