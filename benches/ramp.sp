@@ -53,6 +53,7 @@ nf7_t fz7_t fb_t fuse_intact
 .control
 set num_threads=1
 save vpp_a xrig_a.xdut.vl vpp_s xrig_s.xdut.vl vpp_t xrig_t.xdut.vl
+.include build/stress/ramp_save.ctl
 tran 5n 20u uic
 
 let drive_a = v(vpp_a) - v(xrig_a.xdut.vl)
@@ -81,5 +82,9 @@ if vl_low_step lt vl_low
 end
 echo "vdrv_peak = $&vdrv_peak"
 echo "vl_low = $&vl_low"
+
+* device stress, all three cases
+.include build/stress/ramp_max.ctl
+.include build/stress/report.ctl
 .endc
 .end
