@@ -125,8 +125,8 @@ ramps of any rate), the entry gives the corrected fix.
        and a zero resistor of four units.
      - The amplifier's output drains (ao) and the node that carries the sink gate, the Miller RC, the clamp and the
        pull-down (sg) are separate ports of rail_reg, joined by a met1 link in the row, and the Tian probe breaks that
-       link. The post script refuses any loop gain that does not start near 0 deg. The Miller zero resistor is three
-       units, which gave the most margin at ss_cold of the three, four and six units tried. A 20 uA load step on VL, idle and programming, with both loops closed, prints the ring-back.
+       link. The post script refuses any loop gain that does not start near 0 deg. The Miller zero resistor is two
+       units, which gave the most margin at ss_cold of the two, three, four and six units tried. A 20 uA load step on VL, idle and programming, with both loops closed, prints the ring-back.
      - stability bench (rail_stability, rail_step_overshoot_pct)
    * - 14
      - low
@@ -146,14 +146,18 @@ ramps of any rate), the entry gives the corrected fix.
      - low
      - A blown fuse of 25 kOhm or more read with VPP at 0 V. The read current lifts FZ until the switch drain's
        junction to its n-well conducts.
-     - The read bench reads a 1 MOhm blown fuse at VPP 0 V and prints the highest FZ.
-     - read bench (fz_open_max)
+     - An nfet_01v8_lvt clamp from the sense node to VSS, with a matching device on the reference side, limits the
+       sense node and so FZ. The read bench reads 1 MOhm blown fuses at VPP 0 V and prints the highest FZ, the
+       current into the switch wells and whether those bits read right.
+     - read bench (fz_open_max, i_well_open_ua, open_errors)
    * - 17
      - medium
      - A fast VPP ramp while awake lifted VPP - VL above 5.0 V. VA lagged VPP because its wire capacitance to VSS
        charged through RA, and the Miller capacitor's kick on the sink gate held VL back.
-     - The VPP-referenced lines of the row (VA, VB, vbp and VL) run between VPP shields, and the soft-start
-       capacitor on VA has four units in place of two with VA on its top plate. Ramps of 1 us or longer are covered,
-       since a step into the pad's 3 nH rings past the device ratings whatever the circuit does.
+     - The VPP-referenced lines of the row (VA, VB, vbp and VL) run between VPP shields, the soft-start capacitor on
+       VA has three units in place of two with VA on its top plate (four held VA better but slowed the wake past 2 %
+       at ss_hot), and the Miller pair is three quarters of its first value (three units a half), which the
+       amplifier's 20 uA tail slews faster. Ramps of 1 us or longer are covered, since a step into the pad's 3 nH
+       rings past the device ratings whatever the circuit does.
      - ramp bench: 1 us ramps up and down, awake and asleep, and 5.5 to 9.0 V steps awake (project row
        ramp_drive_peak); mim_stress
