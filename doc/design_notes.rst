@@ -32,6 +32,32 @@ Level shifter swing 6.5 V at ss_cold, VPP 9 V
    enabled, at each of the five corners on the schematic. After the fix it gave a swing of 3.78 to 4.15 V over every
    corner and VPP, and the pulse bench at ss_cold and ff_hot then printed at most 4.71 V of thick-oxide gate stress.
 
+Miller capacitor at 9 V in power-down
+   Asleep, VL floats up to VPP while the sink gate is held at VSS, so the single Miller capacitor from VL to the
+   zero resistor took the whole of VPP. It is now a series pair with its midpoint held by two matched stacks of three
+   diode-connected pfet_g5v0d10v5, each in its own well. A probe deck, not kept, of one stack pair across 0 to 9.5 V
+   put the midpoint at 4.500 V at tt, ss_cold and ff_hot, with 0.16 uA at ff_hot and 9 V and under 1 nA at 3.5 V.
+
+Drive 5.41 V through a 1 us VPP step from 5.5 to 9.0 V
+   The ramp bench at tt, on the schematics, showed VA lagging VPP by 0.38 V at the end of the step. The estimated
+   wire capacitance of VA and VB to VSS had to charge through RA, and the Miller capacitor pushed the sink gate up as
+   VL followed VPP, which the error amplifier's 20 uA tail could not pull back in time. The VPP-referenced lines of
+   the row now run between VPP shields (their wire loads go to VPP), the soft-start capacitor has three units in
+   place of two with VA on its top plate, and the Miller pair is three quarters of its first value. The ramp bench
+   then gave 4.87 V at ss_hot on the extracted core.
+
+Wake settling 2.4 % at ss_hot with four soft-start units
+   Four soft-start units held VA best through VPP ramps, but RA times the larger capacitor left the drive 2.39 % from
+   its final value 5 us after release at ss_hot, VPP 5.5 V (wake bench, extracted core). Three units gave 0.87 %.
+
+Rail phase margin 45 deg at ss_cold, VPP 9 V, with a column on
+   With the loop broken at the amplifier's output and the rail extracted, the stability bench read 45.1 deg at
+   ss_cold, VPP 9 V, in the programming state. A larger Miller zero resistor lowered the margin, since the pole it
+   makes with the sink gate's capacitance moved toward the unity-gain frequency (six units gave 21 deg, four 47 deg,
+   three 62 deg with the pair at four units a half), and doubling the sink's bleed current lowered it too. Two
+   units with the pair at three units a half gave 65.4 deg. These figures come from stability bench runs at
+   ss_cold on the extracted rail.
+
 Column blocks
 -------------
 
