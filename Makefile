@@ -1,19 +1,26 @@
-# snapfuse build: xschem netlists, fuse model, logic, layouts
+# snapfuse build: xschem netlists, device stress lists, fuse model, logic, layouts
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 CELLS := bias_gen rail_reg level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # an interpreter with the klayout module
 PYTHON_EXE ?= python3
+STRESS_BENCHES := startup ramp wake row pulse program read idle powerdown nosupply
+STRESS := build/stress/devices.txt build/stress/report.ctl \
+  $(STRESS_BENCHES:%=build/stress/%_save.ctl) $(STRESS_BENCHES:%=build/stress/%_max.ctl)
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 OSDI := build/veriloga/efuse.osdi
 CONFIG := signoff/snapfuse.toml
 BLOCK_CONFIGS := signoff/bias_gen.toml signoff/rail_reg.toml
 
-.PHONY: all netlists osdi layout layout-plot test signoff sim clean
+.PHONY: all netlists stress osdi layout layout-plot test signoff sim clean
 all: netlists osdi cosim layout
 
-netlists: $(NETLISTS)
+# the stress lists follow the netlists, so a fault built with make netlists gets them too
+netlists: $(NETLISTS) stress
+stress: $(STRESS)
 osdi: $(OSDI)
 
 # xschem fails where HOME has no .xschem, so it gets a private one
@@ -39,6 +46,20 @@ layout-plot: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@
+
+# every device under the bench rig, flattened, and the control lines each transient bench includes
+STRESS_TOOL := tools/stress_devices.py
+build/stress/devices.txt: $(STRESS_TOOL) $(NETLISTS) spice/column.spice spice/snapfuse.spice benches/rig.spice
+	@test -f "$(KIT_CELLS)" || { echo "no standard cell netlist at $(KIT_CELLS)"; exit 1; }
+	mkdir -p build/stress
+	python3 $(STRESS_TOOL) list --out $@ $(NETLISTS) spice/column.spice spice/snapfuse.spice benches/rig.spice $(KIT_CELLS)
+
+build/stress/%_save.ctl build/stress/%_max.ctl: benches/%.sp build/stress/devices.txt $(STRESS_TOOL)
+	python3 $(STRESS_TOOL) bench --list build/stress/devices.txt --out build/stress/$* $<
+
+build/stress/report.ctl: $(STRESS_TOOL)
+	mkdir -p build/stress
+	python3 $(STRESS_TOOL) report --out $@
 
 $(OSDI): veriloga/efuse.va
 	mkdir -p build/veriloga

@@ -168,7 +168,7 @@ for {set p 0} {$p < 30} {incr p} {
     }
 }
 lappend units {VSS VSS}
-for {set k 1} {$k <= 4} {incr k} { lappend units [chain rz $k 4 sg zm] }
+for {set k 1} {$k <= 2} {incr k} { lappend units [chain rz $k 2 sg zm] }
 lappend units {VSS VSS}
 
 # x positions and terminals
