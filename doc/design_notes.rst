@@ -139,6 +139,7 @@ run alone with 30 fixed-seed samples at tt on its extracted layout: ``signoff si
 There ``--samples 30`` still runs the 30 samples and prints each figure's spread and sigma, but no row judges them.
 The whole macro's figure comes from ``signoff sim signoff/snapfuse.toml drive --corner tt``, made as two runs with
 ``--at temp=-40`` and ``--at temp=125``, with bias_gen and rail_reg extracted and the other blocks as schematics.
+Every run in the two tables below was made on revision 64ec015.
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +204,37 @@ is twice the budget's 2 mV (6 mV at 3 sigma), and the gain of 3.75 turns it into
 amplifier's 3.3 mV is also above its budget, and the two resistor ratios together give about 7 mV of drive against
 the budget's 4.7 mV (0.3 % at 3 sigma).
 
+Revision fb42154 changed the soft start of bias_gen and the Miller network of rail_reg. Their devices changed, so
+the same seeds draw other samples. The two probe decks at 27 C, extracted, then gave 13.4 mV for bias_gen (forced
+node 13.7 mV, string 7.9 mV) and 5.6 mV for rail_reg (amplifier 4.9 mV, divider 2.6 mV), a sum of 14.5 mV, within
+the 30-sample spread of the figures above. The whole-macro drive was not rerun on that revision.
+
 Read margin under mismatch
 --------------------------
 
-The read_mismatch row reads 300 Ohm intact and 5 kOhm blown fuses, pattern 10110010, with VPP present. In ``signoff sim
-signoff/snapfuse.toml read_margin --corner tt`` (30 samples, VDD 1.8 V, VPP 7.0 V, read path on the schematic) every
-sample read every bit right. The latch's differential input at the strobe was 21.4 to 25.6 mV (sigma 1.19 mV) on the
-intact bit of column 0 and 62.4 to 73.6 mV (sigma 2.58 mV) on the blown bit of column 1. The latch's own offset is not
-part of these figures, only of the error count.
+The read_mismatch row reads 300 Ohm intact and 5 kOhm blown fuses, pattern 10110010, with VPP present, in 30
+samples of ``signoff sim signoff/snapfuse.toml read_margin --corner tt`` (VDD 1.8 V, VPP 7.0 V, read column on the
+schematic). The bench prints the latch's differential input at the strobe for the intact bit of column 0 and the
+blown bit of column 1. The latch's own offset is not part of that figure, only of the error count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Revision
+     - Bits read wrong
+     - Intact input, column 0
+     - Blown input, column 1
+   * - 64ec015
+     - 0 in every sample
+     - 21.4 to 25.6 mV, sigma 1.19 mV
+     - 62.4 to 73.6 mV, sigma 2.58 mV
+   * - fb42154, with the open-fuse clamp in the read column
+     - 1 in samples 12 and 28, 0 elsewhere
+     - 21.9 to 25.7 mV, sigma 0.87 mV
+     - 64.0 to 74.0 mV, sigma 2.49 mV
+
+On fb42154 the row is missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
+probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the same 30 samples) prints every column's
+input at the strobe. The failing bits had 25.4 and 23.5 mV on the correct side, no less than the other intact bits
+(20.4 to 25.7 mV). The failures therefore come from the latch's own offset exceeding the intact side's margin of
+about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch.
