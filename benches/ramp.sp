@@ -18,7 +18,7 @@ xrig_s vpp_src_s vdd 0 pd_in_s 0 0 0 0 0 0 0 0 0 0
 + q0_s q1_s q2_s q3_s q4_s q5_s q6_s q7_s rig
 
 * awake at 5.5 V, stepped to 9.0 V in 1 us at 8 us and back at 14 us
-vsrc_t vpp_src_t 0 pwl(0 5.5 8u 5.5 9u 9.0 14u 9.0 15u 5.5)
+vsrc_t vpp_src_t 0 pwl(0 0 1u 5.5 8u 5.5 9u 9.0 14u 9.0 15u 5.5)
 vpd_t pd_in_t 0 pwl(0 0 0.5u 0 1.5u {vdd} 2u {vdd} 2.001u 0)
 xrig_t vpp_src_t vdd 0 pd_in_t 0 0 0 0 0 0 0 0 0 0
 + vpp_t fb_t fz0_t fz1_t fz2_t fz3_t fz4_t fz5_t fz6_t fz7_t
