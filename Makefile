@@ -66,7 +66,7 @@ $(OSDI): veriloga/efuse.va
 	openvaf -o $@ $<
 
 test: all
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests crossings
 	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	cat signoff/pending
