@@ -97,9 +97,11 @@ build/rtl/snapfuse_seq.vvp: $(RTL)
 # whole row at typical, and its plot
 .PHONY: row
 ROW_RUN := build/signoff/snapfuse.sim.row/spec/row/tt
+# a missed row still leaves waveforms to plot; the target then fails with signoff's status
 row: all
-	signoff sim $(CONFIG) row --corner tt
-	python3 tools/plot_row.py $(ROW_RUN)/row_waves.txt doc/row_tt.png
+	status=0; signoff sim $(CONFIG) row --corner tt || status=$$?; \
+	test -s $(ROW_RUN)/row_waves.txt || exit 1; \
+	python3 tools/plot_row.py $(ROW_RUN)/row_waves.txt doc/row_tt.png && exit $$status
 
 # shortest benches once at the crossings, outside CI; a missed row is a result, a run error fails the target
 .PHONY: crossings crossing-runs

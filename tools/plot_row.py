@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("waves", help="row_waves.txt written by the row bench")
     parser.add_argument("png")
-    parser.add_argument("--title", default="whole row, schematic, tt")
+    parser.add_argument("--title", default="whole row, tt, bias_gen and rail_reg extracted")
     args = parser.parse_args()
 
     time, wave = read_wrdata(args.waves, NAMES)

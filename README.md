@@ -83,55 +83,26 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/snapfuse.toml` of this revision, on the schematic netlists
-(no block is drawn yet), with every analog block at transistor level and the sequencer in Icarus through ngspice's
-d_cosim in the row bench. The worst value is over the corners, the `at` conditions of each row and, for the mismatch
-rows, 30 fixed-seed samples at tt, -40 and 125 C.
+The table below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
+revision RUNREV. bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
+column blocks, the footer and the enables as schematics with estimated wire loads, so each row is marked extracted
+core. The sequencer ran in Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five
+corners, the `at` conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| drive_low | at least 4.365 V | 4.498 V | tt, 125 C |
-| drive_high | at most 4.635 V | 4.512 V | ss, 125 C |
-| drive_low_mismatch | at least 4.365 V | 4.475 V | tt, 125 C, sample 7 |
-| drive_high_mismatch | at most 4.635 V | 4.549 V | tt, -40 C, sample 17 |
-| drive_low_stretch | at least 4.4325 V | 4.498 V (nominal only) | tt, 125 C |
-| drive_high_stretch | at most 4.5675 V | 4.512 V (nominal only) | ss, 125 C |
-| switch_vgs_min | at least 4.0 V | 4.317 V | ff_hot, VPP 5.5 V |
-| switch_vgs_max | at most 5.0 V | 4.508 V | ss_cold, VPP 9.0 V |
-| program_current | at least 12 mA | 13.81 mA | ss_hot, VPP 5.5 V |
-| read_pattern | 0 errors | 0 | every corner, VDD 1.62 and 1.98 V |
-| read_time | at most 40 ns | 0.98 ns | ss_cold, VDD 1.62 V |
-| wake_settle | at most 2 % | 0.090 % | ss_hot, VPP 5.5 V |
-| wake_peak | at most 5.0 V | 4.512 V | ss_hot, VPP 9.0 V |
-| idle_current | at most 120 uA | 89.4 uA | tt, VPP 9.0 V |
-| powerdown_current | at most 1 uA | 0.311 uA | ff_hot, VPP 9.0 V |
-| function_typical | 0 errors | 0 | tt |
-| function | 0 errors | 0 | every corner |
-| rail_stability | at least 45 deg | 70.8 deg | ff_hot, VPP 5.5 V |
-| bias_stability | at least 45 deg | 84.7 deg | ff_hot, VPP 9.0 V |
-| bias_startup | at most 2 us | 0.59 us | ss_hot, VPP 5.5 V |
-| logic_bench | 0 failures | 0 | Icarus |
-| logic_reset | 0 unknown outputs | 0 | Icarus |
-| unpowered_drive (project row) | at most 5.0 V | 0.585 V | ff_hot, VPP ramped to 9.0 V with VDD at 0 V |
-| model_agreement | at most 25 mV | not built | listed in signoff/pending |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | listed in signoff/pending |
+ROWS
 
-The same run's row bench printed, at each corner, the lowest resistance of a programmed fuse at the end of its pulse
-(8.30 kOhm at ss_hot, 8.86 kOhm at ss_cold, 10 kOhm elsewhere), the largest energy taken by an unselected fuse
-(5e-5 nJ at most, against 300 nJ to blow), and the highest thick-oxide stress seen (4.55 V gate-source, 9.21 V
-drain-source at ff_cold, VPP 9.0 V). The power-down current at ff_hot splits into 0.19 uA through the switches and
-0.12 uA for the rest, with FB settled at 2.03 V. The figures were made by `.ci/run` on a clean clone of this revision (its
-sign-off run gave the same figures as an earlier whole run on the working tree). The CI run took 29 minutes on 8
-cores and ended in SIGNOFF OPEN: the four rows whose parts are not built yet fail and stand in signoff/pending, and
-both planted faults (a mislabelled RA unit, caught by drive_low, and a capture two cycles after strobe, caught by
-logic_bench) were caught.
+The same run judged both drawn blocks alone on their extracted layouts (signoff/bias_gen.toml and
+signoff/rail_reg.toml, both SIGNOFF PASS): BLOCKS
 
-![whole row at tt](doc/row_tt.png)
+Rows that are not met stand in signoff/pending with their reasons. The 1.8 V device stress rows show that the read
+column's thin-oxide devices see more than 1.98 V at wake and at strobe. The rail floor row shows VL pulled below VSS
+when VPP is lost at 9 V/us with the macro awake. read_mismatch shows the read latch's own offset beating the intact
+fuse's margin in 2 of 30 samples. The planted faults were caught: FAULTS
 
-The plot shows the row bench at tt (VPP 7.0 V): VL floating up while asleep, the wake at 3 us, the gate of bit 7
-pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7. The output latches have no reset and sit half-way in the operating
-point; q7 settles at 1 at once and the read at 53.25 us leaves it there. The row's error count comes from the
-sequencer's captured rdata of all eight bits.
+The crossing corners (slow and cold at high supplies, fast and hot at low supplies, passives against transistors,
+and sf and fs for the read path) are recorded in doc/crossings.rst, from one `make crossings` run.
 
 ## Running it
 
@@ -141,13 +112,19 @@ doc/row_tt.png:
 
     make row
 
-The second runs every test: the pytest suite (fuse model, measurement library, stability post-processing), then
+The second runs every test: the pytest suite (fuse model, measurement library, stability post-processing, stress
+list, crossing collector), then
 `signoff run` on each drawn block's own configuration (signoff/bias_gen.toml and signoff/rail_reg.toml) and on the whole configuration
 signoff/snapfuse.toml, then it prints `signoff/pending`:
 
     make test
 
 `.ci/run` installs the Python packages, checks that the EDA tools are on the PATH, and calls `make test`.
+
+The crossing corners run outside CI, because CI runs every configuration in signoff/ and the crossings are kept in
+crossings/:
+
+    make crossings
 
 ## Sign-off
 
