@@ -84,22 +84,74 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 ## Results
 
 The table below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
-revision RUNREV. bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
-column blocks, the footer and the enables as schematics with estimated wire loads, so each row is marked extracted
-core. The sequencer ran in Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five
+revision b28365d (51 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in signoff/pending).
+bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the column blocks, the
+footer and the enables as schematics with estimated wire loads. The sequencer ran in Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five
 corners, the `at` conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-ROWS
+| drive_low | at least 4.365 | 4.49233 V | ff_hot temp=125 |
+| drive_high | at most 4.635 | 4.51251 V | ss_hot temp=125 |
+| drive_low_mismatch | at least 4.365 | 4.47976 V | tt temp=125 sample 23 |
+| drive_high_mismatch | at most 4.635 | 4.533 V | tt temp=-40 sample 5 |
+| switch_vgs_min | at least 4 | 4.323656 V | ff_hot vpp=5.5 |
+| switch_vgs_max | at most 5 | 4.507607 V | ss_cold vpp=9.0 |
+| program_current | at least 12 | 13.77524 mA | ss_hot vpp=5.5 |
+| read_pattern | at most 0 | 0 | tt vdd=1.62 |
+| read_time | at most 40 | 0.98211 ns | ss_cold vdd=1.62 |
+| wake_settle | at most 2 | 0.817319 % | ss_hot vpp=5.5 |
+| wake_peak | at most 5 | 4.51364 V | ss_hot vpp=9.0 |
+| idle_current | at most 120 | 89.367 uA | tt vpp=9.0 |
+| powerdown_current | at most 1 | 0.478886 uA | ff_hot vpp=9.0 |
+| function_typical | at most 0 | 0 | tt |
+| function | at most 0 | 0 | tt |
+| rail_stability | at least 45 | 58.36 deg | ff_hot vpp=5.5 |
+| bias_stability | at least 45 | 82.43 deg | ff_hot vpp=9.0 |
+| bias_startup | at most 2 | 0.603744 us | ss_hot vpp=5.5 |
+| model_agreement |  | not built | listed in signoff/pending |
+| logic_bench | at most 0 | 0 | tt |
+| logic_reset | at most 0 | 0 | tt |
+| flow_routing |  | not built | listed in signoff/pending |
+| flow_setup_slack |  | not built | listed in signoff/pending |
+| flow_hold_slack |  | not built | listed in signoff/pending |
+| unpowered_drive | at most 5 | 0.548825 V | ff_hot |
+| ramp_drive_peak | at most 5 | 4.87144 V | ss_hot |
+| ramp_rail_floor | at least -0.3 | -0.689483 V (not met, listed) | tt |
+| mim_stress | at most 5 | 4.5285 V | ss_hot vpp=9.0 |
+| mim_stress_ramp | at most 5 | 4.87144 V | ss_hot |
+| mim_stress_wake | at most 5 | 4.51364 V | ss_hot vpp=9.0 |
+| mim_stress_row | at most 5 | 4.56294 V | ff_hot |
+| mim_stress_nosupply | at most 5 | 3.56085 V | ff_hot |
+| lv_stress | at most 1.98 | 2.30174 V (not met, listed) | ff_hot vpp=9.0 |
+| lv_stress_wake | at most 1.98 | 2.3804 V (not met, listed) | ff_hot vpp=9.0 |
+| lv_stress_read | at most 1.98 | 2.5291 V (not met, listed) | ff_cold vdd=1.98 |
+| lv_stress_row | at most 1.98 | 2.57629 V (not met, listed) | ff_cold |
+| read_mismatch | at most 0 | 1 (not met, listed) | tt sample 12 |
+| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.49233 to 4.51251 V nominal; 4.47976 to 4.533 V with mismatch, not judged | |
+| read_time_stretch (stretch) | at most 20 ns | 0.98211 ns | ss_cold vdd=1.62 |
 
 The same run judged both drawn blocks alone on their extracted layouts (signoff/bias_gen.toml and
-signoff/rail_reg.toml, both SIGNOFF PASS): BLOCKS
+signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % (ff_hot, 125 C) against 1.0 %,
+and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %. bias_gen is 26,310 um2 with 801 fF of wiring, rail_reg 52,697 um2 with 2,452 fF.
 
 Rows that are not met stand in signoff/pending with their reasons. The 1.8 V device stress rows show that the read
 column's thin-oxide devices see more than 1.98 V at wake and at strobe. The rail floor row shows VL pulled below VSS
 when VPP is lost at 9 V/us with the macro awake. read_mismatch shows the read latch's own offset beating the intact
-fuse's margin in 2 of 30 samples. The planted faults were caught: FAULTS
+fuse's margin in 2 of 30 samples. The planted faults were caught: the footer finger slip by program_current (6.04 mA),
+the early capture by logic_bench (10 failures), and in bias_gen's configuration the VA tap at the wrong column and the
+RA unit slip in the schematic by LVS.
+
+The same run's row bench printed, at tt, 0 errors, at most 1.1e-5 nJ taken by an unselected fuse, and the highest
+stress as 4.71 V gate-source and 7.13 V drain-source on the thick-oxide devices and 4.55 V across a MIM (CO). The
+power-down current at ff_hot, VPP 9 V, splits into 0.20 uA through the switches and 0.27 uA for the rest, with FB at
+1.99 V.
+
+![whole row at tt](doc/row_tt.png)
+
+The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of this revision: VL floating up while asleep, the
+wake at 3 us, the gate of bit 7 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7,
+which reads 1.
 
 The crossing corners (slow and cold at high supplies, fast and hot at low supplies, passives against transistors,
 and sf and fs for the read path) are recorded in doc/crossings.rst, from one `make crossings` run.
