@@ -104,7 +104,8 @@ ramps of any rate), the entry gives the corrected fix.
      - The Miller capacitor is a series pair, CMA and CMB, each half twice the value, with its top plates on the
        midpoint. Two matched stacks of three diode-connected pfet_g5v0d10v5, each in its own n-well at its source,
        hold the midpoint half-way between VL and the zero resistor, so each half takes half of VL - zm (4.5 V at
-       VPP 9 V asleep). The stacks draw 0.16 uA at ff_hot and 9 V and nothing measurable awake.
+       VPP 9 V asleep). The stacks draw 0.16 uA at ff_hot and 9 V (a probe deck of the stacks alone, schematic, kept in
+       the design notes).
      - project rows mim_stress from the benches that change mode (startup, ramp, wake, row, nosupply)
    * - 12
      - medium
@@ -121,8 +122,8 @@ ramps of any rate), the entry gives the corrected fix.
      - The rail loop was broken at the divider tap. With a column on, a second loop closes through the pad and the
        opened loop has a right-half-plane pole, which the post script accepted as a special case. A break between the
        amplifier's output node and the sink gate would leave the positive path through the Miller RC closed. With the
-       loop broken in the right place, the extracted rail read 45 to 47 deg at ss_cold, VPP 9 V, with a column on
-       and a zero resistor of four units.
+       loop broken in the right place, the stability bench on the extracted rail read 45 to 47 deg at ss_cold, VPP 9 V,
+       with a column on and a zero resistor of four units.
      - The amplifier's output drains (ao) and the node that carries the sink gate, the Miller RC, the clamp and the
        pull-down (sg) are separate ports of rail_reg, joined by a met1 link in the row, and the Tian probe breaks that
        link. The post script refuses any loop gain that does not start near 0 deg. The Miller zero resistor is two
