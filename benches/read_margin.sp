@@ -42,7 +42,8 @@ set num_threads=1
 save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7
 + xrig.xdut.xcolumn0.xread.sense xrig.xdut.xcolumn0.xread.reference
 + xrig.xdut.xcolumn1.xread.sense xrig.xdut.xcolumn1.xread.reference
-tran 20p 101n
+* steps up to 100 ps; the latch inputs at the strobe and its decision are all that is read
+tran 20p 101n 0 100p
 let half = v(vdd)[0] / 2
 meas tran t_strobe when v(xrig.strobe) = $&half rise=1
 

@@ -38,7 +38,8 @@ nf7_ramp fz7_ramp fb_ramp fuse_intact
 set num_threads=1
 save xrig_release.xdut.vr xrig_ramp.xdut.vr
 .include build/stress/startup_save.ctl
-tran 10n 111u uic
+* steps up to 50 ns through the long quiet spans; every event starts at a source breakpoint
+tran 10n 111u 0 50n uic
 
 * bias start-up: I0 within 1 % of final, from each case's last change of pd or VPP
 let start_release = 10u

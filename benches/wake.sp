@@ -34,7 +34,8 @@ nf7 fz7 fb fuse_intact
 set num_threads=1
 save vpp xrig.xdut.vl
 .include build/stress/wake_save.ctl
-tran 10n 140u uic
+* steps up to 50 ns through the long sleep; every event starts at a source breakpoint
+tran 10n 140u 0 50n uic
 
 * drive after the release at 80 us: final is the mean of the last 10 us, and the run goes on
 * 55 us past the 5 us mark so that a slow tail shows

@@ -238,3 +238,28 @@ probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the s
 input at the strobe. The failing bits had 25.4 and 23.5 mV on the correct side, no less than the other intact bits
 (20.4 to 25.7 mV). The failures therefore come from the latch's own offset exceeding the intact side's margin of
 about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch.
+
+Bench run time
+--------------
+
+A whole ``signoff run`` of the macro took 51 minutes on 8 cores, against the 30 minutes aimed at. Most of it was
+the long transients, whose maximum step had defaulted to the print step (10 ns over 111 us in the startup bench,
+2 ns over 53 us in the row bench). The quiet benches now let the step grow where nothing moves, and every event still
+starts at a source breakpoint or, in the row bench, at a clock edge of the event simulator. The table compares the
+tt decks of the same circuit (revision a32d8bb, bias_gen and rail_reg extracted) run alone on this machine, with and
+without the limit.
+
+============  ==========  ===============  ============  ===============================================
+Bench         Step limit  Time before (s)  Time now (s)  Figures that moved
+============  ==========  ===============  ============  ===============================================
+startup       50 ns       255              108           t_bias_us 0.313 to 0.292, stress within 4 mV
+wake          50 ns       119              34 (100 ns)   settling times within 4 ns, v_lv_max +7 mV
+row           10 ns       408              325           none beyond 2 mV
+read_margin   100 ps      45               29            margins within 0.02 mV
+============  ==========  ===============  ============  ===============================================
+
+The wake figure was taken with a 100 ns limit, and the bench keeps 50 ns. The benches with fast events of their
+own (ramp, pulse, read) keep their steps. In each of them a coarser step moved a stress peak or the ramp overshoot
+by 20 to 160 mV: the ramp bench's peak rose from 4.842 to 4.871 V with a 25 ns limit, the pulse bench's gate stress
+fell from 4.963 to 4.943 V with a 10 ns limit, and the read bench's 1.8 V stress fell from 2.52 to 2.36 V with a
+100 ps limit.
