@@ -18,6 +18,7 @@ xrail VPP VSS VDD en va vb vbp VL ao sg rail_reg
 * rail loop probe point, between the amplifier's drains and the sink gate node
 rrail_link ao sg sky130_fd_pr__res_generic_m1 w=1 l=1
 xfooter FB VSS VDD fen PGND footer
+xclamp VL VSS en vl_clamp
 
 xcolumn0 VPP VDD VSS VL vbn_ls col_en0 rden strobe FZ0 FB q0 column
 xcolumn1 VPP VDD VSS VL vbn_ls col_en1 rden strobe FZ1 FB q1 column
