@@ -58,6 +58,49 @@ Rail phase margin 45 deg at ss_cold, VPP 9 V, with a column on
    units with the pair at three units a half gave 65.4 deg. These figures come from stability bench runs at
    ss_cold on the extracted rail.
 
+VL 0.69 V below VSS when VPP is lost awake
+   In the ramp bench's awake case VPP falls from its corner value to 0 V in 1 us. Below about 5 V the bias stops and
+   the sink turns off, while CO still holds about 4.5 V, so VL is carried below VSS until the junctions on VL
+   conduct. The fix is a block of its own, vl_clamp. An nfet_g5v0d10v5 (W 200 um, L 1 um) runs from VL to VSS, and
+   its gate sits at the VGS of two copies of itself, fed from en through a 400 kOhm res_high_po. Once VL falls below
+   VSS, VL becomes the clamp's source and the clamp's gate drive grows by as much as VL falls, so it carries CO's
+   discharge current (140 uA at ss_hot, 200 uA at ff_hot) before VL reaches -0.3 V. When pd is asserted or VDD is
+   missing, en is low and the gate rests at VSS.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vl_low before the clamp, a32d8bb
+        - vl_low with the clamp, db97fe4
+      * - tt
+        - -0.689 V
+        - -0.198 V
+      * - ss_hot
+        - -0.508 V
+        - -0.254 V
+      * - ss_cold
+        - -0.487 V
+        - -0.166 V
+      * - ff_hot
+        - -0.536 V
+        - -0.244 V
+      * - ff_cold
+        - -0.600 V
+        - -0.160 V
+
+   Every figure comes from ``signoff sim signoff/snapfuse.toml ramp --corner CORNER --samples 0`` with bias_gen and
+   rail_reg extracted and the other blocks, the clamp included, as schematics. The other two cases of the bench stay
+   at or above 0 V.
+
+   The clamp is not off in normal operation. With VL above VSS it mirrors the replica in saturation and draws half
+   the feed, 1.0 to 2.7 uA over the corners at VL 1 to 4.5 V, which the sink gives up out of its 20 uA. At L 0.5 um
+   DIBL raised that to 17 uA at VL 4.5 V and the leakage at VL 9 V in power-down to 1 uA at ff_hot, so L is 1 um.
+   These figures come from a DC probe deck of the clamp alone, not kept. The hot corners keep the least margin,
+   because there the clamp is in weak inversion at the peak and its current doubles only for every 33 mV further
+   below VSS. A probe run of the awake case alone at ss_hot, with the clamp twice as wide on the same replica and
+   feed, gained 23 mV for twice the idle current.
+
 Column blocks
 -------------
 

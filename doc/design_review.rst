@@ -140,9 +140,11 @@ ramps of any rate), the entry gives the corrected fix.
      - low
      - Awake, VPP lost at 9 V/us. Below about 5 V the bias stops and the sink turns off, CO carries VL below VSS,
        and the sink's drain junction clamps it.
-     - No fix is in the circuit. The case stands as the project row ramp_rail_floor, which is not met and is listed
-       in signoff/pending with its figure.
-     - ramp bench (vl_low, project row ramp_rail_floor)
+     - A clamp block, vl_clamp, places an nfet_g5v0d10v5 from VL to VSS with its gate held about one threshold above
+       VSS by a diode-connected replica fed from en. Below VSS it conducts with VL as its source and carries CO's
+       discharge current. It draws nothing in power-down or without VDD, and 1 to 3 uA from VL while awake.
+     - ramp bench (vl_low, project row ramp_rail_floor): -0.254 V at worst (ss_hot, revision db97fe4, extracted
+       core), against -0.689 V (tt) before the clamp
    * - 16
      - low
      - A blown fuse of 25 kOhm or more read with VPP at 0 V. The read current lifts FZ until the switch drain's

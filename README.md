@@ -35,13 +35,14 @@ coefficient drop out of the drive.
 |---|---|---|
 | bias_gen | xschem/bias_gen.sch, layout/bias_gen.tcl | OTA, stacked cascode, R1 = 8 units, RA = 15 and RB = 8 units from VPP, replica for vbp and vbn_ls, start-up branch, soft start on VA (four MIM units) |
 | rail_reg | xschem/rail_reg.sch, layout/rail_reg.tcl | cascoded PMOS pair with NMOS mirror load, sink with an enable switch under it, Miller capacitor as a series pair with its midpoint held by two diode stacks, three-unit zero resistor, R4 = R5 = 15 units, 20 pF MIM rail capacitor, gate clamp and power-down pull-down |
+| vl_clamp | xschem/vl_clamp.sch | nfet_g5v0d10v5 from VL to VSS with its gate held near one threshold by a replica fed from en, which holds VL near VSS when VPP is lost awake |
 | level_shift | xschem/level_shift.sch | gated mirror of 10 x I0, cascode at VDD, res_high_po pull-up, VLS low at VPP - 4.0 V |
 | dt_buffer | xschem/dt_buffer.sch | dead-time buffer on the floating rail driving the switch gate |
 | fuse_switch | xschem/fuse_switch.sch | pfet_g5v0d10v5 high-side switch with a res_high_po keeper |
 | footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to the program ground PGND, off in power-down |
 | read_col | xschem/read_col.sch | isolation switch, reference returned to FB, StrongARM latch and output latch |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
-| snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, footer, eight columns, the two loop-probe links and wire loads |
+| snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, vl_clamp, footer, eight columns, the two loop-probe links and wire loads |
 | snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: wake, one 10 us pulse per 1 bit, read strobe and capture |
 | efuse | veriloga/efuse.va | fuse model for testbenches (outside the macro) |
 
@@ -136,8 +137,10 @@ signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % 
 and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %. bias_gen is 26,310 um2 with 801 fF of wiring, rail_reg 52,697 um2 with 2,452 fF.
 
 Rows that are not met stand in signoff/pending with their reasons. The 1.8 V device stress rows show that the read
-column's thin-oxide devices see more than 1.98 V at wake and at strobe. The rail floor row shows VL pulled below VSS
-when VPP is lost at 9 V/us with the macro awake. read_mismatch shows the read latch's own offset beating the intact
+column's thin-oxide devices see more than 1.98 V at wake and at strobe. The rail floor row showed VL pulled below VSS
+when VPP is lost at 9 V/us with the macro awake. The VL clamp added since holds VL at -0.254 V or above in the ramp
+bench at every corner (revision db97fe4, extracted core, `signoff sim` runs of that bench alone), so the row has left
+signoff/pending. read_mismatch shows the read latch's own offset beating the intact
 fuse's margin in 2 of 30 samples. The planted faults were caught: the footer finger slip by program_current (6.04 mA),
 the early capture by logic_bench (10 failures), and in bias_gen's configuration the VA tap at the wrong column and the
 RA unit slip in the schematic by LVS.
