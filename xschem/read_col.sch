@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {tail and four resets} 90 310 0 0 0.15 0.15 {}
+T {tail gate} 90 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2N
 W=1
 L=0.15
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l19 sig_type=std_logic lab=strobe_bar}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l20 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {tail and four resets} 90 410 0 0 0.15 0.15 {}
+T {tail gate} 90 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M3
 W=8
 L=1
@@ -222,14 +222,14 @@ C {devices/lab_pin.sym} 920 200 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {matches m8} 990 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=R2
 W=2
-L=8
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 270 0 1 {name=l54 sig_type=std_logic lab=reference_top}
 C {devices/lab_pin.sym} 1100 330 0 1 {name=l55 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {1.5 kohm threshold between 300 ohm and 5 kohm} 1130 310 0 0 0.15 0.15 {}
+T {2.6 kohm, balances the margins to 300 ohm and 5 kohm} 1130 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=reference_top}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=FB}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 900 570 0 1 {name=l61 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l62 sig_type=std_logic lab=FB}
 T {0.1 pf, matches c2} 930 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M10
-W=0.5
+W=8
 L=0.15
 nf=1
 mult=1
@@ -259,9 +259,9 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l63 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l64 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {clears sense between reads} 790 410 0 0 0.15 0.15 {}
+T {clears sense between reads, wide so that fb falling at wake drags sense little} 790 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11
-W=0.5
+W=8
 L=0.15
 nf=1
 mult=1
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 920 430 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {matches m10} 990 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M12
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -292,13 +292,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l72 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l73 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {tail, decides in under 1 ns} 1490 10 0 0 0.15 0.15 {}
+T {tail, gate slowed by rt and ct} 1490 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=M13
-W=4
-L=0.5
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,10 +313,10 @@ C {devices/lab_pin.sym} 1320 70 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l76 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l77 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l78 sig_type=std_logic lab=VDD}
-T {input pair, long for offset} 1390 110 0 0 0.15 0.15 {}
+T {input pair, 8 um2 for offset} 1390 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M14
-W=4
-L=0.5
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,8 +333,8 @@ C {devices/lab_pin.sym} 1520 130 0 1 {name=l81 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {matches m13} 1590 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M15
-W=2
-L=0.15
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,10 +349,10 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l83 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l84 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l85 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l86 sig_type=std_logic lab=VDD}
-T {cross-coupled, half the pair} 1390 210 0 0 0.15 0.15 {}
+T {cross-coupled, long for offset} 1390 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=M16
-W=2
-L=0.15
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,10 +367,10 @@ C {devices/lab_pin.sym} 1520 170 0 1 {name=l87 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l88 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l89 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {cross-coupled, half the pair} 1590 210 0 0 0.15 0.15 {}
+T {cross-coupled, long for offset} 1590 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
-W=1
-L=0.15
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,10 +385,10 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l91 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l92 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {regenerates, small} 1390 310 0 0 0.15 0.15 {}
+T {regenerates, long for offset} 1390 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M18
-W=1
-L=0.15
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,9 +403,9 @@ C {devices/lab_pin.sym} 1520 270 0 1 {name=l95 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l96 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {regenerates, small} 1590 310 0 0 0.15 0.15 {}
+T {regenerates, long for offset} 1590 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M19
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -418,12 +418,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l99 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {reset, minimum} 1790 10 0 0 0.15 0.15 {}
+T {reset, wide to hold the node while the tail turns on} 1790 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M20
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -436,12 +436,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l103 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l104 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l104 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {reset, minimum} 1790 110 0 0 0.15 0.15 {}
+T {reset, wide to hold the node while the tail turns on} 1790 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M21
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -454,12 +454,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 170 0 1 {name=l107 sig_type=std_logic lab=clear}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {reset, minimum} 1790 210 0 0 0.15 0.15 {}
+T {reset, wide to hold the node while the tail turns on} 1790 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M22
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -472,10 +472,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l111 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 1680 300 0 0 {name=l112 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l112 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {reset, minimum} 1790 310 0 0 0.15 0.15 {}
+T {reset, wide to hold the node while the tail turns on} 1790 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M23A
 W=2
 L=0.15
@@ -635,9 +635,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l148 sig_type=std_logic lab=held_bar}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l149 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l149 sig_type=std_logic lab=q_drive}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l150 sig_type=std_logic lab=VDD}
-T {drives the q wire} 2490 10 0 0 0.15 0.15 {}
+T {drives q through rq} 2490 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=M25N
 W=1
 L=0.15
@@ -651,11 +651,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 sig_type=std_logic lab=q_drive}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 sig_type=std_logic lab=held_bar}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {drives the q wire} 2490 110 0 0 0.15 0.15 {}
+T {drives q through rq} 2490 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M26
 W=60
 L=0.5
@@ -692,3 +692,126 @@ C {devices/lab_pin.sym} 2680 100 0 0 {name=l160 sig_type=std_logic lab=reference
 C {devices/lab_pin.sym} 2720 130 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 100 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {matches m26, evens load and leakage} 2790 110 0 0 0.15 0.15 {}
+T {strobe edges are slowed before the latch: the tail turns on before the resets let go, and the resets take hold before the tail turns off, so no inner node is driven past a rail} 0 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MRP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l202 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l203 sig_type=std_logic lab=reset_fast}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {reset drive} 90 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l205 sig_type=std_logic lab=reset_fast}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l206 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {reset drive} 90 1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RT
+W=1
+L=30
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 870 0 1 {name=l209 sig_type=std_logic lab=strobe_bar}
+C {devices/lab_pin.sym} 300 930 0 1 {name=l210 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {10 kohm, with ct about 1 ns} 330 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1050 0 0 {name=CT model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1020 0 1 {name=l212 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 300 1080 0 1 {name=l213 sig_type=std_logic lab=VDD}
+T {50 ff} 330 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RR
+W=1
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 870 0 1 {name=l214 sig_type=std_logic lab=reset_fast}
+C {devices/lab_pin.sym} 600 930 0 1 {name=l215 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l216 sig_type=std_logic lab=VSS}
+T {20 kohm, with cr and the reset gates about 1.5 ns} 630 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=CR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1020 0 1 {name=l217 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 600 1080 0 1 {name=l218 sig_type=std_logic lab=VSS}
+T {50 ff} 630 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=ME1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l219 sig_type=std_logic lab=clear}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l220 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l221 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {evens the outputs as they reset} 990 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=ME2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 1020 0 1 {name=l223 sig_type=std_logic lab=left}
+C {devices/lab_pin.sym} 880 1050 0 0 {name=l224 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 920 1080 0 1 {name=l225 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 920 1050 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {evens the inner nodes as they reset} 990 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CH1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 870 0 1 {name=l227 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {0.1 pf, takes the kick of held_bar} 1330 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=CH2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1020 0 1 {name=l229 sig_type=std_logic lab=held_bar}
+C {devices/lab_pin.sym} 1300 1080 0 1 {name=l230 sig_type=std_logic lab=VSS}
+T {0.1 pf, matches ch1} 1330 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RQ
+W=1
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 870 0 1 {name=l231 sig_type=std_logic lab=q_drive}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=l232 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l233 sig_type=std_logic lab=VSS}
+T {20 kohm, with cq slows the q edge} 1630 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1020 0 1 {name=l234 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1600 1080 0 1 {name=l235 sig_type=std_logic lab=VSS}
+T {50 ff} 1630 1060 0 0 0.15 0.15 {}
