@@ -28,17 +28,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l7 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l8 sig_type=std_logic lab=footer_gate}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l8 sig_type=std_logic lab=fgate}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l9 sig_type=std_logic lab=PGND}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {0.1 v at 14 ma with gate at 1.62 v, ss_hot} 190 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -100 150 0 0 {name=R1
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -100 120 0 1 {name=l11 sig_type=std_logic lab=fgate}
-C {devices/lab_pin.sym} -100 180 0 1 {name=l12 sig_type=std_logic lab=footer_gate}
-C {devices/lab_pin.sym} -120 150 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {2 kohm into the gate: fb falls over about 5 ns at wake, so the read latch inputs returned to fb are dragged little, and fb still settles well inside one clock of rden} -70 160 0 0 0.15 0.15 {}
