@@ -405,8 +405,8 @@ C {devices/lab_pin.sym} 1520 330 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {regenerates, long for offset} 1590 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M19
-W=2
-L=0.15
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,10 +421,10 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l99 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {reset, wide to hold the node while the tail turns on} 1790 10 0 0 0.15 0.15 {}
+T {reset, large so that its mismatch at release stays small} 1790 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M20
-W=2
-L=0.15
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,10 +439,10 @@ C {devices/lab_pin.sym} 1720 70 0 1 {name=l103 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l104 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {reset, wide to hold the node while the tail turns on} 1790 110 0 0 0.15 0.15 {}
+T {reset, large so that its mismatch at release stays small} 1790 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M21
-W=2
-L=0.15
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -457,10 +457,10 @@ C {devices/lab_pin.sym} 1720 170 0 1 {name=l107 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {reset, wide to hold the node while the tail turns on} 1790 210 0 0 0.15 0.15 {}
+T {reset, large so that its mismatch at release stays small} 1790 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M22
-W=2
-L=0.15
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -475,7 +475,7 @@ C {devices/lab_pin.sym} 1720 270 0 1 {name=l111 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l112 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {reset, wide to hold the node while the tail turns on} 1790 310 0 0 0.15 0.15 {}
+T {reset, large so that its mismatch at release stays small} 1790 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M23A
 W=2
 L=0.15
@@ -745,14 +745,14 @@ C {devices/lab_pin.sym} 300 1080 0 1 {name=l213 sig_type=std_logic lab=VDD}
 T {50 ff} 330 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RR
 W=1
-L=60
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l214 sig_type=std_logic lab=reset_fast}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l215 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {20 kohm, with cr and the reset gates about 1.5 ns} 630 910 0 0 0.15 0.15 {}
+T {5 kohm, with cr and the reset gates about 1.5 ns} 630 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=CR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1020 0 1 {name=l217 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 600 1080 0 1 {name=l218 sig_type=std_logic lab=VSS}
