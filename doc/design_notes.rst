@@ -74,6 +74,39 @@ Read current half its design value and swinging with VDD
 Dead time 4.6 ns at ff_cold
    The delay capacitors grew from 0.3 to 0.4 pF.
 
+Read latch inner nodes 0.55 V below VSS at strobe
+   The read bench at ff_cold, VDD 1.98 V, on revision a32d8bb printed 2.529 V of 1.8 V device stress, from VDD to the
+   inner node of a StrongARM latch (input device drain to its well). The inner nodes were released by their resets on
+   the same fast edge that turned the tail on, so nothing held them while the tail turned on and the reset gates
+   fell. The tail gate and the resets now have edges of their own, slowed by res_high_po and MIM pairs (about 1 ns on
+   the tail and 1.5 ns on the resets), so the tail turns on before the resets let go and the resets take hold before
+   the tail turns off. Two equalising devices join left to right and clear to set while they reset, the output latch
+   nodes carry 0.1 pF each, and q is driven through 20 kOhm into 50 fF, which keeps the rig's load on q from
+   overshooting. With resets of W 2 um, L 0.15 um a scratch copy of the column (eight read columns, footer and rig
+   drivers, not kept) put the inner nodes no lower than -16 mV at ff_cold, VDD 1.98 V, but those resets set the
+   latch offset (next entry but one). With the matched resets of W 8 um, L 1 um now in the circuit, the read bench
+   on revision c025322 printed 2.037 V at ff_cold and 2.035 V at ss_cold for VDD 1.98 V, set by other nodes (table
+   at the end of this page), and 1.868 V and 1.855 V for VDD 1.62 V, where the inner node still dips about 0.25 V
+   below VSS at the strobe. The strobe-to-q time rose from 0.98 ns to 8.57 ns (ss_cold, VDD 1.62 V).
+
+Sense and reference dragged below VSS at wake
+   At power-down release the footer pulls FB from about 2.6 V to ground in a few ns, and the latch input capacitors
+   returned to FB pull sense and reference below VSS while the 0.5 um clear devices hold them. The wake bench at
+   ff_hot, VPP 9 V, on revision a32d8bb printed 2.380 V (VDD to the reference, pull-up drain to source). The clear
+   devices are now 8 um wide, which the scratch copy of the column put at a 43 mV dip, against 0.4 V before. The
+   wake bench at ff_hot on revision fa32bd1 then printed 2.099 V at both VPP values, from the rig's pd buffer
+   (table at the end of this page). Wake settling and peak did not move (0.033 % and 4.502 V).
+
+An intact bit read as blown in 2 of 30 samples
+   The reference (res_high_po W 2 um, L 8 um, about 1.3 kOhm with its isolation device) left about 24 mV on the
+   intact side and 80 mV on the blown side, and the latch's own offset beat the intact margin twice. The reference
+   is now L 16 um (about 2.6 kOhm), half way between 300 Ohm and 5 kOhm, the input pair is W 8 um, L 1 um, the
+   cross-coupled PMOS W 4 um, L 0.5 um and the NMOS W 2 um, L 0.5 um. The open-fuse clamps are unchanged and still
+   matched. With the slowed strobe edges of the entry above, the latch decides while its resets let go with the tail
+   already on, so the resets' own mismatch near threshold sets the offset. With resets of W 2 um, L 0.15 um
+   (revision 5680cd8) six of 30 samples read one bit wrong, on both sides, from about 45 mV of margin. The resets
+   are now W 8 um, L 1 um, and revision c025322 read every bit right in all 30 samples (table below).
+
 Fuse model and sequencer
 ------------------------
 
@@ -232,9 +265,62 @@ blown bit of column 1. The latch's own offset is not part of that figure, only o
      - 1 in samples 12 and 28, 0 elsewhere
      - 21.9 to 25.7 mV, sigma 0.87 mV
      - 64.0 to 74.0 mV, sigma 2.49 mV
+   * - 5680cd8, 2.6 kOhm reference, larger latch, resets W 2 um, L 0.15 um
+     - 1 in samples 5, 8, 16, 19, 27 and 28, on both sides
+     - 45.1 to 52.8 mV
+     - 37.2 to 49.2 mV
+   * - c025322, resets W 8 um, L 1 um
+     - 0 in every sample
+     - 45.8 to 52.6 mV
+     - 39.0 to 48.4 mV
 
-On fb42154 the row is missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
+On fb42154 the row was missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
 probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the same 30 samples) prints every column's
 input at the strobe. The failing bits had 25.4 and 23.5 mV on the correct side, no less than the other intact bits
-(20.4 to 25.7 mV). The failures therefore come from the latch's own offset exceeding the intact side's margin of
-about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch.
+(20.4 to 25.7 mV). The failures therefore came from the latch's own offset exceeding the intact side's margin of
+about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch. The reference and latch
+changes of the column blocks section balance the two margins and met the row on revision c025322.
+
+1.8 V device stress at VDD 1.98 V
+---------------------------------
+
+The lv_stress rows judge every 1.8 V device under the test rig, whose own logic drivers and output loads are
+standard cells, and at VDD 1.98 V any excursion past a rail counts. The read column's own excursions are now well
+under what those cells do, but the rows are still missed. Figures come from ``signoff sim signoff/snapfuse.toml``
+runs of the named bench on the schematics (bias_gen and rail_reg extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+     - Figure, before and after
+     - Run
+   * - Tail and reset gates on slowed, ordered edges; wider resets; equalisers; 0.1 pF on the output latch; q
+       through 20 kOhm into 50 fF
+     - the inner nodes of the latch fell 0.55 V below VSS at strobe
+     - lv_stress_read 2.529 V (a32d8bb) to 2.037 V (fa32bd1 and c025322), worst then the reference at rden, 57 mV
+       below VSS; at ss_cold 2.035 V, worst the rig's rden buffer; at VDD 1.62 V 1.678 V with resets W 2 um,
+       L 0.15 um (fa32bd1), 1.868 V with the matched resets (c025322)
+     - read, ff_cold and ss_cold
+   * - Footer gate through 2 kOhm (revision 5680cd8, then removed)
+     - FB falling over about 5 ns in place of 1 ns halves the drag on the latch inputs (43 to 20 mV in the scratch
+       copy of the column)
+     - 2.037 V at ff_cold, VDD 1.98 V, worst at the footer buffer's own output, which lost its gate load and
+       overshot VSS at the end of the read. A buf_2 in place of the buf_8 left FB at 1.1 V at the strobe at
+       ss_cold in the scratch copy, and the read failed.
+     - read, ff_cold
+   * - Clear devices of sense and reference 8 um wide
+     - they hold sense and reference while FB falls at wake
+     - lv_stress_wake 2.380 V (a32d8bb) to 2.099 V (fa32bd1), worst then the rig's pd buffer at the release edge
+       at both VPP values
+     - wake, ff_hot
+
+The floor comes from the rig. A copy of the read bench (ff_cold, VDD 1.98 V, revision a32d8bb, not kept) that printed
+every terminal pair above 1.95 V found the rig's rden and strobe buffers (sky130_fd_sc_hd__buf_2 driven by 0.2 ns
+edges) at 2.016 V, the rig's q loads (buf_1, with no load of their own) at 2.162 V, and the macro's or2 and buf_8 at
+1.99 to 2.01 V. A probe deck of one buf_2 driving an inv_2 at ff, -40 C, with 2 ps steps, put the internal node
+past the rails by 38 mV for a 0.2 ns input edge, 9 mV for 1 ns and 1 mV for 10 ns. With 10 ns steps, as in the
+wake and startup benches, the same cell gave 2.147 V, so the wake figure of 2.099 V is mostly the time step. The
+stdcell netlists carry no junction areas, which leaves their inner nodes light. No change inside the read column
+moves these figures. The startup bench (lv_stress) and the row bench (lv_stress_row) were not rerun.
