@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 2680 100 0 0 {name=l160 sig_type=std_logic lab=reference
 C {devices/lab_pin.sym} 2720 130 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 100 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {matches m26, evens load and leakage} 2790 110 0 0 0.15 0.15 {}
-T {strobe edges are slowed before the latch: the tail turns on before the resets let go, and the resets take hold before the tail turns off, so no inner node is driven past a rail} 0 760 0 0 0.2 0.2 {}
+T {strobe edges are slowed before the latch: the tail turns on before the resets let go, and the resets take hold before the tail turns off, so the inner nodes are held while the tail switches} 0 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MRP
 W=1
 L=0.15
