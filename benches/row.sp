@@ -78,8 +78,7 @@ save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc)
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 .include build/stress/row_save.ctl
-* steps up to 10 ns, since every clock edge is a breakpoint of the event simulator
-tran 2n 53.4u 0 10n
+tran 2n 53.4u
 wrdata row_waves.txt xrig.xdut.vl xrig.xdut.xcolumn7.gate fz7 q7 vpp
 
 let last = length(time) - 1

@@ -320,20 +320,6 @@ blown bit of column 1. The latch's own offset is not part of that figure, only o
 On fb42154 the row was missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
 probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the same 30 samples) prints every column's
 input at the strobe. The failing bits had 25.4 and 23.5 mV on the correct side, no less than the other intact bits
-Bench         Step limit  Time before (s)  Time now (s)  Figures that moved
-============  ==========  ===============  ============  ===============================================
-startup       50 ns       255              108           t_bias_us 0.313 to 0.292, stress within 4 mV
-wake          50 ns       119              34 (100 ns)   settling times within 4 ns, v_lv_max +7 mV
-row           10 ns       408              325           none beyond 2 mV
-read_margin   100 ps      45               29            margins within 0.02 mV
-============  ==========  ===============  ============  ===============================================
-
-The wake figure was taken with a 100 ns limit, and the bench keeps 50 ns. The benches with fast events of their
-own (ramp, pulse, read) keep their steps. In each of them a coarser step moved a stress peak or the ramp overshoot
-by 20 to 160 mV: the ramp bench's peak rose from 4.842 to 4.871 V with a 25 ns limit, the pulse bench's gate stress
-fell from 4.963 to 4.943 V with a 10 ns limit, and the read bench's 1.8 V stress fell from 2.52 to 2.36 V with a
-100 ps limit.
-=======
 (20.4 to 25.7 mV). The failures therefore came from the latch's own offset exceeding the intact side's margin of
 about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch. The reference and latch
 changes of the column blocks section balance the two margins and met the row on revision c025322.
@@ -341,10 +327,12 @@ changes of the column blocks section balance the two margins and met the row on 
 1.8 V device stress at VDD 1.98 V
 ---------------------------------
 
-The lv_stress rows judge every 1.8 V device under the test rig, whose own logic drivers and output loads are
-standard cells, and at VDD 1.98 V any excursion past a rail counts. The read column's own excursions are now well
-under what those cells do, but the rows are still missed. Figures come from ``signoff sim signoff/snapfuse.toml``
-runs of the named bench on the schematics (bias_gen and rail_reg extracted).
+The lv_stress rows hold every 1.8 V device of the macro to 1.98 V across each pair of its terminals, and at VDD
+1.98 V any excursion past a rail counts. Up to revision 9c5ba6e the list also held the test rig's own drivers and
+loads, which stand for the SoC's standard cells at the pins. They are now left out of the list (``--under xdut`` in
+the Makefile), so the figure names a device of the macro. The read column's own large excursions are gone, but the
+rows are still missed. Figures come from ``signoff sim signoff/snapfuse.toml`` runs of the named bench with bias_gen
+and rail_reg extracted.
 
 .. list-table::
    :header-rows: 1
@@ -372,24 +360,50 @@ runs of the named bench on the schematics (bias_gen and rail_reg extracted).
      - lv_stress_wake 2.380 V (a32d8bb) to 2.099 V (fa32bd1), worst then the rig's pd buffer at the release edge
        at both VPP values
      - wake, ff_hot
+   * - Clears let go about 5 ns after rden, by a weak pull-down (W 0.42 um, L 4 um) and 0.1 pF on their gate, on
+       the working tree of 9c5ba6e, not kept
+     - with the rig left out of the list, the worst device at ff_cold, VDD 1.98 V, was the reference, dragged 57 mV
+       below VSS at rden while FB falls from its sleeping level
+     - the reference no longer left VSS, but the figure rose from 2.037 to 2.045 V, the worst then the latch's own
+       nodes passing VDD by 65 mV as its resets take hold at the end of the read. The blown bit's margin fell by
+       3 mV in read_margin at tt.
+     - read, ff_cold, ss_cold, ff_hot; read_margin, tt
 
-The floor comes from the rig. A copy of the read bench (ff_cold, VDD 1.98 V, revision a32d8bb, not kept) that printed
-every terminal pair above 1.95 V found the rig's rden and strobe buffers (sky130_fd_sc_hd__buf_2 driven by 0.2 ns
-edges) at 2.016 V, the rig's q loads (buf_1, with no load of their own) at 2.162 V, and the macro's or2 and buf_8 at
-1.99 to 2.01 V. A probe deck of one buf_2 driving an inv_2 at ff, -40 C, with 2 ps steps, put the internal node
-past the rails by 38 mV for a 0.2 ns input edge, 9 mV for 1 ns and 1 mV for 10 ns. With 10 ns steps, as in the
-wake and startup benches, the same cell gave 2.147 V, so the wake figure of 2.099 V is mostly the time step. The
-stdcell netlists carry no junction areas, which leaves their inner nodes light. No change inside the read column
-moves these figures. The startup bench (lv_stress) and the row bench (lv_stress_row) were not rerun.
+The floor is set by switching itself. A copy of the read bench (ff_cold, VDD 1.98 V, revision a32d8bb, not kept)
+that printed every terminal pair above 1.95 V found the rig's rden and strobe buffers (sky130_fd_sc_hd__buf_2 driven
+by 0.2 ns edges) at 2.016 V, the rig's q loads at 2.162 V, and the macro's or2 and buf_8 at 1.99 to 2.01 V. A probe
+deck of one buf_2 driving an inv_2 at ff, -40 C, with 2 ps steps, put the internal node past the rails by 38 mV for
+a 0.2 ns input edge, 9 mV for 1 ns and 1 mV for 10 ns. Every node that a gate edge drives passes its rail through the
+gate to drain capacitance, so at VDD 1.98 V no logic gate or latch of the macro holds 1.98 V across its terminals, and
+the four rows stand in signoff/pending as out of reach with these four attempts. The kit's standard cell netlists
+carry no junction areas, which leaves their nodes light and the overshoot larger than a drawn cell would show.
+
+With the rig left out (revision 9c5ba6e and the macro-only list), the worst devices were the pd pin net below VSS
+at the release edge in the startup bench (2.058 V at ff_hot, VPP 9 V), the footer buffer's inner node in the wake
+bench (2.065 V at ff_hot, VPP 9 V), and the reference at rden in the read bench (2.037 V at ff_cold, VDD 1.98 V).
+At VDD 1.62 V the read bench stayed at 1.868 V.
 
 Bench run time
 --------------
 
 A whole ``signoff run`` of the macro took 51 minutes on 8 cores, against the 30 minutes aimed at. Most of it was
-the long transients, whose maximum step had defaulted to the print step (10 ns over 111 us in the startup bench,
-2 ns over 53 us in the row bench). The quiet benches now let the step grow where nothing moves, and every event still
-starts at a source breakpoint or, in the row bench, at a clock edge of the event simulator. The table compares the
-tt decks of the same circuit (revision a32d8bb, bias_gen and rail_reg extracted) run alone on this machine, with and
-without the limit.
+the long transients, whose maximum step had defaulted to the print step (10 ns over 111 us in the startup bench).
+The quiet benches now let the step grow where nothing moves, and every event still starts at a source
+breakpoint. The table compares the tt decks of the same circuit (revision a32d8bb, bias_gen and rail_reg extracted)
+run alone on this machine, with and without the limit.
 
-============  ==========  ===============  ============  ========================================
+============  ==========  ===============  ============  ===============================================
+Bench         Step limit  Time before (s)  Time now (s)  Figures that moved
+============  ==========  ===============  ============  ===============================================
+startup       50 ns       255              108           t_bias_us 0.313 to 0.292, stress within 4 mV
+wake          50 ns       119              34 (100 ns)   settling times within 4 ns, v_lv_max +7 mV
+read_margin   100 ps      45               29            margins within 0.02 mV
+============  ==========  ===============  ============  ===============================================
+
+The wake figure was taken with a 100 ns limit, and the bench keeps 50 ns. The row bench keeps its 2 ns step. With a
+10 ns limit it ran in 325 s in place of 408 s on a32d8bb, but on the next revision of the read column a rejected
+step went back past a time that d_cosim had already handed to Icarus, and ngspice stopped with a time reversal error
+(row bench at tt). The benches with fast events of their own (ramp, pulse, read) keep their steps. In each of them a
+coarser step moved a stress peak or the ramp overshoot by 20 to 160 mV: the ramp bench's peak rose from 4.842 to
+4.871 V with a 25 ns limit, the pulse bench's gate stress fell from 4.963 to 4.943 V with a 10 ns limit, and the
+read bench's 1.8 V stress fell from 2.52 to 2.36 V with a 100 ps limit.

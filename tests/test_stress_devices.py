@@ -160,3 +160,14 @@ def test_command_fails_on_a_missing_list(tmp_path, capsys):
     assert stress_devices.main(["bench", "--list", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "x"), str(deck)]) == 1
     assert "no such file" in capsys.readouterr().err
     assert not (tmp_path / "x_save.ctl").exists()
+
+
+def test_under_keeps_one_instance():
+    devices = flat()
+    inside = stress_devices.under(devices, "xlatch")
+    assert {device.name for device in inside} == {"xlatch.xm1", "xlatch.xm2", "xlatch.xc1", "xlatch.xc2"}
+    assert all(device.name.startswith("xlatch.") for device in inside)
+    with pytest.raises(StressError):
+        stress_devices.under(devices, "xnone")
+    with pytest.raises(StressError):
+        stress_devices.under(devices, "xlat")

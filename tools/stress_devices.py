@@ -184,6 +184,14 @@ def flatten(subcircuits, top):
     return devices
 
 
+def under(devices, instance):
+    """The devices inside one instance of the top, so the rig's own drivers and loads stay out."""
+    inside = [device for device in devices if device.name.startswith(instance + ".")]
+    if not inside:
+        raise StressError(f"no device under {instance}")
+    return inside
+
+
 def write_list(ports, devices, path):
     lines = ["ports " + " ".join(ports), "# class device model nets"]
     for device in devices:
@@ -323,6 +331,7 @@ def main(argv=None):
     command = parser.add_subparsers(dest="command", required=True)
     listing = command.add_parser("list", help="flatten the rig into the device list")
     listing.add_argument("--top", default="rig")
+    listing.add_argument("--under", help="keep only the devices of this instance of the top")
     listing.add_argument("--out", required=True)
     listing.add_argument("netlists", nargs="+")
     bench = command.add_parser("bench", help="control lines for one bench deck")
@@ -338,6 +347,8 @@ def main(argv=None):
         if args.command == "list":
             subcircuits = read_subcircuits(args.netlists)
             devices = flatten(subcircuits, args.top)
+            if args.under:
+                devices = under(devices, args.under)
             write_list(subcircuits[args.top].ports, devices, args.out)
             read_list(args.out)
         elif args.command == "bench":
