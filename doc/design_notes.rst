@@ -380,8 +380,9 @@ carry no junction areas, which leaves their nodes light and the overshoot larger
 
 With the rig left out (revision 9c5ba6e and the macro-only list), the worst devices were the pd pin net below VSS
 at the release edge in the startup bench (2.058 V at ff_hot, VPP 9 V), the footer buffer's inner node in the wake
-bench (2.065 V at ff_hot, VPP 9 V), and the reference at rden in the read bench (2.037 V at ff_cold, VDD 1.98 V).
-At VDD 1.62 V the read bench stayed at 1.868 V.
+bench (2.065 V at ff_hot, VPP 9 V), and the reference at rden in the read bench (2.037 V at ff_cold, VDD 1.98 V). The row bench on 4dd31aa gave
+2.119 V at ff_cold, the col_en4 pin net against the macro's ground at the end of a pulse, and 2.040 V at ff_hot.
+At VDD 1.62 V the read bench stayed at 1.868 V, and the row bench at its tt and ss corners at 1.91 V or less.
 
 Bench run time
 --------------
