@@ -360,14 +360,15 @@ and rail_reg extracted.
      - lv_stress_wake 2.380 V (a32d8bb) to 2.099 V (fa32bd1), worst then the rig's pd buffer at the release edge
        at both VPP values
      - wake, ff_hot
-   * - Clears let go about 5 ns after rden, by a weak pull-down (W 0.42 um, L 4 um) and 0.1 pF on their gate, on
-       the working tree of 9c5ba6e, not kept
+   * - Clears let go about 5 ns after rden, by a weak pull-down (W 0.42 um, L 4 um) and 0.1 pF on their gate
      - with the rig left out of the list, the worst device at ff_cold, VDD 1.98 V, was the reference, dragged 57 mV
        below VSS at rden while FB falls from its sleeping level
      - the reference no longer left VSS, but the figure rose from 2.037 to 2.045 V, the worst then the latch's own
        nodes passing VDD by 65 mV as its resets take hold at the end of the read. The blown bit's margin fell by
-       3 mV in read_margin at tt.
-     - read, ff_cold, ss_cold, ff_hot; read_margin, tt
+       3 mV in read_margin at tt. At the crossing corners, where the drag was largest, the read bench fell from
+       2.277 to 2.031 V (ff_rc_high), 2.207 to 2.036 V (ss_cold_vmax) and 2.179 to 2.040 V (fs_cold), so the
+       change is kept.
+     - read, ff_cold, ss_cold, ff_hot; read_margin, tt; read at three crossings (``crossings/snapfuse.toml``)
 
 The floor is set by switching itself. A copy of the read bench (ff_cold, VDD 1.98 V, revision a32d8bb, not kept)
 that printed every terminal pair above 1.95 V found the rig's rden and strobe buffers (sky130_fd_sc_hd__buf_2 driven
@@ -380,7 +381,8 @@ carry no junction areas, which leaves their nodes light and the overshoot larger
 
 With the rig left out (revision 9c5ba6e and the macro-only list), the worst devices were the pd pin net below VSS
 at the release edge in the startup bench (2.058 V at ff_hot, VPP 9 V), the footer buffer's inner node in the wake
-bench (2.065 V at ff_hot, VPP 9 V), and the reference at rden in the read bench (2.037 V at ff_cold, VDD 1.98 V). The row bench on 4dd31aa gave
+bench (2.065 V at ff_hot, VPP 9 V), and the latch nodes at the end of the read in the read bench (2.045 V at ff_cold, VDD 1.98 V, with the clears let
+go late). The row bench on 4dd31aa gave
 2.119 V at ff_cold, the col_en4 pin net against the macro's ground at the end of a pulse, and 2.040 V at ff_hot.
 At VDD 1.62 V the read bench stayed at 1.868 V, and the row bench at its tt and ss corners at 1.91 V or less.
 

@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {two small resets} 90 10 0 0 0.15 0.15 {}
+T {pulls the clears on at once when rden falls} 90 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1N
-W=0.5
-L=0.15
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l11 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l12 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {two small resets} 90 110 0 0 0.15 0.15 {}
+T {weak with cc, so the clears let go about 5 ns after rden, once fb has settled} 90 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M2P
 W=2
 L=0.15
@@ -815,3 +815,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CQ model=cap_mim_m3_1 W=5 
 C {devices/lab_pin.sym} 1600 1020 0 1 {name=l234 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1600 1080 0 1 {name=l235 sig_type=std_logic lab=VSS}
 T {50 ff} 1630 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1300 0 0 {name=CC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 1270 0 1 {name=l300 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} -200 1330 0 1 {name=l301 sig_type=std_logic lab=VSS}
+T {0.1 pf} -170 1310 0 0 0.15 0.15 {}
