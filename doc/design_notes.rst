@@ -316,6 +316,10 @@ blown bit of column 1. The latch's own offset is not part of that figure, only o
      - 0 in every sample
      - 45.8 to 52.6 mV
      - 39.0 to 48.4 mV
+   * - 6caeb96, clears let go about 5 ns after rden
+     - 0 in every sample
+     - 45.1 to 51.8 mV, sigma 1.52 mV
+     - 33.9 to 44.5 mV, sigma 2.82 mV
 
 On fb42154 the row was missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
 probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the same 30 samples) prints every column's
