@@ -33,14 +33,14 @@ coefficient drop out of the drive.
 
 | Block | Source | Contents |
 |---|---|---|
-| bias_gen | xschem/bias_gen.sch, layout/bias_gen.tcl | OTA, stacked cascode, R1 = 8 units, RA = 15 and RB = 8 units from VPP, replica for vbp and vbn_ls, start-up branch, soft start on VA (four MIM units) |
+| bias_gen | xschem/bias_gen.sch, layout/bias_gen.tcl | OTA, stacked cascode, R1 = 8 units, RA = 15 and RB = 8 units from VPP, replica for vbp and vbn_ls, start-up branch, soft start on VA (three MIM units) |
 | rail_reg | xschem/rail_reg.sch, layout/rail_reg.tcl | cascoded PMOS pair with NMOS mirror load, sink with an enable switch under it, Miller capacitor as a series pair with its midpoint held by two diode stacks, three-unit zero resistor, R4 = R5 = 15 units, 20 pF MIM rail capacitor, gate clamp and power-down pull-down |
 | vl_clamp | xschem/vl_clamp.sch | nfet_g5v0d10v5 from VL to VSS with its gate held near one threshold by a replica fed from en, which holds VL near VSS when VPP is lost awake |
 | level_shift | xschem/level_shift.sch | gated mirror of 10 x I0, cascode at VDD, res_high_po pull-up, VLS low at VPP - 4.0 V |
 | dt_buffer | xschem/dt_buffer.sch | dead-time buffer on the floating rail driving the switch gate |
 | fuse_switch | xschem/fuse_switch.sch | pfet_g5v0d10v5 high-side switch with a res_high_po keeper |
 | footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to the program ground PGND, off in power-down |
-| read_col | xschem/read_col.sch | isolation switch, reference returned to FB, StrongARM latch and output latch |
+| read_col | xschem/read_col.sch | isolation switch, 2.6 kOhm reference returned to FB, clears that let go after FB has settled, StrongARM latch on ordered strobe edges, output latch |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
 | snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, vl_clamp, footer, eight columns, the two loop-probe links and wire loads |
 | snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: wake, one 10 us pulse per 1 bit, read strobe and capture |
@@ -85,74 +85,71 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 ## Results
 
 The table below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
-revision b28365d (51 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in signoff/pending).
-bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the column blocks, the
-footer and the enables as schematics with estimated wire loads. The sequencer ran in Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five
-corners, the `at` conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt.
+revision b81327e with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
+signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
+column blocks, the VL clamp, the footer and the enables as schematics with estimated wire loads. The sequencer ran in
+Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five corners, the `at`
+conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt. In that run the four 1.8 V stress
+rows gave no figure, because their out_of_reach records were written as text where signoff reads files; the records
+are now files in doc/attempts/, and the figures shown for those rows come from the single-bench runs named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| drive_low | at least 4.365 | 4.49233 V | ff_hot temp=125 |
-| drive_high | at most 4.635 | 4.51251 V | ss_hot temp=125 |
-| drive_low_mismatch | at least 4.365 | 4.47976 V | tt temp=125 sample 23 |
-| drive_high_mismatch | at most 4.635 | 4.533 V | tt temp=-40 sample 5 |
-| switch_vgs_min | at least 4 | 4.323656 V | ff_hot vpp=5.5 |
-| switch_vgs_max | at most 5 | 4.507607 V | ss_cold vpp=9.0 |
-| program_current | at least 12 | 13.77524 mA | ss_hot vpp=5.5 |
+| drive_low | at least 4.365 | 4.49242 V | ff_hot temp=125 |
+| drive_high | at most 4.635 | 4.5128 V | ss_hot temp=125 |
+| drive_low_mismatch | at least 4.365 | 4.47973 V | tt temp=125 sample 23 |
+| drive_high_mismatch | at most 4.635 | 4.53307 V | tt temp=-40 sample 5 |
+| switch_vgs_min | at least 4 | 4.321855 V | ff_hot vpp=5.5 |
+| switch_vgs_max | at most 5 | 4.5069 V | ss_cold vpp=9.0 |
+| program_current | at least 12 | 13.7733 mA | ss_hot vpp=5.5 |
 | read_pattern | at most 0 | 0 | tt vdd=1.62 |
-| read_time | at most 40 | 0.98211 ns | ss_cold vdd=1.62 |
-| wake_settle | at most 2 | 0.817319 % | ss_hot vpp=5.5 |
-| wake_peak | at most 5 | 4.51364 V | ss_hot vpp=9.0 |
-| idle_current | at most 120 | 89.367 uA | tt vpp=9.0 |
-| powerdown_current | at most 1 | 0.478886 uA | ff_hot vpp=9.0 |
+| read_time | at most 40 | 9.47104 ns | ss_hot vdd=1.62 |
+| wake_settle | at most 2 | 0.817155 % | ss_hot vpp=5.5 |
+| wake_peak | at most 5 | 4.51392 V | ss_hot vpp=9.0 |
+| idle_current | at most 120 | 89.366 uA | tt vpp=9.0 |
+| powerdown_current | at most 1 | 0.521871 uA | ff_hot vpp=9.0 |
 | function_typical | at most 0 | 0 | tt |
 | function | at most 0 | 0 | tt |
-| rail_stability | at least 45 | 58.36 deg | ff_hot vpp=5.5 |
+| rail_stability | at least 45 | 56.68 deg | ff_hot vpp=5.5 |
 | bias_stability | at least 45 | 82.43 deg | ff_hot vpp=9.0 |
-| bias_startup | at most 2 | 0.603744 us | ss_hot vpp=5.5 |
+| bias_startup | at most 2 | 0.584702 us | ss_hot vpp=5.5 |
 | model_agreement |  | not built | listed in signoff/pending |
 | logic_bench | at most 0 | 0 | tt |
 | logic_reset | at most 0 | 0 | tt |
 | flow_routing |  | not built | listed in signoff/pending |
 | flow_setup_slack |  | not built | listed in signoff/pending |
 | flow_hold_slack |  | not built | listed in signoff/pending |
-| unpowered_drive | at most 5 | 0.548825 V | ff_hot |
-| ramp_drive_peak | at most 5 | 4.87144 V | ss_hot |
-| ramp_rail_floor | at least -0.3 | -0.689483 V (not met, listed) | tt |
-| mim_stress | at most 5 | 4.5285 V | ss_hot vpp=9.0 |
-| mim_stress_ramp | at most 5 | 4.87144 V | ss_hot |
-| mim_stress_wake | at most 5 | 4.51364 V | ss_hot vpp=9.0 |
-| mim_stress_row | at most 5 | 4.56294 V | ff_hot |
-| mim_stress_nosupply | at most 5 | 3.56085 V | ff_hot |
-| lv_stress | at most 1.98 | 2.30174 V (not met, listed) | ff_hot vpp=9.0 |
-| lv_stress_wake | at most 1.98 | 2.3804 V (not met, listed) | ff_hot vpp=9.0 |
-| lv_stress_read | at most 1.98 | 2.5291 V (not met, listed) | ff_cold vdd=1.98 |
-| lv_stress_row | at most 1.98 | 2.57629 V (not met, listed) | ff_cold |
-| read_mismatch | at most 0 | 1 (not met, listed) | tt sample 12 |
-| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.49233 to 4.51251 V nominal; 4.47976 to 4.533 V with mismatch, not judged | |
-| read_time_stretch (stretch) | at most 20 ns | 0.98211 ns | ss_cold vdd=1.62 |
+| unpowered_drive | at most 5 | 0.5688221 V | ff_hot |
+| ramp_drive_peak | at most 5 | 4.87472 V | ss_hot |
+| ramp_rail_floor | at least -0.3 | -0.253576 V | ss_hot |
+| mim_stress | at most 5 | 4.52872 V | ss_hot vpp=9.0 |
+| mim_stress_ramp | at most 5 | 4.87472 V | ss_hot |
+| mim_stress_wake | at most 5 | 4.51392 V | ss_hot vpp=9.0 |
+| mim_stress_row | at most 5 | 4.5641 V | ff_hot |
+| mim_stress_nosupply | at most 5 | 3.55236 V | ff_hot |
+| lv_stress | at most 1.98 | 2.058 V (out of reach, listed; from a `signoff sim` run on 9c5ba6e) | ff_hot vpp=9.0 |
+| lv_stress_wake | at most 1.98 | 2.062 V (out of reach, listed; `signoff sim` on 6caeb96) | ff_hot vpp=9.0 |
+| lv_stress_read | at most 1.98 | 2.045 V (out of reach, listed; `signoff sim` on the read column of 6caeb96) | ff_cold vdd=1.98 |
+| lv_stress_row | at most 1.98 | 2.119 V (out of reach, listed; `signoff sim` on 4dd31aa) | ff_cold |
+| read_mismatch | at most 0 | 0 | tt sample 1 |
+| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.49242 to 4.5128 V nominal, not judged with mismatch | |
+| read_time_stretch (stretch) | at most 20 ns | 9.47104 ns | ss_hot vdd=1.62 |
 
 The same run judged both drawn blocks alone on their extracted layouts (signoff/bias_gen.toml and
 signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % (ff_hot, 125 C) against 1.0 %,
-and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %. bias_gen is 26,310 um2 with 801 fF of wiring, rail_reg 52,697 um2 with 2,452 fF.
+and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %.
 
-Rows that are not met stand in signoff/pending with their reasons. The 1.8 V device stress rows show that the read
-column's thin-oxide devices see more than 1.98 V at wake and at strobe. The rail floor row showed VL pulled below VSS
-when VPP is lost at 9 V/us with the macro awake. The VL clamp added since holds VL at -0.254 V or above in the ramp
-bench at every corner (revision db97fe4, extracted core, `signoff sim` runs of that bench alone), so the row has left
-signoff/pending. read_mismatch shows the read latch's own offset beating the intact
-fuse's margin in 2 of 30 samples. The planted faults were caught: the footer finger slip by program_current (6.04 mA),
-the early capture by logic_bench (10 failures), and in bias_gen's configuration the VA tap at the wrong column and the
-RA unit slip in the schematic by LVS.
-
-The same run's row bench printed, at tt, 0 errors, at most 1.1e-5 nJ taken by an unselected fuse, and the highest
-stress as 4.71 V gate-source and 7.13 V drain-source on the thick-oxide devices and 4.55 V across a MIM (CO). The
-power-down current at ff_hot, VPP 9 V, splits into 0.20 uA through the switches and 0.27 uA for the rest, with FB at
-1.99 V.
+Rows that are not met stand in signoff/pending with their reasons. The model and flow rows wait for parts not yet
+built. The four 1.8 V device stress rows are out of reach after four recorded attempts: at VDD 1.98 V every node
+that a gate edge drives passes its rail by tens of mV (design notes, 1.8 V device stress at VDD 1.98 V). The VL
+clamp holds VL at -0.254 V or above when VPP is lost awake, and the read column's 2.6 kOhm reference and larger
+latch read all 30 mismatch samples right. The planted faults were caught: the footer finger slip by program_current
+and the early capture by logic_bench, and in bias_gen's configuration the VA tap at the wrong column and the RA unit
+slip by LVS.
 
 ![whole row at tt](doc/row_tt.png)
 
-The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of this revision: VL floating up while asleep, the
+The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of revision a4084d0, before the read column and VL clamp changes: VL floating up while asleep, the
 wake at 3 us, the gate of bit 7 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7,
 which reads 1.
 
