@@ -95,6 +95,16 @@ build/rtl/snapfuse_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# sequencer through the kit's stock OpenROAD flow at 50 MHz, and its routed layout
+.PHONY: flow flow-plot
+FLOW_GDS := build/flow/results/sky130hd/snapfuse_seq/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+flow-plot:
+	$(PYTHON_EXE) tools/plot_layout.py $(FLOW_GDS) doc/seq_layout.png --width 700
+
 # whole row at typical, and its plot
 .PHONY: row
 ROW_RUN := build/signoff/snapfuse.sim.row/spec/row/tt

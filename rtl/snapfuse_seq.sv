@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 module snapfuse_seq #(
-    parameter int WAKE_CYCLES = 300,
-    parameter int PULSE_CYCLES = 500,
-    parameter int GAP_CYCLES = 50,
-    parameter int CAPTURE_DELAY = 3
+    parameter longint CLK_HZ = 50_000_000,
+    parameter longint WAKE_NS = 6000,
+    parameter longint PULSE_NS = 10000,
+    parameter longint GAP_NS = 1000,
+    parameter longint STROBE_NS = 20,
+    parameter longint CAPTURE_NS = 60
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,6 +15,7 @@ module snapfuse_seq #(
     input  logic [7:0] wdata,
     output logic       busy,
     output logic [7:0] rdata,
+    output logic [7:0] failed,
     output logic       refused,
     output logic       pd,
     output logic [7:0] col_en,
@@ -21,19 +24,43 @@ module snapfuse_seq #(
     input  logic [7:0] q
 );
 
+    // whole cycles, rounded up, and never fewer than one
+    function automatic longint cycles(input longint ns);
+        longint whole;
+        whole = (ns * CLK_HZ + 64'd999_999_999) / 64'd1_000_000_000;
+        return whole < 1 ? 1 : whole;
+    endfunction
+
+    localparam longint WAKE_CYCLES = cycles(WAKE_NS);
+    localparam longint PULSE_CYCLES = cycles(PULSE_NS);
+    localparam longint GAP_CYCLES = cycles(GAP_NS);
+    localparam longint STROBE_CYCLES = cycles(STROBE_NS);
+    localparam longint CAPTURE_CYCLES = cycles(CAPTURE_NS);
+
+    function automatic longint longer(input longint a, input longint b);
+        return a > b ? a : b;
+    endfunction
+
+    // the counter is loaded with a step's cycles less one
+    localparam longint LONGEST = longer(longer(longer(WAKE_CYCLES, PULSE_CYCLES), GAP_CYCLES),
+                                        longer(STROBE_CYCLES, CAPTURE_CYCLES));
+    localparam int COUNT_BITS = LONGEST > 1 ? $clog2(LONGEST) : 1;
+
     typedef enum logic [2:0] {
         IDLE,
         WAKE,
         PULSE,
         GAP,
-        READ
+        ENABLE,
+        SENSE
     } state_t;
 
-    state_t     state;
-    logic [8:0] count;
-    logic [7:0] pending;
-    logic       pd_reg, rden_reg, strobe_reg;
-    logic [7:0] col_en_reg;
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
+    logic [7:0]            pending, requested;
+    logic                  boot, verify;
+    logic                  pd_reg, rden_reg, strobe_reg;
+    logic [7:0]            col_en_reg;
 
     // highest pending bit, bit 7 first
     logic [2:0] next_bit;
@@ -48,8 +75,12 @@ module snapfuse_seq #(
             state      <= IDLE;
             count      <= '0;
             pending    <= '0;
+            requested  <= '0;
+            boot       <= 1'b1;
+            verify     <= 1'b0;
             busy       <= 1'b0;
             rdata      <= '0;
+            failed     <= '0;
             refused    <= 1'b0;
             pd_reg     <= 1'b1;
             col_en_reg <= '0;
@@ -59,24 +90,28 @@ module snapfuse_seq #(
             refused <= 1'b0;
 
             // requests while busy are dropped, and a prog wins over a read in the same cycle
-            if (state != IDLE)
+            if (state != IDLE || boot)
                 refused <= prog | read;
             else if (prog && read)
                 refused <= 1'b1;
 
             case (state)
                 IDLE: begin
-                    if (prog) begin
-                        state   <= WAKE;
-                        count   <= 9'(WAKE_CYCLES - 1);
-                        pending <= wdata;
-                        busy    <= 1'b1;
-                        pd_reg  <= 1'b0;
-                    end else if (read) begin
-                        state    <= READ;
-                        count    <= '0;
+                    if (boot || (read && !prog)) begin
+                        state    <= ENABLE;
+                        count    <= COUNT_BITS'(STROBE_CYCLES - 1);
+                        boot     <= 1'b0;
+                        verify   <= 1'b0;
                         busy     <= 1'b1;
                         rden_reg <= 1'b1;
+                    end else if (prog) begin
+                        state     <= WAKE;
+                        count     <= COUNT_BITS'(WAKE_CYCLES - 1);
+                        pending   <= wdata;
+                        requested <= wdata;
+                        failed    <= '0;
+                        busy      <= 1'b1;
+                        pd_reg    <= 1'b0;
                     end
                 end
 
@@ -85,13 +120,16 @@ module snapfuse_seq #(
                         count <= count - 1'b1;
                     end else if (pending != 0) begin
                         state                <= PULSE;
-                        count                <= 9'(PULSE_CYCLES - 1);
+                        count                <= COUNT_BITS'(PULSE_CYCLES - 1);
                         col_en_reg[next_bit] <= 1'b1;
                         pending[next_bit]    <= 1'b0;
                     end else begin
-                        state  <= IDLE;
-                        busy   <= 1'b0;
-                        pd_reg <= 1'b1;
+                        // verify read, asleep like every other read
+                        state    <= ENABLE;
+                        count    <= COUNT_BITS'(STROBE_CYCLES - 1);
+                        verify   <= 1'b1;
+                        pd_reg   <= 1'b1;
+                        rden_reg <= 1'b1;
                     end
                 end
 
@@ -100,19 +138,32 @@ module snapfuse_seq #(
                         count <= count - 1'b1;
                     end else begin
                         state      <= GAP;
-                        count      <= 9'(GAP_CYCLES - 1);
+                        count      <= COUNT_BITS'(GAP_CYCLES - 1);
                         col_en_reg <= '0;
                     end
                 end
 
-                READ: begin
-                    count      <= count + 1'b1;
-                    strobe_reg <= count == 0;
-                    if (count == 9'(CAPTURE_DELAY)) begin
+                ENABLE: begin
+                    if (count != 0) begin
+                        count <= count - 1'b1;
+                    end else begin
+                        state      <= SENSE;
+                        count      <= COUNT_BITS'(CAPTURE_CYCLES - 1);
+                        strobe_reg <= 1'b1;
+                    end
+                end
+
+                SENSE: begin
+                    strobe_reg <= 1'b0;
+                    if (count != 0) begin
+                        count <= count - 1'b1;
+                    end else begin
                         state    <= IDLE;
                         busy     <= 1'b0;
                         rden_reg <= 1'b0;
                         rdata    <= q;
+                        if (verify) failed <= requested & ~q;
+                        verify <= 1'b0;
                     end
                 end
 
