@@ -1,0 +1,200 @@
+`timescale 1ns / 1ps
+
+module snapfuse_model (
+    input  real        VPP,
+    input  real        VDD,
+    input  real        VREF,
+    input  logic       pd,
+    input  logic       rden,
+    input  logic       strobe,
+    input  logic [7:0] col_en,
+    output logic [7:0] q,
+    output real        VL,
+    output real        FB,
+    output real        FZ [0:7],
+    output real        IFUSE [0:7],
+    input  real        FUSE_OHM [0:7]
+);
+
+    `include "snapfuse_params.svh"
+
+    // resistor units of the design
+    localparam real RA_UNITS = 15.0;
+    localparam real R1_UNITS = 8.0;
+    localparam real R4_UNITS = 15.0;
+    localparam real R5_UNITS = 15.0;
+
+    localparam real VDD_MIN = 1.2;
+
+    // centre of the fitted polynomials
+    localparam real V_CENTRE = 7.0;
+    localparam real T_CENTRE = 27.0;
+
+    parameter real UPDATE_NS = 5.0;
+
+    // bias_gen: VPP - VA
+    function automatic real bias_drop(input real vpp, input real vref, input real temp);
+        real dv, dt;
+        dv = vpp - V_CENTRE;
+        dt = (temp - T_CENTRE) / 100.0;
+        return vref * RA_UNITS / R1_UNITS
+            * (1.0 + BIAS_E0 + BIAS_EV * dv + BIAS_EV2 * dv * dv + BIAS_ET * dt + BIAS_ET2 * dt * dt
+               + BIAS_EVT * dv * dt);
+    endfunction
+
+    // rail_reg: VPP - VL from VPP - VA, less the drop of its load current
+    function automatic real rail_drive(input real vpp, input real drop, input real temp, input real load);
+        real dv, dt;
+        dv = vpp - V_CENTRE;
+        dt = (temp - T_CENTRE) / 100.0;
+        return drop * (R4_UNITS + R5_UNITS) / R4_UNITS
+            * (1.0 + RAIL_E0 + RAIL_EV * dv + RAIL_ET * dt + RAIL_EVT * dv * dt)
+            - RAIL_ROUT * load;
+    endfunction
+
+    // fuse_switch: pfet_g5v0d10v5 drain current at source-gate drive and source-drain voltage
+    function automatic real switch_current(input real drive, input real vsd);
+        real vov, k, i;
+        vov = drive - SW_VT;
+        if (vov <= 0.0 || vsd <= 0.0)
+            return 0.0;
+        k = SW_K / (1.0 + SW_THETA * vov);
+        if (vsd < vov)
+            i = k * (vov * vsd - 0.5 * vsd * vsd);
+        else
+            i = 0.5 * k * vov * vov;
+        return i * (1.0 + SW_LAMBDA * vsd);
+    endfunction
+
+    // switch current into the fuse and the footer, by bisection on the loop
+    function automatic real fuse_current(input real vpp, input real drive, input real ohm);
+        real low, high, mid;
+        low = 0.0;
+        high = vpp / (ohm + FOOTER_OHM);
+        if (high <= 0.0)
+            return 0.0;
+        for (int n = 0; n < 48; n++) begin
+            mid = 0.5 * (low + high);
+            if (switch_current(drive, vpp - mid * (ohm + FOOTER_OHM)) > mid)
+                low = mid;
+            else
+                high = mid;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // analog state
+    logic awake;
+    real  drive;
+    real  target;
+    real  woken_ns;
+    real  load;
+    real  current [0:7];
+    real  total;
+    int   active;
+
+    assign awake = (pd === 1'b0) && (VDD >= VDD_MIN);
+
+    initial begin
+        drive = 0.0;
+        woken_ns = -1.0;
+        VL = 0.0;
+        FB = 0.0;
+        for (int i = 0; i < 8; i++) begin
+            FZ[i] = 0.0;
+            IFUSE[i] = 0.0;
+            current[i] = 0.0;
+        end
+        forever begin
+            step();
+            #(UPDATE_NS);
+        end
+    end
+
+    task automatic step();
+        real vsd, alpha;
+
+        // asleep, every VPP path is cut and VL floats to VPP
+        if (!awake) begin
+            woken_ns = -1.0;
+            drive = 0.0;
+            for (int i = 0; i < 8; i++)
+                current[i] = 0.0;
+        end else begin
+            if (woken_ns < 0.0)
+                woken_ns = $realtime;
+
+            active = 0;
+            for (int i = 0; i < 8; i++)
+                if (col_en[i] === 1'b1)
+                    active++;
+            load = active * COLUMN_LOAD;
+            target = rail_drive(VPP, bias_drop(VPP, VREF, TEMP_C), TEMP_C, load);
+            if (target > VPP)
+                target = VPP;
+
+            // wake: VL stays at VPP for the delay, then settles with one time constant
+            if ($realtime - woken_ns < WAKE_DELAY_NS)
+                drive = 0.0;
+            else begin
+                alpha = 1.0 - $exp(-UPDATE_NS / WAKE_TAU_NS);
+                drive = drive + alpha * (target - drive);
+            end
+
+            for (int i = 0; i < 8; i++)
+                if (col_en[i] === 1'b1 && drive > 0.0)
+                    current[i] = fuse_current(VPP, drive, FUSE_OHM[i]);
+                else
+                    current[i] = 0.0;
+
+            // the fuses share the footer, so each sees the others' drop across it
+            for (int pass = 0; pass < 4 && active > 1; pass++) begin
+                total = 0.0;
+                for (int i = 0; i < 8; i++)
+                    total += current[i];
+                for (int i = 0; i < 8; i++)
+                    if (current[i] > 0.0)
+                        current[i] = fuse_current(VPP - (total - current[i]) * FOOTER_OHM, drive,
+                                                  FUSE_OHM[i]);
+            end
+        end
+
+        total = 0.0;
+        for (int i = 0; i < 8; i++)
+            total += current[i];
+        VL = VPP - drive;
+        if (VL < 0.0)
+            VL = 0.0;
+        FB = total * FOOTER_OHM;
+        for (int i = 0; i < 8; i++) begin
+            IFUSE[i] = current[i];
+            FZ[i] = FB + current[i] * FUSE_OHM[i];
+        end
+    endtask
+
+    // read: q is unknown from the strobe until the latch has resolved, and a strobe without rden
+    // or without VDD leaves it unknown
+    int reads = 0;
+
+    initial q = 'x;
+
+    task automatic resolve(input int ticket, input logic [7:0] value);
+        #(READ_DELAY_NS);
+        if (ticket == reads)
+            q <= value;
+    endtask
+
+    always @(posedge strobe) begin
+        logic [7:0] value;
+        reads++;
+        q <= 'x;
+        value = 'x;
+        if (rden === 1'b1 && VDD >= VDD_MIN)
+            for (int i = 0; i < 8; i++)
+                value[i] = (FUSE_OHM[i] > TRIP_OHM);
+        fork
+            resolve(reads, value);
+        join_none
+    end
+
+endmodule
