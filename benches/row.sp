@@ -18,13 +18,14 @@ aseq [ clk_bit rst_n_bit prog_bit read_bit
 + wdata_bit7 wdata_bit6 wdata_bit5 wdata_bit4 wdata_bit3 wdata_bit2 wdata_bit1 wdata_bit0
 + q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ]
 + [ busy_bit rdata_bit7 rdata_bit6 rdata_bit5 rdata_bit4 rdata_bit3 rdata_bit2 rdata_bit1 rdata_bit0
++ failed_bit7 failed_bit6 failed_bit5 failed_bit4 failed_bit3 failed_bit2 failed_bit1 failed_bit0
 + refused_bit pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_en_bit2 col_en_bit1
 + col_en_bit0 rden_bit strobe_bit ] seq_model
 
 * requests from the soc, edges between clock rises; the macro sleeps 3 us before the request
 vrst_n rst_n 0 pwl(0 0 105n 0 105.2n {vdd})
 vprog prog 0 pwl(0 0 3005n 0 3005.2n {vdd} 3025n {vdd} 3025.2n 0)
-vread read 0 pwl(0 0 53205n 0 53205.2n {vdd} 53225n {vdd} 53225.2n 0)
+vread read 0 pwl(0 0 53105n 0 53105.2n {vdd} 53125n {vdd} 53125.2n 0)
 vone one 0 {vdd}
 vzero zero 0 0
 arequest [ rst_n prog read one zero ] [ rst_n_bit prog_bit read_bit one_bit zero_bit ] to_logic
@@ -36,9 +37,12 @@ adrive [ pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_
 + col_en_bit0 rden_bit strobe_bit ]
 + [ pd_in c7 c6 c5 c4 c3 c2 c1 c0 rden_in strobe_in ] to_analog
 
-* breakpoints every 50 ps through the read: Icarus cannot step back, and a step that ngspice rejects after
-* the sequencer has seen a clock edge makes the cosimulation report a time reversal
-vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.2u r=0
+* breakpoints every 50 ps through the read after reset, the verify read and the read: Icarus cannot step
+* back, and a step that ngspice rejects after the sequencer has seen a clock edge makes the cosimulation
+* report a time reversal
+vcomb_boot comb_boot 0 pulse(0 1 100n 24p 24p 2p 50p 2200)
+rcomb_boot comb_boot 0 1k
+vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.0u r=0
 rcomb comb 0 1k
 
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
@@ -47,6 +51,8 @@ xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
 aq [ q7 q6 q5 q4 q3 q2 q1 q0 ] [ q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ] to_logic
 ardata [ rdata_bit7 rdata_bit6 rdata_bit5 rdata_bit4 rdata_bit3 rdata_bit2 rdata_bit1 rdata_bit0 ]
 + [ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 ] to_analog
+afailed [ failed_bit7 failed_bit6 failed_bit5 failed_bit4 failed_bit3 failed_bit2 failed_bit1 failed_bit0 ]
++ [ failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0 ] to_analog
 
 * fuses, intact at the worst resistance, each with a current probe
 .model fuse efuse r_intact=300
@@ -77,9 +83,12 @@ save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
 + xrig.xdut.xcolumn7.gate xrig.col_en7 xrig.col_en5 xrig.col_en4 xrig.col_en1
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc)
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++ failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0
 .include build/stress/row_save.ctl
-tran 2n 53.4u
+tran 2n 53.22u
 wrdata row_waves.txt xrig.xdut.vl xrig.xdut.xcolumn7.gate fz7 q7 vpp
+wrdata row_words.txt rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++ failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0
 
 let last = length(time) - 1
 let half = v(vdd)[last] / 2

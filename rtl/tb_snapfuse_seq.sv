@@ -5,20 +5,55 @@ module tb_snapfuse_seq;
     localparam int WAKE = 300;
     localparam int PULSE = 500;
     localparam int GAP = 50;
+    localparam int STROBE = 1;
+    localparam int CAPTURE = 3;
+
+    // q resolves at the specification's read-time limit plus the setup of the capture flop
+    // (sky130_fd_sc_hd__dfrtp_1, 0.18 ns in the slow Liberty), so only a capture later than 40 ns
+    // after strobe sees it
+    localparam real READ_NS = 40.0 + 0.2;
+
+    // bit 3's fuse cannot take enough energy to blow
+    localparam int DUD = 3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       prog = 1'b0;
     logic       read = 1'b0;
     logic [7:0] wdata = '0;
-    logic [7:0] q = '0;
     logic       busy, refused, pd, rden, strobe;
-    logic [7:0] rdata, col_en;
+    logic [7:0] rdata, failed, col_en, q;
+
+    real vpp = 7.0;
+    real vdd = 1.8;
+    real vref = 1.2;
+    real vl, fb;
+    real fz [0:7];
+    real ifuse [0:7];
+    real ohm [0:7];
+
+    // a bit can be held at a chosen resistance in place of its fuse
+    logic [7:0] forced = '0;
+    real        forced_ohm [0:7];
 
     snapfuse_seq dut (
-        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .refused,
+        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused,
         .pd, .col_en, .rden, .strobe, .q
     );
+
+    snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
+        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .col_en, .q,
+        .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
+    );
+
+    for (genvar i = 0; i < 8; i++) begin : fuse
+        real fuse_ohm;
+        efuse_model #(.e_blow(i == DUD ? 1.0 : 0.3e-6)) device (.current(ifuse[i]), .ohm(fuse_ohm));
+        always begin
+            ohm[i] = forced[i] ? forced_ohm[i] : fuse_ohm;
+            @(fuse_ohm or forced[i] or forced_ohm[i]);
+        end
+    end
 
     always #10 clk = ~clk;
 
@@ -32,6 +67,17 @@ module tb_snapfuse_seq;
             $display("FAIL %t: %s", $time, what);
         end
     endtask
+
+    // word that the macro reads at a strobe, by the model's own trip resistance
+    function automatic logic [7:0] fuse_word();
+        logic [7:0] word;
+        for (int i = 0; i < 8; i++)
+            word[i] = ohm[i] > macro.TRIP_OHM;
+        return word;
+    endfunction
+
+    logic [7:0] strobed = 'x;
+    always @(posedge strobe) strobed = fuse_word();
 
     // output state that the segments are cut on
     typedef struct packed {
@@ -51,21 +97,24 @@ module tb_snapfuse_seq;
     endfunction
 
     localparam view_t IDLE_VIEW = '{1'b1, 1'b0, 1'b0, 1'b0, 8'h00};
+    localparam view_t ENABLE_VIEW = '{1'b1, 1'b1, 1'b1, 1'b0, 8'h00};
+    localparam view_t STROBE_VIEW = '{1'b1, 1'b1, 1'b1, 1'b1, 8'h00};
+    localparam view_t AWAKE_VIEW = '{1'b0, 1'b1, 1'b0, 1'b0, 8'h00};
 
     // invariants, checked mid-cycle; the outputs are packed into one variable first because
     // Icarus misreads $isunknown of a concatenation
-    logic [20:0] outputs;
+    logic [28:0] outputs;
     always @(negedge clk) begin
-        outputs = {busy, rdata, refused, pd, col_en, rden, strobe};
+        outputs = {busy, rdata, failed, refused, pd, col_en, rden, strobe};
         if (reset_seen) begin
             if ($isunknown(outputs)) begin
                 unknown_outputs++;
                 $display("UNKNOWN %t: outputs %b", $time, outputs);
             end
             check($countones(col_en) <= 1, "more than one col_en high");
-            check(col_en == 0 || (!pd && busy), "col_en high outside an awake program");
+            check(col_en == 0 || (!pd && busy && !rden), "col_en high outside an awake program");
             check(!strobe || rden, "strobe without rden");
-            check(!rden || busy, "rden while not busy");
+            check(!rden || (busy && pd), "rden while not busy or awake");
             check(busy || now() == IDLE_VIEW, "not busy but not idle");
         end
     end
@@ -106,45 +155,46 @@ module tb_snapfuse_seq;
         check(length == cycles, $sformatf("%s: %0d cycles, expected %0d", what, length, cycles));
     endtask
 
-    task automatic blow(input logic [7:0] data);
+    // from 1 ns after the edge that raised rden to the end of the read
+    task automatic sense(input logic [7:0] value, input string what);
+        logic [7:0] previous;
+        previous = rdata;
+        expect_segment(ENABLE_VIEW, STROBE, {what, ": rden before strobe"});
+        check(rdata === previous, {what, ": rdata moved before strobe"});
+        expect_segment(STROBE_VIEW, 1, {what, ": strobe"});
+        expect_segment(ENABLE_VIEW, CAPTURE - 1, {what, ": rden after strobe"});
+        check(now() == IDLE_VIEW, {what, ": did not end idle"});
+        check(rdata === strobed, $sformatf("%s: rdata %b, the macro read %b", what, rdata, strobed));
+        check(rdata === value, $sformatf("%s: rdata %b, expected %b", what, rdata, value));
+    endtask
+
+    task automatic read_back(input logic [7:0] value, input string what);
+        logic [7:0] held;
+        held = failed;
+        request(1'b0, 1'b1, 8'h00);
+        check(!refused, {what, ": read refused while idle"});
+        sense(value, what);
+        check(failed === held, {what, ": a plain read moved failed"});
+    endtask
+
+    // program, verify read and the failed word
+    task automatic blow(input logic [7:0] data, input logic [7:0] word, input logic [7:0] flagged);
+        string what;
+        what = $sformatf("program of %b", data);
         request(1'b1, 1'b0, data);
-        check(!refused, "program refused while idle");
-        expect_segment(view(1'b0, 1'b1, 1'b0, 1'b0, 8'h00), WAKE, "wake");
+        check(!refused, {what, ": refused while idle"});
+        check(failed === 8'h00, {what, ": failed not cleared at the start"});
+        expect_segment(AWAKE_VIEW, WAKE, {what, ": wake"});
         for (int b = 7; b >= 0; b--) begin
             if (data[b]) begin
                 expect_segment(view(1'b0, 1'b1, 1'b0, 1'b0, 8'(1 << b)), PULSE,
-                               $sformatf("pulse on bit %0d", b));
-                expect_segment(view(1'b0, 1'b1, 1'b0, 1'b0, 8'h00), GAP,
-                               $sformatf("gap after bit %0d", b));
+                               $sformatf("%s: pulse on bit %0d", what, b));
+                expect_segment(AWAKE_VIEW, GAP, $sformatf("%s: gap after bit %0d", what, b));
             end
         end
-        check(now() == IDLE_VIEW, $sformatf("program of %b did not end idle", data));
-    endtask
-
-    // the read path gives stale data until 45 ns after strobe and garbage from 65 ns, so only a
-    // capture three cycles after strobe sees the pattern
-    logic [7:0] pattern;
-    always @(posedge strobe) begin
-        q = ~pattern;
-        #45 q = pattern;
-        #20 q = pattern ^ 8'h5a;
-    end
-
-    // a read always runs in power-down, because pd is low only inside a program
-    task automatic read_back(input logic [7:0] value);
-        logic [7:0] previous;
-        pattern = value;
-        previous = rdata;
-        request(1'b0, 1'b1, 8'h00);
-        check(!refused, "read refused while idle");
-        expect_segment(view(1'b1, 1'b1, 1'b1, 1'b0, 8'h00), 1, "rden before strobe");
-        check(rdata === previous, "rdata moved before strobe");
-        expect_segment(view(1'b1, 1'b1, 1'b1, 1'b1, 8'h00), 1, "strobe");
-        expect_segment(view(1'b1, 1'b1, 1'b1, 1'b0, 8'h00), 2, "rden after strobe");
-        check(rdata === value, $sformatf("rdata %b, expected %b", rdata, value));
-        check(now() == IDLE_VIEW, "read did not end idle");
-        repeat (5) step();
-        check(rdata === value, "rdata not held after the read");
+        sense(word, {what, ": verify read"});
+        check(failed === flagged, $sformatf("%s: failed %b, expected %b", what, failed, flagged));
+        check(failed === (data & ~rdata), {what, ": failed does not follow the verify read"});
     endtask
 
     // a request sampled while busy raises refused for exactly one cycle and is dropped
@@ -155,97 +205,185 @@ module tb_snapfuse_seq;
         check(refused === 1'b0, {what, ": refused held past one cycle"});
     endtask
 
-    task automatic reset_pulse();
-        rst_n = 1'b0;
+    // assert rst_n mid-cycle, then release it before a falling edge
+    task automatic reset_pulse(input string what);
+        #7 rst_n = 1'b0;
         #1;
-        check(now() == IDLE_VIEW && refused === 1'b0 && rdata === 8'h00,
-              "reset did not return the outputs to idle at once");
+        check(now() == IDLE_VIEW && refused === 1'b0 && rdata === 8'h00 && failed === 8'h00,
+              {what, ": outputs not idle at once"});
         repeat (3) @(posedge clk);
+        check(now() == IDLE_VIEW, {what, ": outputs left idle in reset"});
         @(negedge clk);
         rst_n = 1'b1;
     endtask
 
+    // every reset ends in a read, and the program it cut short never resumes
+    task automatic boot(input logic [7:0] word, input string what);
+        step();
+        sense(word, {what, ": read after reset"});
+        check(failed === 8'h00, {what, ": failed set by the read after reset"});
+        repeat (WAKE + 2 * PULSE) begin
+            step();
+            if (now() != IDLE_VIEW) begin
+                check(1'b0, {what, ": activity after the read after reset"});
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_state(input string name, input int cycles);
+        while (dut.state.name() != name) @(dut.state);
+        repeat (cycles) @(posedge clk);
+    endtask
+
+    logic [7:0] blown = 8'h00;
+
     initial begin
-        $timeformat(-9, 0, " ns", 0);
+        $timeformat(-9, 1, " ns", 0);
+        for (int i = 0; i < 8; i++) forced_ohm[i] = 0.0;
+
+        // power-up: q unknown until the read after reset resolves
         #5 rst_n = 1'b0;
         reset_seen = 1'b1;
         #1;
-        check(now() == IDLE_VIEW && rdata === 8'h00 && refused === 1'b0,
+        check(now() == IDLE_VIEW && rdata === 8'h00 && failed === 8'h00 && refused === 1'b0,
               "outputs not idle in reset");
+        check($isunknown(q), "q known before the first read");
         repeat (3) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
-        repeat (5) step();
-        check(now() == IDLE_VIEW, "not idle after reset");
+        boot(8'h00, "power-up");
 
-        // read in power-down
-        read_back(8'b1011_0010);
-        read_back(8'b0100_1101);
+        // reads at the trip resistance, each bit once on either side
+        for (int i = 0; i < 8; i++) begin
+            forced_ohm[i] = macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? 1.0 : -1.0);
+            forced[i] = 1'b1;
+        end
+        read_back(8'b1010_0101, "read at the trip resistance");
+        for (int i = 0; i < 8; i++)
+            forced_ohm[i] = macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? -1.0 : 1.0);
+        read_back(8'b0101_1010, "read at the trip resistance, swapped");
+        forced = '0;
+        read_back(8'h00, "read of intact fuses");
 
-        // program the row pattern, then edge patterns
-        blow(8'b1011_0010);
-        blow(8'h01);
-        blow(8'h80);
-        blow(8'h00);
+        // the row pattern, then a fuse that cannot blow, VPP lost, and an empty program
+        blow(8'b1011_0010, 8'b1011_0010, 8'h00);
+        blown = 8'b1011_0010;
+        blow(8'b0000_1000, blown, 8'b0000_1000);
+        vpp = 0.5;
+        blow(8'b0100_0000, blown, 8'b0100_0000);
+        vpp = 7.0;
+        read_back(blown, "read after a program that failed");
+        blow(8'h00, blown, 8'h00);
+        check(failed === 8'h00, "failed not cleared by the next program");
 
-        // refusals during each phase; the program must run on unchanged
+        // refusals in every state; the program and its verify read must run on unchanged
         fork
-            blow(8'b1000_0001);
+            blow(8'b0100_0000, 8'b1111_0010, 8'h00);
             begin
-                repeat (100) @(posedge clk);
+                wait_state("WAKE", 100);
                 refuse(1'b1, 1'b0, "prog in wake");
-                repeat (400) @(posedge clk);
+                wait_state("PULSE", 400);
                 refuse(1'b0, 1'b1, "read in pulse");
-                repeat (300) @(posedge clk);
+                wait_state("GAP", 20);
                 refuse(1'b1, 1'b1, "prog and read in gap");
+                wait_state("ENABLE", 0);
+                refuse(1'b0, 1'b1, "read in the verify read's enable");
+                refuse(1'b1, 1'b0, "prog in the verify read's sense");
+            end
+        join
+        blown = 8'b1111_0010;
+
+        fork
+            read_back(blown, "read with refused requests");
+            begin
+                wait_state("ENABLE", 0);
+                refuse(1'b1, 1'b0, "prog in enable");
+                refuse(1'b1, 1'b1, "prog and read in sense");
             end
         join
 
+        // a request on the edge that ends a read is still refused, the next edge takes it
         fork
+            read_back(blown, "read refusing on its last edge");
             begin
-                pattern = 8'h3c;
-                request(1'b0, 1'b1, 8'h00);
-                repeat (4) step();
-                check(rdata === 8'h3c, "read with a refused prog");
-            end
-            begin
-                @(negedge clk);
-                @(negedge clk);
-                prog  = 1'b1;
-                wdata = 8'hff;
-                @(negedge clk);
-                prog = 1'b0;
-                check(refused === 1'b1, "prog during read not refused");
+                wait_state("SENSE", CAPTURE - 1);
+                refuse(1'b1, 1'b0, "prog on the capture edge");
             end
         join
         repeat (5) step();
         check(now() == IDLE_VIEW, "refused prog was queued");
 
+        // every order of two requests, the second on the first edge after busy falls
+        for (int order = 0; order < 4; order++) begin
+            for (int n = 0; n < 2; n++) begin
+                if (order >> (1 - n) & 1)
+                    blow(8'h80, blown, 8'h00);
+                else
+                    read_back(blown, $sformatf("read %0d of order %0d", n, order));
+            end
+        end
+
         // prog and read together: prog runs, read is refused
-        pattern = 8'h00;
         request(1'b1, 1'b1, 8'h02);
         check(refused === 1'b1, "read beside prog not refused");
         check(pd === 1'b0 && rden === 1'b0, "prog beside read not taken alone");
-        repeat (WAKE + PULSE + GAP + 5) step();
-        check(now() == IDLE_VIEW, "prog beside read did not finish");
+        wait (!busy);
+        step();
+        check(failed === 8'h00 && rdata === blown, "prog beside read did not verify");
 
-        // reset in the middle of a pulse ends it and forgets the rest
-        request(1'b1, 1'b0, 8'h81);
-        wait (col_en == 8'h80);
-        repeat (200) @(posedge clk);
-        #7 reset_pulse();
-        repeat (WAKE + PULSE + GAP) begin
-            step();
-            check(now() == IDLE_VIEW, "program resumed after reset");
-        end
-        read_back(8'b1011_0010);
+        // reset in every state
+        reset_pulse("reset in idle");
+        boot(blown, "reset in idle");
 
-        // reset in the middle of a read
+        request(1'b1, 1'b0, 8'b0000_0101);
+        wait_state("WAKE", 150);
+        reset_pulse("reset in wake");
+        boot(blown, "reset in wake");
+        check(ohm[2] < macro.TRIP_OHM && ohm[0] < macro.TRIP_OHM, "a fuse blew with no pulse");
+
+        // 1 us of a pulse leaves bit 2 intact
+        request(1'b1, 1'b0, 8'b0000_0101);
+        wait (col_en == 8'b0000_0100);
+        repeat (50) @(posedge clk);
+        reset_pulse("reset in pulse");
+        boot(fuse_word(), "reset in pulse");
+        check(rdata === blown, "a 1 us pulse blew a fuse");
+
+        request(1'b1, 1'b0, 8'b0000_0101);
+        wait_state("GAP", 10);
+        reset_pulse("reset in gap");
+        blown[2] = 1'b1;
+        boot(blown, "reset in gap");
+
+        request(1'b1, 1'b0, 8'b0000_0001);
+        wait_state("ENABLE", 0);
+        reset_pulse("reset in the verify read's enable");
+        blown[0] = 1'b1;
+        boot(blown, "reset in the verify read's enable");
+
+        request(1'b1, 1'b0, 8'b0000_1001);
+        wait_state("SENSE", 1);
+        reset_pulse("reset in the verify read's sense");
+        boot(blown, "reset in the verify read's sense");
+
         request(1'b0, 1'b1, 8'h00);
-        #3 reset_pulse();
-        repeat (10) step();
-        check(rdata === 8'h00 && now() == IDLE_VIEW, "read resumed after reset");
-        blow(8'b0010_0100);
+        wait_state("SENSE", 0);
+        reset_pulse("reset in a read");
+        boot(blown, "reset in a read");
+
+        // reset in the read after reset itself, with a request on its first edge
+        reset_pulse("reset before a read after reset");
+        prog  = 1'b1;
+        wdata = 8'hff;
+        step();
+        prog = 1'b0;
+        check(refused === 1'b1, "prog on the first edge after reset not refused");
+        check(now() == ENABLE_VIEW, "no read on the first edge after reset");
+        wait_state("SENSE", 1);
+        reset_pulse("reset in the read after reset");
+        boot(blown, "reset in the read after reset");
+        check(blown === 8'b1111_0111, "fuse word after the bench");
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

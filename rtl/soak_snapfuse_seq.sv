@@ -1,0 +1,456 @@
+`timescale 1ns / 1ps
+
+module soak_chip #(
+    parameter int INDEX = 0
+) (
+    input logic clk,
+    input int   seed,
+    input int   requests
+);
+
+    localparam int WAKE = 300;
+    localparam int PULSE = 500;
+    localparam int GAP = 50;
+    localparam int STROBE = 1;
+    localparam int CAPTURE = 3;
+    localparam real READ_NS = 40.0 + 0.2;
+
+    logic       rst_n = 1'b1;
+    logic       prog = 1'b0;
+    logic       read = 1'b0;
+    logic [7:0] wdata = '0;
+    logic       busy, refused, pd, rden, strobe;
+    logic [7:0] rdata, failed, col_en, q;
+
+    real vpp = 7.0;
+    real vdd = 1.8;
+    real vref = 1.2;
+    real vl, fb;
+    real fz [0:7];
+    real ifuse [0:7];
+    real ohm [0:7];
+
+    // a stuck fuse takes no current, so it never blows
+    logic [7:0] stuck = '0;
+
+    snapfuse_seq dut (
+        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused,
+        .pd, .col_en, .rden, .strobe, .q
+    );
+
+    snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
+        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .col_en, .q,
+        .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
+    );
+
+    for (genvar i = 0; i < 8; i++) begin : fuse
+        real fuse_current;
+        real fuse_ohm;
+        efuse_model device (.current(fuse_current), .ohm(fuse_ohm));
+        always begin
+            fuse_current = stuck[i] ? 0.0 : ifuse[i];
+            ohm[i] = fuse_ohm;
+            @(ifuse[i] or fuse_ohm or stuck[i]);
+        end
+    end
+
+    // random draws from the chip's own stream
+    int stream;
+
+    function automatic bit chance(input int odds);
+        return $dist_uniform(stream, 1, odds) == 1;
+    endfunction
+
+    function automatic int pick(input int low, input int high);
+        return $dist_uniform(stream, low, high);
+    endfunction
+
+    // tallies
+    int checks = 0;
+    int failures = 0;
+    int unknown_outputs = 0;
+    int taken = 0;
+    int programs = 0;
+    int refusals = 0;
+    int resets = 0;
+    int blown = 0;
+    int flagged = 0;
+    int low_programs = 0;
+    bit done = 1'b0;
+    bit reset_seen = 1'b0;
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL chip %0d %t: %s", INDEX, $time, what);
+        end
+    endtask
+
+    function automatic logic [7:0] fuse_word();
+        logic [7:0] word;
+        for (int i = 0; i < 8; i++)
+            word[i] = ohm[i] > macro.TRIP_OHM;
+        return word;
+    endfunction
+
+    // reference schedule: one entry for the state after each clock edge
+    typedef struct packed {
+        logic       pd;
+        logic       busy;
+        logic       rden;
+        logic       strobe;
+        logic [7:0] col_en;
+        logic       capture;
+        logic       verify;
+    } entry_t;
+
+    function automatic entry_t entry(input logic p, b, r, s, input logic [7:0] c,
+                                     input logic capture = 1'b0, verify = 1'b0);
+        return '{p, b, r, s, c, capture, verify};
+    endfunction
+
+    // Icarus has no queues of structs
+    logic [$bits(entry_t)-1:0] schedule [$];
+
+    task automatic plan_read(input logic verify);
+        repeat (STROBE) schedule.push_back(entry(1'b1, 1'b1, 1'b1, 1'b0, 8'h00));
+        schedule.push_back(entry(1'b1, 1'b1, 1'b1, 1'b1, 8'h00));
+        repeat (CAPTURE - 1) schedule.push_back(entry(1'b1, 1'b1, 1'b1, 1'b0, 8'h00));
+        schedule.push_back(entry(1'b1, 1'b0, 1'b0, 1'b0, 8'h00, 1'b1, verify));
+    endtask
+
+    task automatic plan_program(input logic [7:0] word);
+        repeat (WAKE) schedule.push_back(entry(1'b0, 1'b1, 1'b0, 1'b0, 8'h00));
+        for (int b = 7; b >= 0; b--) begin
+            if (word[b]) begin
+                repeat (PULSE) schedule.push_back(entry(1'b0, 1'b1, 1'b0, 1'b0, 8'(1 << b)));
+                repeat (GAP) schedule.push_back(entry(1'b0, 1'b1, 1'b0, 1'b0, 8'h00));
+            end
+        end
+        plan_read(1'b1);
+    endtask
+
+    // expected outputs and what the fuses must do
+    entry_t     expected = entry(1'b1, 1'b0, 1'b0, 1'b0, 8'h00);
+    logic [7:0] expected_rdata = '0;
+    logic [7:0] expected_failed = '0;
+    logic       expected_refused = 1'b0;
+    logic [7:0] requested = '0;
+    logic [7:0] strobed = '0;
+    logic [7:0] pulsed = '0;
+    logic [7:0] blown_before = '0;
+    logic       vpp_good = 1'b1;
+    bit         boot = 1'b1;
+
+    always @(posedge strobe) begin
+        strobed = fuse_word();
+        check((strobed & ~pulsed) == 0, $sformatf("fuses %b read blown with no pulse", strobed & ~pulsed));
+    end
+
+    always @(negedge rst_n) begin
+        schedule.delete();
+        boot = 1'b1;
+        expected = entry(1'b1, 1'b0, 1'b0, 1'b0, 8'h00);
+        expected_rdata = '0;
+        expected_failed = '0;
+        expected_refused = 1'b0;
+        #1;
+        compare("reset");
+    end
+
+    task automatic compare(input string when);
+        logic [28:0] outputs;
+        outputs = {busy, rdata, failed, refused, pd, col_en, rden, strobe};
+        if (reset_seen && $isunknown(outputs)) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 20)
+                $display("UNKNOWN chip %0d %t: outputs %b", INDEX, $time, outputs);
+        end
+        check({pd, busy, rden, strobe, col_en} === {expected.pd, expected.busy, expected.rden,
+                                                    expected.strobe, expected.col_en},
+              $sformatf("%s: pd busy rden strobe col_en %b %b %b %b %b, expected %b %b %b %b %b", when,
+                        pd, busy, rden, strobe, col_en, expected.pd, expected.busy, expected.rden,
+                        expected.strobe, expected.col_en));
+        check(rdata === expected_rdata, $sformatf("%s: rdata %b, expected %b", when, rdata, expected_rdata));
+        check(failed === expected_failed,
+              $sformatf("%s: failed %b, expected %b", when, failed, expected_failed));
+        check(refused === expected_refused, $sformatf("%s: refused %b, expected %b", when, refused,
+                                                      expected_refused));
+    endtask
+
+    // the reference follows the same edges as the sequencer
+    always @(posedge clk) begin
+        if (rst_n) begin
+            entry_t     previous;
+            logic [7:0] ended;
+            previous = expected;
+            if (schedule.size() != 0 || boot) begin
+                expected_refused = prog | read;
+                if (schedule.size() == 0) begin
+                    boot = 1'b0;
+                    plan_read(1'b0);
+                end
+            end else begin
+                expected_refused = prog & read;
+                if (prog) begin
+                    requested = wdata;
+                    expected_failed = '0;
+                    plan_program(wdata);
+                end else if (read) begin
+                    plan_read(1'b0);
+                end
+            end
+            if (schedule.size() != 0)
+                expected = entry_t'(schedule.pop_front());
+            else
+                expected = entry(1'b1, 1'b0, 1'b0, 1'b0, 8'h00);
+            if (expected.capture) begin
+                expected_rdata = strobed;
+                if (expected.verify) begin
+                    expected_failed = requested & ~strobed;
+                    flagged += $countones(expected_failed);
+                end
+            end
+
+            // a pulse that ran its full length
+            ended = previous.col_en;
+            if (ended != 0 && expected.col_en == 0) begin
+                for (int b = 0; b < 8; b++) begin
+                    if (ended[b]) begin
+                        if (vpp_good && !stuck[b])
+                            check(ohm[b] > macro.TRIP_OHM, $sformatf("bit %0d not blown by a full pulse", b));
+                        else if (!blown_before[b])
+                            check(ohm[b] < macro.TRIP_OHM, $sformatf("bit %0d blown without VPP", b));
+                        if (!blown_before[b] && ohm[b] > macro.TRIP_OHM)
+                            blown++;
+                    end
+                end
+            end
+            #1;
+            compare("edge");
+            if (col_en != 0) pulsed |= col_en;
+            if (expected.col_en == 0) blown_before = fuse_word();
+        end
+    end
+
+    task automatic request(input bit do_prog, input bit do_read, input int cycles);
+        prog  = do_prog;
+        read  = do_read;
+        wdata = 8'($random(stream));
+        repeat (cycles) @(negedge clk);
+        prog = 1'b0;
+        read = 1'b0;
+        wdata = 8'($random(stream));
+    endtask
+
+    // random stimulus, decided on falling edges
+    initial begin
+        logic [7:0] word;
+
+        // the seed comes from a plusarg read at time zero
+        #1;
+        stream = seed * 1009 + INDEX;
+        for (int i = 0; i < 8; i++)
+            stuck[i] = chance(10);
+
+        #4 rst_n = 1'b0;
+        reset_seen = 1'b1;
+        resets++;
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        while (taken < requests) begin
+            @(negedge clk);
+            if (chance(20000)) begin
+                #(pick(1, 9));
+                rst_n = 1'b0;
+                resets++;
+                repeat (pick(1, 3)) @(negedge clk);
+                rst_n = 1'b1;
+            end else if (!busy && !boot && schedule.size() == 0 && chance(8)) begin
+                if (chance(7)) begin
+                    vpp = 0.5;
+                    low_programs++;
+                end else begin
+                    vpp = 5.5 + 3.5 * pick(0, 1000) / 1000.0;
+                end
+                vpp_good = vpp >= 5.5;
+                case (pick(1, 10))
+                    1, 2, 3, 4: begin
+                        word = 8'($random(stream)) & 8'($random(stream));
+                        prog = 1'b1;
+                        read = 1'b0;
+                        wdata = word;
+                        programs++;
+                    end
+                    5: begin
+                        word = 8'($random(stream)) & 8'($random(stream));
+                        prog = 1'b1;
+                        read = 1'b1;
+                        wdata = word;
+                        programs++;
+                    end
+                    default: begin
+                        prog = 1'b0;
+                        read = 1'b1;
+                        wdata = 8'($random(stream));
+                    end
+                endcase
+                taken++;
+                // a request held longer than one cycle is refused after the first
+                repeat (chance(5) ? pick(2, 3) : 1) @(negedge clk);
+                prog = 1'b0;
+                read = 1'b0;
+            end else if (busy && chance(400)) begin
+                request(chance(2), chance(2), 1);
+            end
+        end
+
+        while (schedule.size() != 0 || boot || !rst_n) @(posedge clk);
+        repeat (5) @(posedge clk);
+        done = 1'b1;
+    end
+
+    always @(posedge clk) if (refused === 1'b1) refusals++;
+
+endmodule
+
+module soak_snapfuse_seq;
+
+    localparam int CHIPS = 4;
+
+    logic clk = 1'b0;
+    always #10 clk = ~clk;
+
+    int    seed = 1;
+    int    requests = 150;
+    string record = "build/soak.rst";
+    string revision = "unknown";
+    string command = "unknown";
+
+    initial begin
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("requests=%d", requests));
+        void'($value$plusargs("record=%s", record));
+        void'($value$plusargs("revision=%s", revision));
+        void'($value$plusargs("command=%s", command));
+    end
+
+    bit [CHIPS-1:0] done;
+    for (genvar c = 0; c < CHIPS; c++) begin : chip
+        soak_chip #(.INDEX(c)) unit (.clk, .seed, .requests);
+        assign done[c] = unit.done;
+    end
+
+    int checks, failures, unknown_outputs, taken, programs, refusals, resets, blown, flagged, low_programs;
+
+    task automatic total();
+        checks = 0;
+        failures = 0;
+        unknown_outputs = 0;
+        taken = 0;
+        programs = 0;
+        refusals = 0;
+        resets = 0;
+        blown = 0;
+        flagged = 0;
+        low_programs = 0;
+        `define SOAK_ADD(c) \
+            checks += chip[c].unit.checks; failures += chip[c].unit.failures; \
+            unknown_outputs += chip[c].unit.unknown_outputs; taken += chip[c].unit.taken; \
+            programs += chip[c].unit.programs; refusals += chip[c].unit.refusals; \
+            resets += chip[c].unit.resets; blown += chip[c].unit.blown; flagged += chip[c].unit.flagged; \
+            low_programs += chip[c].unit.low_programs;
+        `SOAK_ADD(0)
+        `SOAK_ADD(1)
+        `SOAK_ADD(2)
+        `SOAK_ADD(3)
+        `undef SOAK_ADD
+    endtask
+
+    task automatic write_record(input string verdict);
+        int file;
+        file = $fopen(record, "w");
+        if (file == 0) begin
+            $display("cannot write %s", record);
+            $fatal(1, "soak record not written");
+        end
+        $fdisplay(file, ".. generated by make soak, from rtl/soak_snapfuse_seq.sv; a run rewrites this file");
+        $fdisplay(file, "");
+        $fdisplay(file, "Sequencer soak");
+        $fdisplay(file, "==============");
+        $fdisplay(file, "");
+        $fdisplay(file, "The soak runs %0d copies of the sequencer RTL in Icarus, each around the real-number model of",
+                  CHIPS);
+        $fdisplay(file, "the macro and eight fuse models, so every figure below comes from the model. Each copy draws");
+        $fdisplay(file, "its own requests, words, request timing, VPP (5.5 to 9.0 V, or 0.5 V for a lost pad), stuck");
+        $fdisplay(file, "fuses and resets from the seed. Every clock edge the outputs are compared with a reference");
+        $fdisplay(file, "schedule, the read and failed words with what the model read, and every full pulse with the");
+        $fdisplay(file, "fuse it should have blown.");
+        $fdisplay(file, "");
+        $fdisplay(file, "Result: %s.", verdict);
+        $fdisplay(file, "");
+        $fdisplay(file, ".. list-table::");
+        $fdisplay(file, "   :header-rows: 1");
+        $fdisplay(file, "");
+        $fdisplay(file, "   * - Item");
+        $fdisplay(file, "     - Value");
+        $fdisplay(file, "   * - Checks");
+        $fdisplay(file, "     - %0d", checks);
+        $fdisplay(file, "   * - Failed checks");
+        $fdisplay(file, "     - %0d", failures);
+        $fdisplay(file, "   * - Outputs unknown after reset");
+        $fdisplay(file, "     - %0d", unknown_outputs);
+        $fdisplay(file, "   * - Requests taken (programs among them)");
+        $fdisplay(file, "     - %0d (%0d)", taken, programs);
+        $fdisplay(file, "   * - Programs with VPP lost");
+        $fdisplay(file, "     - %0d", low_programs);
+        $fdisplay(file, "   * - Requests refused");
+        $fdisplay(file, "     - %0d", refusals);
+        $fdisplay(file, "   * - Resets");
+        $fdisplay(file, "     - %0d", resets);
+        $fdisplay(file, "   * - Fuses blown");
+        $fdisplay(file, "     - %0d", blown);
+        $fdisplay(file, "   * - Bits flagged by verify reads");
+        $fdisplay(file, "     - %0d", flagged);
+        $fdisplay(file, "   * - Simulated time");
+        $fdisplay(file, "     - %0.3f ms", $realtime / 1e6);
+        $fdisplay(file, "   * - Seed");
+        $fdisplay(file, "     - %0d", seed);
+        $fdisplay(file, "   * - Revision");
+        $fdisplay(file, "     - %s", revision);
+        $fdisplay(file, "   * - Command");
+        $fdisplay(file, "     - ``%s``", command);
+        $fclose(file);
+    endtask
+
+    initial begin
+        #1;
+        wait (&done);
+        total();
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("seed = %0d", seed);
+        if (checks == 0) begin
+            write_record("failed, no check ran");
+            $fatal(1, "soak ran no check");
+        end
+        write_record(failures == 0 && unknown_outputs == 0 ? "passed" : "failed");
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "soak failed");
+        $finish;
+    end
+
+    // runaway guard, twice the longest that the request count can take
+    initial begin
+        #1;
+        #(requests * 200us);
+        total();
+        write_record("failed, the run did not finish");
+        $fatal(1, "soak did not finish");
+    end
+
+endmodule
