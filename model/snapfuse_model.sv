@@ -48,7 +48,7 @@ module snapfuse_model (
         dv = vpp - V_CENTRE;
         dt = (temp - T_CENTRE) / 100.0;
         return drop * (R4_UNITS + R5_UNITS) / R4_UNITS
-            * (1.0 + RAIL_E0 + RAIL_EV * dv + RAIL_ET * dt + RAIL_EVT * dv * dt)
+            * (1.0 + RAIL_E0 + RAIL_EV * dv + RAIL_EV2 * dv * dv + RAIL_ET * dt + RAIL_EVT * dv * dt)
             - RAIL_ROUT * load;
     endfunction
 
@@ -89,6 +89,7 @@ module snapfuse_model (
     real  target;
     real  woken_ns;
     real  load;
+    real  ground;
     real  current [0:7];
     real  total;
     int   active;
@@ -129,7 +130,10 @@ module snapfuse_model (
                 if (col_en[i] === 1'b1)
                     active++;
             load = active * COLUMN_LOAD;
-            target = rail_drive(VPP, bias_drop(VPP, VREF, TEMP_C), TEMP_C, load);
+
+            // R1 returns to the core ground, which the macro's own core current lifts above the reference's
+            ground = GRID_OHM * (CORE_CURRENT + active * SHIFT_CURRENT);
+            target = rail_drive(VPP, bias_drop(VPP, VREF - ground, TEMP_C), TEMP_C, load);
             if (target > VPP)
                 target = VPP;
 
