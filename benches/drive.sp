@@ -38,6 +38,8 @@ vunit unit_top 0 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vdd vpp xrig.xdut.vl xrig.xdut.va xrig.xdut.vr fz7 fb vunit#branch
 op
 let runit = -1 / vunit#branch
@@ -49,6 +51,7 @@ dc vsrc 5.5 9.0 0.5
 let vdrv = v(vpp) - v(xrig.xdut.vl)
 let idle_min = vecmin(vdrv)
 let idle_max = vecmax(vdrv)
+wrdata drive_idle.txt vpp vdrv
 let last = length(vdrv) - 1
 let i_top_ua = 1e6 * (v(vpp)[last] - v(xrig.xdut.va)[last]) / (15 * op1.runit)
 let i_bot_ua = 1e6 * v(xrig.xdut.vr)[last] / (8 * op1.runit)
@@ -64,6 +67,7 @@ dc vsrc 5.5 9.0 0.5
 let vdrv = v(vpp) - v(xrig.xdut.vl)
 let program_min = vecmin(vdrv)
 let program_max = vecmax(vdrv)
+wrdata drive_program.txt vpp vdrv
 let ifuse = 1e3 * (v(fz7) - v(fb)) / 300
 let ifuse_min_ma = vecmin(ifuse)
 let ifuse_max_ma = vecmax(ifuse)

@@ -38,9 +38,13 @@ nf7 fz7 fb fuse_pulsed
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(fb) v(fz7) v(vpp) v(xrig.xdut.vl) v(xrig.xdut.xcolumn7.gate)
+save xrig.gnd_program
 .include build/stress/pulse_save.ctl
 tran 1n 13u
+wrdata pulse_waves.txt vpp xrig.xdut.xcolumn7.gate fz7 fb xrig.gnd_program
 
 * the switch counts as on 5 ns after its gate passes 90% of the drive, where the
 * 2 ns edge is over and the rail kick from its gate charge has begun

@@ -38,7 +38,10 @@ nf7 fz7 fb fuse_blown
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz1 fz4 fz5 fz7 i(vsrc)
+save xrig.rden fz0
 .include build/stress/read_save.ctl
 
 * bits 0 to 7 of the pattern 10110010
@@ -57,6 +60,7 @@ foreach case present absent open
     altermod fuse_blown r_blown=1meg
   end
   tran 20p 130n
+  wrdata read_{$case}.txt xrig.rden xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz0 fz7
   let half = v(vdd)[0] / 2
   meas tran t_strobe when v(xrig.strobe) = $&half rise=1
 

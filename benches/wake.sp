@@ -32,7 +32,10 @@ nf7 fz7 fb fuse_intact
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vpp xrig.xdut.vl
+save xrig.pd
 .include build/stress/wake_save.ctl
 * steps up to 50 ns through the long sleep; every event starts at a source breakpoint
 tran 10n 140u 0 50n uic
@@ -40,6 +43,7 @@ tran 10n 140u 0 50n uic
 * drive after the release at 80 us: final is the mean of the last 10 us, and the run goes on
 * 55 us past the 5 us mark so that a slow tail shows
 let vdrv = v(vpp) - v(xrig.xdut.vl)
+wrdata wake_waves.txt vpp xrig.xdut.vl vdrv xrig.pd
 meas tran vdrv_final avg vdrv from=130u to=140u
 meas tran vdrv_before avg vdrv from=115u to=125u
 let vdrv_drift_pct = 100 * abs(vdrv_before - vdrv_final) / vdrv_final
