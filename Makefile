@@ -104,6 +104,36 @@ row: all
 	test -s $(ROW_RUN)/row_waves.txt || exit 1; \
 	python3 tools/plot_row.py $(ROW_RUN)/row_waves.txt doc/row_tt.png && exit $$status
 
+# datasheet plots from their own runs; the mismatch histogram reads a whole run's values
+.PHONY: datasheet-plots
+DATASHEET := build/datasheet
+DATASHEET_VALUES ?= build/signoff/snapfuse/spec/values.csv
+DATASHEET_VALUES_RUN ?= the whole signoff run of $(DATASHEET_VALUES)
+DATASHEET_SIM := signoff sim $(CONFIG) BENCH --corner CORNER --samples 0 -j 2 --out $(DATASHEET)/BENCH_CORNER
+DATASHEET_RUNS := drive:tt drive:ss_hot drive:ss_cold drive:ff_hot drive:ff_cold wake:tt pulse:tt read:tt
+PLOT_DATASHEET := python3 tools/plot_datasheet.py
+
+# the revision is taken before the plots are rewritten, which would make it dirty; a run may miss a row
+# (at tt the read bench misses the pending lv_stress_read) and still plots, but any other exit fails
+datasheet-plots: all
+	revision=$$(git describe --always --dirty); \
+	mkdir -p $(DATASHEET); \
+	for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; log=$(DATASHEET)/$${bench}_$${corner}.log; \
+	  command='$(DATASHEET_SIM)'; command=$${command//BENCH/$$bench}; command=$${command//CORNER/$$corner}; \
+	  echo "$$command"; \
+	  status=0; $$command >$$log 2>&1 || status=$$?; \
+	  if [ $$status -eq 1 ] && grep -q '^row .*, missed' $$log; then grep '^row .*, missed' $$log; \
+	  elif [ $$status -ne 0 ]; then echo "signoff sim exit $$status, see $$log"; tail -5 $$log; exit 1; fi; \
+	done; \
+	$(PLOT_DATASHEET) drive $(DATASHEET) doc/drive_vpp.png && \
+	$(PLOT_DATASHEET) mismatch $(DATASHEET_VALUES) doc/drive_mismatch.png && \
+	$(PLOT_DATASHEET) wake $(DATASHEET) doc/wake.png && \
+	$(PLOT_DATASHEET) pulse $(DATASHEET) doc/program_pulse.png && \
+	$(PLOT_DATASHEET) read $(DATASHEET) doc/read.png && \
+	$(PLOT_DATASHEET) list $(DATASHEET) --values $(DATASHEET_VALUES) --values-run "$(DATASHEET_VALUES_RUN)" \
+	  --revision $$revision --sim '$(DATASHEET_SIM)' --out doc/plots.rst
+
 # shortest benches once at the crossings, outside CI; a missed row is a result, a run error fails the target
 .PHONY: crossings crossing-runs
 CROSSING_JOBS ?= 4
