@@ -68,3 +68,11 @@ def test_plot_is_written_and_a_missing_file_fails(tmp_path):
     assert png.stat().st_size > 10000
     assert main(["mismatch", str(tmp_path / "none.csv"), str(tmp_path / "mismatch.png")]) == 1
     assert main(["drive", str(RUNS), str(tmp_path / "drive.png")]) == 1
+
+
+def test_list_fails_without_its_runs(tmp_path):
+    out = tmp_path / "plots.rst"
+    argv = ["list", str(RUNS), "--values", str(CASES / "mismatch.csv"), "--values-run", "case",
+            "--revision", "abc1234", "--sim", "signoff sim BENCH CORNER", "--out", str(out)]
+    assert main(argv) == 1
+    assert not out.exists()

@@ -35,7 +35,7 @@ WAVES = {
 
 # name, bench, corners of its runs, and what the list says of it
 PLOTS = [
-    ("drive", "drive", CORNERS, "VPP - VL against VPP, idle and with column 7 programming"),
+    ("drive", "drive", CORNERS, "VPP - VL against VPP, idle and with column 7 programming, at the bench's own -40 and 125 C"),
     ("mismatch", None, ["tt"], "lowest and highest drive of the mismatch samples"),
     ("wake", "wake", ["tt"], "wake from a long sleep"),
     ("pulse", "pulse", ["tt"], "one program pulse into a 100 ohm fuse that blows"),
@@ -147,17 +147,30 @@ def finish(figure, png, title, corners):
 
 
 def plot_drive(runs, png):
-    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    # the bench sets the temperature itself, so corners that differ only in temperature give the same
+    # curves; those are drawn once under both names
+    curves = []
     read = []
     for color, corner in enumerate(CORNERS):
         for path, conditions in bench_runs(run_folder(runs, "drive", corner), "drive", corner):
             waves = read_run(path, "drive")
-            style = "--" if float(conditions.get("temp", 27)) < 27 else "-"
-            for axis, stem in zip(axes, ("drive_idle", "drive_program")):
-                _, wave = waves[stem]
-                axis.plot(wave["vpp"], wave["vdrv"], style, color=f"C{color}",
-                          label=f"{corner}, {label(conditions)}")
             read.append(path)
+            for curve in curves:
+                if curve["conditions"] == conditions and all(
+                        np.array_equal(curve["waves"][stem][1][name], waves[stem][1][name])
+                        for stem in waves for name in ("vpp", "vdrv")):
+                    curve["corners"].append(corner)
+                    break
+            else:
+                curves.append({"corners": [corner], "conditions": conditions, "waves": waves, "color": color})
+
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for curve in curves:
+        style = "--" if float(curve["conditions"].get("temp", 27)) < 27 else "-"
+        name = f"{' = '.join(curve['corners'])}, {label(curve['conditions'])}"
+        for axis, stem in zip(axes, ("drive_idle", "drive_program")):
+            _, wave = curve["waves"][stem]
+            axis.plot(wave["vpp"], wave["vdrv"], style, color=f"C{curve['color']}", label=name)
     for axis, title in zip(axes, ("idle", "column 7 programming")):
         for limit in DRIVE_LIMITS:
             axis.axhline(limit, color="k", linewidth=0.8, label="limits" if limit == DRIVE_LIMITS[0] else None)
@@ -166,7 +179,7 @@ def plot_drive(runs, png):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("VPP - VL (V)")
     axes[0].set_ylim(DRIVE_LIMITS[0] - 0.02, DRIVE_LIMITS[1] + 0.02)
-    axes[1].legend(fontsize=6, ncol=2, loc="center")
+    axes[0].legend(fontsize=6, ncol=2, loc="lower center")
     finish(figure, png, "Gate drive against VPP", "tt, ss_hot, ss_cold, ff_hot and ff_cold")
     return read
 
@@ -267,9 +280,9 @@ def write_list(runs, values, values_run, revision, command, path):
         "===============",
         "",
         f"Every plot was made by ``make datasheet-plots`` at revision {revision}. Each bench ran as",
-        f"``{command}``, with BENCH and CORNER filled in. bias_gen and rail_reg ran as their extracted layouts",
-        "(capacitance only) and every other block as its schematic, with estimated wire loads. No plot comes",
-        "from the model.",
+        f"``{command}``,",
+        "with BENCH and CORNER filled in. bias_gen and rail_reg ran as their extracted layouts (capacitance only)",
+        "and every other block as its schematic, with estimated wire loads. No plot comes from the model.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -286,8 +299,8 @@ def write_list(runs, values, values_run, revision, command, path):
         else:
             for corner in corners:
                 bench_runs(run_folder(runs, bench, corner), bench, corner)
-            folders = ", ".join(f"{bench} at {corner}" for corner in corners)
-            source = f"{folders}, then ``python3 tools/plot_datasheet.py {name} {runs} {image}``"
+            names = corners[0] if len(corners) == 1 else ", ".join(corners[:-1]) + " and " + corners[-1]
+            source = f"{bench} at {names}, then ``python3 tools/plot_datasheet.py {name} {runs} {image}``"
         lines += [f"   * - {Path(image).name}", f"     - {about}", f"     - {source}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
