@@ -1,0 +1,463 @@
+snapfuse datasheet
+==================
+
+snapfuse is an eFuse program-and-read hard macro on SKY130. It holds one row of eight fuses for repair and
+clock-trim bits. A fuse is blown by a pfet_g5v0d10v5 high-side switch from the program pad VPP (5.5 to 9.0 V) and is
+read by the 1.8 V core. The switch gate is driven between VPP and a floating low rail VL, which is regulated so that
+the gate drive VPP - VL is 4.5 V within 3 % over process, VPP, temperature (-40 to 125 C) and mismatch, without trim.
+The macro sleeps in power-down between uses. A SystemVerilog sequencer (snapfuse_seq) times the wake-up, one
+program pulse for each bit and the read strobe, and a real-number SystemVerilog model (snapfuse_model) stands for
+the macro in logic simulation.
+
+The fuses themselves are not part of the macro. Each sits between its FZ pin and the shared return FB. The figures
+in this datasheet assume a fuse that reads 100 to 300 ohm intact and at least 5 kohm once blown, and that blows once
+it has absorbed 0.3 uJ above a 1 mW loss threshold.
+
+Principle
+---------
+
+The bias generator forces VREF across R1 with an OTA. The current I0 = VREF / R1 flows through two stacked
+nfet_g5v0d10v5 devices into a res_high_po string hung from VPP, so its tap VA sits VREF x RA / R1 below VPP. The
+rail regulator compares VA with the midpoint of R4 + R5 between VPP and VL and drives a thick-oxide sink that
+pulls VL down until the two are equal::
+
+    VPP - VL = VREF x (RA / R1) x (R4 + R5) / R4 = 1.2 V x 15/8 x 2 = 4.5 V
+
+Every resistor is a whole number of one res_high_po unit, so sheet resistance, head resistance and temperature
+coefficient drop out of the drive. What remains is the offset of the two amplifiers, the mismatch of the units,
+finite loop gain and leakage.
+
+Block diagram
+-------------
+
+::
+
+    VREF --> bias_gen -- VA, VB, vbp, vbn_ls --> rail_reg --> VL (floating rail, 20 pF to VPP)
+               | I0 string from VPP                 |
+               v                                    v
+    col_en[i] --> level_shift --> dt_buffer (VPP / VL) --> GATE --> fuse_switch --> FZ[i] --> fuse --> FB --> footer --> PGND
+                                                                                      |
+    rden, strobe -------------------------------------------------------------> read_col --> q[i]
+                                                               (one column for each of the eight bits)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - bias_gen
+     - OTA forcing VREF across R1 (8 units), stacked cascode, RA (15 units) from VPP to VA and RB to VB, replica
+       branches for the cascode and level-shifter biases, start-up branch and soft start on VA
+   * - rail_reg
+     - cascoded PMOS pair with mirror load, thick-oxide sink, Miller compensation as a series MIM pair, R4 = R5 = 15
+       units, 20 pF rail capacitor from VPP to VL, sink-gate clamp and power-down pull-down
+   * - vl_clamp
+     - holds VL near VSS when VPP is lost while the macro is awake
+   * - level_shift
+     - gated current mirror into a res_high_po pull-up, moving col_en from the core domain to VPP
+   * - dt_buffer
+     - dead-time buffer between VPP and VL that drives the switch gate
+   * - fuse_switch
+     - pfet_g5v0d10v5 high-side switch (W 110 um, L 0.5 um) with a res_high_po keeper to VPP
+   * - footer
+     - nfet_g5v0d10v5 (W 940 um) from FB to PGND, on while awake or while rden is high
+   * - read_col
+     - isolation switch, 2.6 kohm reference, StrongARM latch on ordered strobe edges, output latch
+
+bias_gen and rail_reg are drawn in Magic. The other blocks are schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Domain
+     - Function
+   * - VPP
+     - 0 to 9.0 V
+     - program supply; 5.5 to 9.0 V while programming, and may be absent (0 V) while reading
+   * - VDD, VSS
+     - 1.8 V
+     - core supply and ground
+   * - PGND
+     - ground
+     - return of the program current through the footer, kept apart from VSS so that the program current does not
+       move the ground under R1
+   * - VREF
+     - 1.2 V
+     - reference from the SoC; draws no DC current
+   * - pd
+     - VDD
+     - power-down, active high; every VPP path is cut and the footer is open
+   * - col_en0 to col_en7
+     - VDD
+     - program pulse for one column, active high
+   * - rden
+     - VDD
+     - read enable, active high; turns on the footer and the read bias
+   * - strobe
+     - VDD
+     - read latch strobe, rising edge
+   * - q0 to q7
+     - VDD
+     - read data, held by the output latches until the next strobe
+   * - FZ0 to FZ7
+     - VPP
+     - fuse terminals, one for each bit
+   * - FB
+     - ground
+     - shared fuse return
+
+Every enable is active high in the VDD domain, so a missing VDD leaves every VPP path cut and the footer open, and
+no fuse can be programmed by a VPP ramp.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VPP while programming
+     - 5.5
+     - 7.0
+     - 9.0
+     - V
+   * - VPP while reading
+     - 0
+     -
+     - 9.0
+     - V
+   * - VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - VREF (through up to 1 kohm)
+     -
+     - 1.2
+     -
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Sequencer clock
+     -
+     - 50
+     - 50
+     - MHz
+   * - Fuse resistance, intact
+     - 100
+     -
+     - 300
+     - ohm
+   * - Fuse resistance, blown
+     - 5
+     -
+     -
+     - kohm
+
+The corners of sign-off pair slow transistors with VDD 1.62 V and VPP 5.5 V and fast transistors with VDD 1.98 V and
+VPP 9.0 V, each at -40 and 125 C. Crossing corners (slow at high supplies, fast at low supplies, passives against
+transistors, and sf and fs for the read path) are recorded in the crossing-corner report.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Mode
+     - pd
+     - rden
+     - State
+   * - Power-down
+     - 1
+     - 0
+     - every VPP path is cut at its ground end, VL floats up to VPP through R4 + R5, every switch gate is held at
+       VPP by its keeper and the footer is open, so no fuse can conduct
+   * - Wake
+     - 1 to 0
+     - 0
+     - the footer turns on, the bias loop starts, VA ramps through a soft start and VL settles to VPP - 4.5 V;
+       the drive is within 2 % of its final value 5 us after pd falls and never passes 5.0 V on the way
+   * - Program
+     - 0
+     - 0
+     - one col_en high for 10 us pulls that switch's gate to VL and drives the fuse from VPP; one bit at a time,
+       with 1 us between pulses
+   * - Read
+     - 1
+     - 1
+     - rden turns on the footer and the read bias, and strobe's rising edge latches every column; VPP may be 0 V
+       or present
+
+Never raise more than one col_en at a time. The sequencer guarantees it, and the program current, switch drive
+and stress figures below hold for one column on.
+
+Timing
+------
+
+The sequencer times every mode from its clock. At 50 MHz a program of the word 10100000 and the reads that
+surround it look as follows (not to scale)::
+
+    clk      _|-|_|-|_|-|_ ...  _|-|_ ...     _|-|_ ...   _|-|_ ...     _|-|_|-|_|-|_|-|_|-|_
+    prog     __|---|______________________________________________________________________
+    busy     ______|------------------------------------------------------------------|____
+    pd       ------|____________________________________________________|-----------------
+    col_en7  __________________________|-----------|__________________________________________
+    col_en5  ______________________________________________|-----------|______________________
+    VPP-VL   0 V   /--- 4.5 V ----------------------------------------------\ floats to 0 V
+    rden     ___________________________________________________________________|-------|____
+    strobe   _______________________________________________________________________|-|______
+    rdata    ========================================================================X= word
+                   |<-- 6 us wake -->|<- 10 us ->|<1 us>|<- 10 us ->|<1 us>|20 ns|60 ns|
+
+.. list-table:: Sequencer timing at 50 MHz
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - Parameter
+     - Time
+     - Cycles
+   * - Wake wait, pd low to the first pulse
+     - WAKE_NS
+     - 6 us
+     - 300
+   * - Program pulse for each 1 bit, bit 7 first
+     - PULSE_NS
+     - 10 us
+     - 500
+   * - Gap after each pulse
+     - GAP_NS
+     - 1 us
+     - 50
+   * - rden to strobe
+     - STROBE_NS
+     - 20 ns
+     - 1
+   * - strobe to capture of q
+     - CAPTURE_NS
+     - 60 ns
+     - 3
+
+Each time is turned into whole cycles of CLK_HZ, rounded up, so a slower clock keeps every step at least as long.
+The capture comes 60 ns after strobe, 20 ns more than the specification's read time of 40 ns, so that a read path at
+the limit still meets the capture flop's setup.
+
+Sequencer
+---------
+
+snapfuse_seq (rtl/snapfuse_seq.sv) is synthesised with the SoC on sky130_fd_sc_hd and sits in the VDD domain. It
+takes one request at a time. After reset it reads the row once, so that rdata holds the fuse word as soon as busy
+falls. A program wakes the macro, pulses every 1 bit of wdata from bit 7 down, and ends with a verify read that
+sets a bit of failed for every requested bit that still reads 0. A request that arrives while busy is high, or a
+read in the same cycle as a program, is dropped and flagged on refused for one cycle. A reset in any state
+returns every macro-side output to its idle level at once.
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - CLK_HZ
+     - 50000000
+     - clock frequency, from which every step's cycle count is derived
+   * - WAKE_NS
+     - 6000
+     - wait from pd low to the first pulse
+   * - PULSE_NS
+     - 10000
+     - program pulse for each bit
+   * - GAP_NS
+     - 1000
+     - gap after each pulse
+   * - STROBE_NS
+     - 20
+     - rden to strobe
+   * - CAPTURE_NS
+     - 60
+     - strobe to the capture of q into rdata
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 14 10 8 68
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - clock, up to 50 MHz
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low; a read of the row follows its release
+   * - prog
+     - input
+     - 1
+     - program request, sampled on a rising clock edge while idle; wdata is taken with it
+   * - read
+     - input
+     - 1
+     - read request, sampled like prog; prog wins when both are high
+   * - wdata
+     - input
+     - 8
+     - bits to program; a 1 blows that fuse
+   * - busy
+     - output
+     - 1
+     - high from the cycle after a request until its capture
+   * - rdata
+     - output
+     - 8
+     - word of the last read (after reset, on request, or the verify read of a program)
+   * - failed
+     - output
+     - 8
+     - bits requested by the last program that its verify read found unblown; cleared by the next program
+   * - refused
+     - output
+     - 1
+     - high for one cycle after a request was dropped
+   * - pd, col_en[7:0], rden, strobe
+     - output
+     - 1, 8, 1, 1
+     - to the macro pins of the same names
+   * - q
+     - input
+     - 8
+     - from the macro's q pins
+
+Every register of the sequencer is internal. It has no bus interface, so its ports are its programming model.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the values of one whole sign-off run, which its first line names. Every circuit row
+comes from the transistor-level benches with bias_gen and rail_reg as their extracted layouts (capacitance only)
+and every other block as its schematic with estimated wire loads. Minimum and maximum are taken over the five
+corners, each row's own conditions (VPP, VDD or temperature) and, where the row has them, 30 fixed-seed mismatch
+samples at tt.
+
+.. include:: electrical.rst
+
+Read trip resistance
+^^^^^^^^^^^^^^^^^^^^
+
+A column reads 1 when its fuse is above the trip resistance, the value at which the sense node equals the
+reference node of the read column. The model bench finds it from a DC run of read_col alone with rden high, at each
+corner. The runs below were made with ``signoff sim signoff/snapfuse.toml model --corner CORNER`` on the schematic
+of read_col while the model was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip resistance
+     - Strobe to q (model fit)
+   * - tt
+     - 2795 ohm
+     - 6.0 ns
+   * - ss_hot
+     - 3349 ohm
+     - 9.1 ns
+
+The trip resistance lies between the 300 ohm of an intact fuse and the 5 kohm of a blown one at both corners. Its
+spread under mismatch has not been simulated as a figure. The read_mismatch row reads 300 ohm and 5 kohm fuses
+right in all 30 fixed-seed samples at tt, which bounds the trip resistance between those two values in every
+sample.
+
+Behaviour outside normal operation
+----------------------------------
+
+q after power-up
+   The output latches of the read columns hold no defined value from power-up until the first strobe. q is
+   unknown until then, and the model gives x. The sequencer reads the row once after reset, so rdata is valid
+   once busy first falls.
+
+Blown fuse of very high resistance read with VPP at 0 V
+   With VPP absent, the read current lifts a blown fuse's FZ node until clamps in the read column limit the sense
+   node. With 1 Mohm fuses at VPP 0 V the read bench reads every bit right at every corner and both VDD limits. FZ
+   rises to at most 0.549 V (ss_cold, VDD 1.98 V), below the 0.5 to 0.7 V at which the switch drain's junction to
+   its n-well starts to conduct, and the switches' wells take at most 4.75 uA from the fuse nodes (ff_hot, VDD 1.98 V).
+   These figures come from the read bench (fz_open_max, i_well_open_ua, open_errors) in the sign-off run of
+   revision b81327e.
+
+VDD absent
+   Every enable is active high in the VDD domain, so with VDD at 0 V every VPP path is cut, the footer is open and
+   no fuse conducts. VPP - VL stays at or below 5.0 V while VPP ramps in this state (unpowered_drive row).
+
+VPP lost while awake
+   The VL clamp holds VL near VSS, at -0.3 V or above, when VPP falls while the macro is awake (ramp_rail_floor row).
+
+1.8 V device stress at VDD 1.98 V
+   At the highest core supply, nodes that a gate edge drives overshoot their rail by tens of mV, so the 1.8 V
+   devices of the macro see up to about 2.06 V on edges. This exceeds the
+   specification's 1.98 V and is listed as unmet.
+
+Plots
+-----
+
+The plots are made by ``make datasheet-plots`` from the runs that the plot list names. Drive against VPP at each
+corner, idle and with one column programming:
+
+.. image:: drive_vpp.png
+
+Lowest and highest drive of the 30 fixed-seed mismatch samples at tt:
+
+.. image:: drive_mismatch.png
+
+Wake from a long sleep at tt:
+
+.. image:: wake.png
+
+One program pulse at tt, with the switch VGS, the fuse current and the fuse resistance:
+
+.. image:: program_pulse.png
+
+A read of the pattern 10110010 at tt, strobe to q:
+
+.. image:: read.png
+
+Layout
+------
+
+bias_gen and rail_reg are drawn by short Magic Tcl scripts and pass DRC and LVS in their own sign-off
+configurations. The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd with slow and fast corners
+and a 5 % derate.
+
+.. image:: bias_gen_layout.png
+
+.. image:: rail_reg_layout.png
+
+.. image:: seq_layout.png
+
+Models
+------
+
+model/snapfuse_model.sv is a real-number SystemVerilog model of the macro with its pins. It follows the equations
+above: the bias drop VREF x RA / R1 with its fitted dependence on VPP and temperature, the rail ratio, the wake delay
+and time constant, the switch current against VPP and drive through the footer, the fuse law of the testbench
+model, and a read that resolves after its delay against the trip resistance. Its parameters are generated by the
+model bench from block runs at one corner (model/snapfuse_params.svh is the tt fit). At each corner the bench
+compares the model's drive with the whole macro's transistor-level drive over VPP 5.5 to 9.0 V (model_agreement
+row).
