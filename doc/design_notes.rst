@@ -171,6 +171,20 @@ Time reversal in the cosimulated sequencer
    sim`` runs at tt and ss_hot the run time rose from about 3 to 6.5 minutes, and in the CI run no corner reported a
    reversal.
 
+Time reversal at the read after reset
+   Once the sequencer read the fuses after every reset, ``signoff sim signoff/snapfuse.toml row --corner tt`` on
+   revision 0c9f1b4 reported time reversals at 130, 150 and 190 ns, the strobe edges and the capture of that read.
+   A second breakpoint source now covers 100 to 210 ns. It is a pulse source with a pulse count, because a
+   repeating PWL never stops, and each pulse is 2 ps wide, because ngspice set breakpoints for the first pulse only
+   when the width was zero. The first comb starts at 53.0 us to cover the verify read, the bench's own read follows
+   the verify read at once, and the run ends at 53.22 us. The same command on the committed bench then reported no
+   reversal, and its run time at tt was 13 minutes.
+
+Slow corner of the sequencer flow
+   The first flow run used the 125 C ss Liberty view at 1.60 V. Timed again on the same routed layout, the -40 C
+   view at 1.60 V gave 7.50 ns of worst setup slack against 8.14 ns, because the cells slow down in the cold at this
+   supply. The flow's slow corner is now the -40 C view.
+
 Bench slips
 -----------
 
