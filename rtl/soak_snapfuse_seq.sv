@@ -13,7 +13,7 @@ module soak_chip #(
     localparam int GAP = 50;
     localparam int STROBE = 1;
     localparam int CAPTURE = 3;
-    localparam real READ_NS = 40.0 + 0.2;
+    localparam real READ_NS = 40.0 + 0.4;
 
     logic       rst_n = 1'b1;
     logic       prog = 1'b0;

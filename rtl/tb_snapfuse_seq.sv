@@ -9,9 +9,9 @@ module tb_snapfuse_seq;
     localparam int CAPTURE = 3;
 
     // q resolves at the specification's read-time limit plus the setup of the capture flop
-    // (sky130_fd_sc_hd__dfrtp_1, 0.18 ns in the slow Liberty), so only a capture later than 40 ns
-    // after strobe sees it
-    localparam real READ_NS = 40.0 + 0.2;
+    // (sky130_fd_sc_hd__dfrtp_1, 0.37 ns in the slow Liberty view of the flow), so only a capture
+    // later than 40 ns after strobe sees it
+    localparam real READ_NS = 40.0 + 0.4;
 
     // bit 3's fuse cannot take enough energy to blow
     localparam int DUD = 3;
