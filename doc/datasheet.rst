@@ -337,7 +337,8 @@ returns every macro-side output to its idle level at once.
    * - refused
      - output
      - 1
-     - high for one cycle after a request was dropped
+     - high for one cycle after a request was dropped (while busy, on the first clock edge after reset, or a read
+       beside a program)
    * - pd, col_en[7:0], rden, strobe
      - output
      - 1, 8, 1, 1

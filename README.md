@@ -43,8 +43,9 @@ coefficient drop out of the drive.
 | read_col | xschem/read_col.sch | isolation switch, 2.6 kOhm reference returned to FB, clears that let go after FB has settled, StrongARM latch on ordered strobe edges, output latch |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
 | snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, vl_clamp, footer, eight columns, the two loop-probe links and wire loads |
-| snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: wake, one 10 us pulse per 1 bit, read strobe and capture |
-| efuse | veriloga/efuse.va | fuse model for testbenches (outside the macro) |
+| snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: timing from the clock frequency, read after reset, wake, one 10 us pulse per 1 bit, verify read that flags bits that did not blow, read strobe and capture |
+| snapfuse_model | model/snapfuse_model.sv | real-number model of the macro, with parameters fitted from block runs (model/snapfuse_params.svh, generated at tt) |
+| efuse | veriloga/efuse.va, model/efuse_model.sv | fuse model for testbenches (outside the macro), in Verilog-A and as a real-number model with the same law |
 
 ## Pins
 
@@ -84,13 +85,13 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
+The model and flow rows come from the single-bench runs named in the table. Every other figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
 revision b81327e with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
 signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
 column blocks, the VL clamp, the footer and the enables as schematics with estimated wire loads. The sequencer ran in
 Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five corners, the `at`
 conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt. In that run the four 1.8 V stress
-rows gave no figure, because their out_of_reach records were written as text where signoff reads files; the records
+rows errored, because their out_of_reach records were written as text where signoff reads files; the records
 are now files in doc/attempts/, and the figures shown for those rows come from the single-bench runs named.
 
 | Row | Limit | Worst | Where |
@@ -113,12 +114,13 @@ are now files in doc/attempts/, and the figures shown for those rows come from t
 | rail_stability | at least 45 | 56.68 deg | ff_hot vpp=5.5 |
 | bias_stability | at least 45 | 82.43 deg | ff_hot vpp=9.0 |
 | bias_startup | at most 2 | 0.584702 us | ss_hot vpp=5.5 |
-| model_agreement |  | not built | listed in signoff/pending |
+| model_agreement | at most 25 | 2.14 mV (`signoff sim ... model --corner tt` on 2625092; 2.13 mV at ss_hot on the same bench before it was committed) | tt |
+| model_drive_low, model_drive_high (project rows) | 4.365 to 4.635 V | 4.499 to 4.501 V (model, tt fit, same run) | tt |
 | logic_bench | at most 0 | 0 | tt |
 | logic_reset | at most 0 | 0 | tt |
-| flow_routing |  | not built | listed in signoff/pending |
-| flow_setup_slack |  | not built | listed in signoff/pending |
-| flow_hold_slack |  | not built | listed in signoff/pending |
+| flow_routing | at most 0 | 0 (`signoff sim ... flow` on 0c9f1b4) | stock flow, sky130_fd_sc_hd |
+| flow_setup_slack | at least 0 | 9.16 ns (same run) | slow and fast corners, 5 % derate |
+| flow_hold_slack | at least 0 | 0.23 ns (same run) | slow and fast corners, 5 % derate |
 | unpowered_drive | at most 5 | 0.5688221 V | ff_hot |
 | ramp_drive_peak | at most 5 | 4.87472 V | ss_hot |
 | ramp_rail_floor | at least -0.3 | -0.253576 V | ss_hot |
@@ -178,6 +180,10 @@ crossings/:
 
     make crossings
 
+The sequencer's long random soak around the model (`make soak`, recorded in doc/soak.rst), the flow's routed picture
+(`make flow-plot`) and the datasheet's plots and table (`make datasheet-plots`, listed in doc/plots.rst) also run
+outside CI. doc/datasheet.rst is the macro's reference manual.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It
@@ -188,7 +194,7 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in 
 
 ## Requirements
 
-ngspice 45 with XSPICE, OpenVAF, Icarus Verilog 13 (with libvvp, for d_cosim), xschem, Magic, KLayout's Python module, the SKY130 kit under
+ngspice 45 with XSPICE, OpenVAF, Icarus Verilog 13 (with libvvp, for d_cosim), xschem, Magic, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, KLayout's Python module, the SKY130 kit under
 PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
 
 ## Layout of the repository
@@ -198,10 +204,12 @@ PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `sign
 | xschem/ | leaf schematics and symbols |
 | spice/ | column and row netlists |
 | veriloga/ | fuse model |
-| rtl/ | sequencer and its self-checking testbench |
+| rtl/ | sequencer, its self-checking testbench around the model, and the soak |
+| model/ | real-number model, its generated parameters, and the model bench that fits it from block runs |
+| flow/ | stock OpenROAD flow script for the sequencer and its report reader |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | Magic Tcl scripts of the drawn blocks |
-| tools/ | measurement library, the row and layout plots |
+| tools/ | measurement library, the row, layout and datasheet plots, the electrical table generator |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
 | tests/ | pytest suite, planted faults (tests/faults/), test inputs (tests/cases/, tests/fixtures/) |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, soak record, plots |
