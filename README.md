@@ -141,8 +141,8 @@ The same run judged both drawn blocks alone on their extracted layouts (signoff/
 signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % (ff_hot, 125 C) against 1.0 %,
 and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %.
 
-Rows that are not met stand in signoff/pending with their reasons. The model and flow rows wait for parts not yet
-built. The four 1.8 V device stress rows are out of reach after four recorded attempts: at VDD 1.98 V every node
+Rows that are not met stand in signoff/pending with their reasons. The model's own tests, its long sweeps, the circuit fault
+that moves a model figure and the trip resistance under mismatch are not built yet and are listed there. The four 1.8 V device stress rows are out of reach after four recorded attempts: at VDD 1.98 V every node
 that a gate edge drives passes its rail by tens of mV (design notes, 1.8 V device stress at VDD 1.98 V). The VL
 clamp holds VL at -0.254 V or above when VPP is lost awake, and the read column's 2.6 kOhm reference and larger
 latch read all 30 mismatch samples right. The planted faults were caught: the footer finger slip by program_current
