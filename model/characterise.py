@@ -281,9 +281,9 @@ def fit_read(idle, trip, wave, vdd, strobe_after, columns=8):
         raise FitError("the read gave the wrong bits")
     t_intact = crossing(t, intact, half, rising=False, last=True)
     t_blown = crossing(t, blown, half, last=True)
-    delay_ns = 1e9 * (max(t_intact, t_blown) - t_strobe)
-    if delay_ns <= 0:
+    if min(t_intact, t_blown) <= t_strobe:
         raise FitError("q moved before the strobe")
+    delay_ns = 1e9 * (max(t_intact, t_blown) - t_strobe)
     return {"CORE_CURRENT": core_current, "TRIP_OHM": trip_ohm, "READ_DELAY_NS": delay_ns}
 
 
@@ -310,9 +310,12 @@ def parse_model_drive(text):
             if not match:
                 raise FitError(f"unreadable model line {line!r}")
             try:
-                rows.append((match.group(1), float(match.group(2)), float(match.group(3)), float(match.group(4))))
+                numbers = [float(match.group(k)) for k in (2, 3, 4)]
             except ValueError:
                 raise FitError(f"unreadable model line {line!r}") from None
+            if not np.all(np.isfinite(numbers)):
+                raise FitError(f"model line with a value that is not finite: {line!r}")
+            rows.append((match.group(1), *numbers))
     if "sweep done" not in text:
         raise FitError("the model sweep did not finish")
     if not rows:

@@ -348,8 +348,6 @@ def test_fit_read_refuses_q_before_the_strobe():
         characterise.fit_read(*read_runs(intact_ns=35.0, blown_ns=36.0), VDD, strobe_after=30e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="fit_read checks only the later of the two q edges against the strobe, so a "
-                   "bit whose q moves before the strobe passes when the other bit moves after it")
 def test_fit_read_refuses_one_q_before_the_strobe():
     with pytest.raises(FitError, match="before the strobe"):
         characterise.fit_read(*read_runs(intact_ns=35.0, blown_ns=46.0), VDD, strobe_after=30e-9)
@@ -419,8 +417,6 @@ def test_parse_model_drive_refuses_a_garbled_line(line):
         characterise.parse_model_drive(MODEL_OUTPUT.replace("sweep done", line + "\nsweep done"))
 
 
-@pytest.mark.xfail(strict=True, reason="parse_model_drive takes vdrv=nan as a number, and worst_difference then "
-                   "drops that point because max(worst, nan) keeps worst")
 def test_parse_model_drive_refuses_a_drive_that_is_not_finite():
     with pytest.raises(FitError):
         characterise.parse_model_drive(MODEL_OUTPUT.replace("vdrv=4.490500000", "vdrv=nan"))
