@@ -197,3 +197,44 @@ build/crossings/stamps/%.rc: $(CROSSING_INPUTS)
 	rc=$$?; \
 	if python3 crossings/collect.py status $$out $$rc 2>>build/crossings/logs/$*.log; then echo $$rc >$@; \
 	else echo "CROSSING RUN ERROR $* (signoff sim exit $$rc)"; tail -5 build/crossings/logs/$*.log; exit 1; fi
+
+# the model's committed tt fit, regenerated; a missed row fails too and leaves the committed file as it was
+.PHONY: model-params model-grid
+MODEL_PARAMS_RUN := build/model_params
+
+model-params: all
+	rm -rf $(MODEL_PARAMS_RUN)
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 2 --out $(MODEL_PARAMS_RUN)
+	test -s $(MODEL_PARAMS_RUN)/spec/model/tt/snapfuse_params.svh || \
+	  { echo "the model run wrote no $(MODEL_PARAMS_RUN)/spec/model/tt/snapfuse_params.svh"; exit 1; }
+	cp $(MODEL_PARAMS_RUN)/spec/model/tt/snapfuse_params.svh model/snapfuse_params.svh
+
+# the model's drive over a fine VPP and temperature grid, outside CI; a miss or a failed run still leaves its record
+GRID := build/model_grid
+GRID_TEMP_START := -40.0
+GRID_TEMP_STEP := 5.0
+GRID_TEMP_COUNT := 34
+GRID_VPP_START := 5.5
+GRID_VPP_STOP := 9.0
+GRID_VPP_STEP := 0.05
+GRID_SETTLE_NS := 20000.0
+GRID_UPDATE_NS := 20.0
+
+$(GRID)/tb_drive.vvp: model/snapfuse_model.sv model/tb_drive.sv model/snapfuse_params.svh
+	mkdir -p $(GRID)
+	iverilog -g2012 -Wall -I model -o $@ -Ptb_drive.T_COUNT=$(GRID_TEMP_COUNT) \
+	  -Ptb_drive.T_START=$(GRID_TEMP_START) -Ptb_drive.T_STEP=$(GRID_TEMP_STEP) \
+	  -Ptb_drive.SETTLE_NS=$(GRID_SETTLE_NS) -Ptb_drive.UPDATE_NS=$(GRID_UPDATE_NS) \
+	  model/snapfuse_model.sv model/tb_drive.sv
+
+model-grid: $(GRID)/tb_drive.vvp model/grid.py
+	revision=$$(git describe --always --dirty); rm -f doc/model_grid.rst; status=0; \
+	vvp -n $< +vpp_start=$(GRID_VPP_START) +vpp_stop=$(GRID_VPP_STOP) +vpp_step=$(GRID_VPP_STEP) \
+	  >$(GRID)/drive.log 2>&1 || status=$$?; \
+	python3 model/grid.py $(GRID)/drive.log --status $$status \
+	  --temp-start $(GRID_TEMP_START) --temp-step $(GRID_TEMP_STEP) --temp-count $(GRID_TEMP_COUNT) \
+	  --vpp-start $(GRID_VPP_START) --vpp-stop $(GRID_VPP_STOP) --vpp-step $(GRID_VPP_STEP) \
+	  --settle-ns $(GRID_SETTLE_NS) --update-ns $(GRID_UPDATE_NS) \
+	  --revision $$revision --command 'make model-grid' --out doc/model_grid.rst || status=1; \
+	test -s doc/model_grid.rst || { echo "model/grid.py wrote no doc/model_grid.rst"; exit 1; }; \
+	exit $$status
