@@ -39,7 +39,6 @@ let drive = vpp - xrig.xdut.vl
 meas tran vdrv_max max drive
 meas tran ifuse_max max i(vs0)
 let ifuse_ua = ifuse_max*1e6
-echo "vdrv_max = $&vdrv_max"
 echo "ifuse_ua = $&ifuse_ua"
 
 * device stress

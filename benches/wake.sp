@@ -62,7 +62,6 @@ foreach band 2 1
 end
 echo "settle_err_pct = $&settle_err_pct"
 echo "vdrv_peak = $&vdrv_peak"
-echo "vdrv_final = $&vdrv_final"
 echo "vdrv_drift_pct = $&vdrv_drift_pct"
 
 * device stress
