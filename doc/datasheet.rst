@@ -365,27 +365,51 @@ Read trip resistance
 ^^^^^^^^^^^^^^^^^^^^
 
 A column reads 1 when its fuse is above the trip resistance, the value at which the sense node equals the
-reference node of the read column. The model bench finds it from a DC run of read_col alone with rden high, at each
-corner. The runs below were made with ``signoff sim signoff/snapfuse.toml model --corner CORNER`` on the schematic
-of read_col while the model was built.
+reference node of the read column. The read_trip bench finds it from a DC sweep of the fuse with rden high and the
+strobe low, on one read column with its switch off and the footer on. The figures below come from
+``signoff sim signoff/snapfuse.toml read_trip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3`` on revision
+697f7b5, on the schematics of read_col, fuse_switch and footer, with 30 fixed-seed mismatch samples at each corner.
+The sign-off run judges the mismatch rows at tt alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Trip resistance
-     - Strobe to q (model fit)
+     - Nominal
+     - Lowest of 30 samples
+     - Highest of 30 samples
+     - Sigma
    * - tt
      - 2795 ohm
-     - 6.0 ns
+     - 2640 ohm
+     - 3086 ohm
+     - 122 ohm
    * - ss_hot
      - 3349 ohm
-     - 9.1 ns
+     - 3152 ohm
+     - 3714 ohm
+     - 154 ohm
+   * - ss_cold
+     - 3081 ohm
+     - 2826 ohm
+     - 3565 ohm
+     - 204 ohm
+   * - ff_hot
+     - 2511 ohm
+     - 2409 ohm
+     - 2692 ohm
+     - 75 ohm
+   * - ff_cold
+     - 2311 ohm
+     - 2192 ohm
+     - 2531 ohm
+     - 92 ohm
 
-The trip resistance lies between the 300 ohm of an intact fuse and the 5 kohm of a blown one at both corners. Its
-spread under mismatch has not been simulated as a figure. The read_mismatch row reads 300 ohm and 5 kohm fuses
-right in all 30 fixed-seed samples at tt, which bounds the trip resistance between those two values in every
-sample.
+Over every corner and sample the trip lies between 2192 ohm and 3714 ohm, inside the 300 ohm of the highest intact
+fuse and the 5 kohm of the lowest blown one (read_trip rows). The trip is a static balance point. The latch adds its
+own offset at the strobe, which the read_mismatch row covers by reading 300 ohm and 5 kohm fuses in 30 samples at
+tt. The model bench fits the nominal trip and the strobe-to-q delay at its corner (6.0 ns at tt, 9.1 ns at
+ss_hot, from ``signoff sim signoff/snapfuse.toml model --corner CORNER`` while the model was built).
 
 Behaviour outside normal operation
 ----------------------------------

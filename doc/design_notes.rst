@@ -196,6 +196,21 @@ Comparisons in ngspice control scripts
    In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
    compare precomputed vectors with ``gt`` and unroll loops over node names.
 
+Model bench accepted a read whose q moved before the strobe
+   The read fit checked only the later of the two q edges against the strobe, so a bit that moved early passed when
+   the other moved late. Each edge is now checked. A pytest case with one edge at 35 ns and the strobe at 40 ns found
+   it.
+
+Model drive that is not a number
+   The reader of the model's drive sweep took ``vdrv=nan`` as a number, and the worst difference then skipped that
+   point, because ``max`` keeps its first argument against a nan. A drive that is not finite is now refused.
+
+Read trip sweep at ff_cold
+   The read_trip bench first kept the model deck's ``gminsteps=20``. At ff_cold every point of its DC sweep then
+   failed spice3 gmin stepping and fell back to source stepping, and a sample took about 2.5 minutes. With ngspice's
+   default dynamic gmin stepping each point converges, a sample takes 18 s, and the trip is unchanged at 2310.76 ohm.
+   At tt no point needs stepping and a run takes 2 s.
+
 Layout
 ------
 
