@@ -151,9 +151,10 @@ slip by LVS.
 
 ![whole row at tt](doc/row_tt.png)
 
-The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of revision a4084d0, before the read column and VL clamp changes: VL floating up while asleep, the
-wake at 3 us, the gate of bit 7 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7,
-which reads 1.
+The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of revision f628ef8 (bias_gen and rail_reg
+extracted, the other blocks schematic): VL floating up while asleep after the read that follows reset, the wake at 3
+us, the gate of bit 7 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7, which reads
+1.
 
 The crossing corners (slow and cold at high supplies, fast and hot at low supplies, passives against transistors,
 and sf and fs for the read path) are recorded in doc/crossings.rst, from one `make crossings` run.
@@ -166,9 +167,9 @@ doc/row_tt.png:
 
     make row
 
-The second runs every test: the pytest suite (fuse model, measurement library, stability post-processing, stress
-list, crossing collector), then
-`signoff run` on each drawn block's own configuration (signoff/bias_gen.toml and signoff/rail_reg.toml) and on the whole configuration
+The second runs every test: the pytest suite (fuse model, measurement library, model bench readers and fits, model
+grid reader, stability post-processing, stress list, crossing collector), then `signoff run` on each drawn block's
+own configuration (signoff/bias_gen.toml and signoff/rail_reg.toml) and on the whole configuration
 signoff/snapfuse.toml, then it prints `signoff/pending`:
 
     make test
@@ -180,9 +181,10 @@ crossings/:
 
     make crossings
 
-The sequencer's long random soak around the model (`make soak`, recorded in doc/soak.rst), the flow's routed picture
-(`make flow-plot`) and the datasheet's plots and table (`make datasheet-plots`, listed in doc/plots.rst) also run
-outside CI. doc/datasheet.rst is the macro's reference manual.
+The sequencer's long random soak around the model (`make soak`, recorded in doc/soak.rst), the model's drive over a
+fine VPP and temperature grid (`make model-grid`, recorded in doc/model_grid.rst), the regeneration of the model's
+committed tt fit (`make model-params`), the flow's routed picture (`make flow-plot`) and the datasheet's plots and
+table (`make datasheet-plots`, listed in doc/plots.rst) also run outside CI. doc/datasheet.rst is the macro's reference manual.
 
 ## Sign-off
 
@@ -205,7 +207,7 @@ PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `sign
 | spice/ | column and row netlists |
 | veriloga/ | fuse model |
 | rtl/ | sequencer, its self-checking testbench around the model, and the soak |
-| model/ | real-number model, its generated parameters, and the model bench that fits it from block runs |
+| model/ | real-number model, its generated parameters, the model bench that fits it from block runs, and the grid sweep's reader |
 | flow/ | stock OpenROAD flow script for the sequencer and its report reader |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | Magic Tcl scripts of the drawn blocks |
