@@ -86,19 +86,20 @@ logic-figures: build/rtl/tb_snapfuse_seq.vvp
 	vvp -n $< +figures
 
 MODEL := model/snapfuse_model.sv model/efuse_model.sv
+HARNESS := rtl/snapfuse_harness.sv
 
-build/rtl/tb_snapfuse_seq.vvp: $(RTL) $(MODEL) model/snapfuse_params.svh rtl/tb_snapfuse_seq.sv
+build/rtl/tb_snapfuse_seq.vvp: $(RTL) $(MODEL) model/snapfuse_params.svh $(HARNESS) rtl/tb_snapfuse_seq.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -I model -o $@ $(RTL) $(MODEL) rtl/tb_snapfuse_seq.sv
+	iverilog -g2012 -Wall -I model -o $@ $(RTL) $(MODEL) $(HARNESS) rtl/tb_snapfuse_seq.sv
 
 # long seeded random soak around the model, outside CI; a failed check still leaves its record
 .PHONY: soak
 SOAK_SEED ?= 1
 SOAK_REQUESTS ?= 80
 
-build/rtl/soak_snapfuse_seq.vvp: $(RTL) $(MODEL) model/snapfuse_params.svh rtl/soak_snapfuse_seq.sv
+build/rtl/soak_snapfuse_seq.vvp: $(RTL) $(MODEL) model/snapfuse_params.svh $(HARNESS) rtl/soak_snapfuse_seq.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -I model -o $@ $(RTL) $(MODEL) rtl/soak_snapfuse_seq.sv
+	iverilog -g2012 -Wall -I model -o $@ $(RTL) $(MODEL) $(HARNESS) rtl/soak_snapfuse_seq.sv
 
 soak: build/rtl/soak_snapfuse_seq.vvp
 	revision=$$(git describe --always --dirty); rm -f doc/soak.rst; status=0; \

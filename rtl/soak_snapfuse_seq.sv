@@ -8,51 +8,23 @@ module soak_chip #(
     input int   requests
 );
 
-    localparam int WAKE = 300;
-    localparam int PULSE = 500;
-    localparam int GAP = 50;
-    localparam int STROBE = 1;
-    localparam int CAPTURE = 3;
-    localparam real READ_NS = 40.0 + 0.4;
-
     logic       rst_n = 1'b1;
     logic       prog = 1'b0;
     logic       read = 1'b0;
     logic [7:0] wdata = '0;
     logic       busy, refused, pd, rden, strobe;
-    logic [7:0] rdata, failed, col_en, q;
+    logic [7:0] rdata, failed, col_en;
+    real        vpp = 7.0;
+    real        ohm [0:7];
 
-    real vpp = 7.0;
-    real vdd = 1.8;
-    real vref = 1.2;
-    real vl, fb;
-    real fz [0:7];
-    real ifuse [0:7];
-    real ohm [0:7];
-
-    // a stuck fuse takes no current, so it never blows
+    // a stuck fuse is held at the fuse model's intact 300 ohm, so it never blows
     logic [7:0] stuck = '0;
+    real        intact [0:7];
 
-    snapfuse_seq dut (
-        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused,
-        .pd, .col_en, .rden, .strobe, .q
+    snapfuse_harness harness (
+        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused, .pd, .col_en, .rden,
+        .strobe, .q(), .vpp, .forced(stuck), .forced_ohm(intact), .ohm
     );
-
-    snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
-        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .col_en, .q,
-        .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
-    );
-
-    for (genvar i = 0; i < 8; i++) begin : fuse
-        real fuse_current;
-        real fuse_ohm;
-        efuse_model device (.current(fuse_current), .ohm(fuse_ohm));
-        always begin
-            fuse_current = stuck[i] ? 0.0 : ifuse[i];
-            ohm[i] = fuse_ohm;
-            @(ifuse[i] or fuse_ohm or stuck[i]);
-        end
-    end
 
     // random draws from the chip's own stream
     int stream;
@@ -88,31 +60,30 @@ module soak_chip #(
         end
     endtask
 
-    function automatic logic [7:0] fuse_word();
-        logic [7:0] word;
-        for (int i = 0; i < 8; i++)
-            word[i] = ohm[i] > macro.TRIP_OHM;
-        return word;
-    endfunction
-
     // reference schedule: one entry for the state after each clock edge
     typedef struct packed {
+        logic       capture;
+        logic       verify;
         logic       pd;
         logic       busy;
         logic       rden;
         logic       strobe;
         logic [7:0] col_en;
-        logic       capture;
-        logic       verify;
     } entry_t;
 
     function automatic entry_t entry(input logic p, b, r, s, input logic [7:0] c,
                                      input logic capture = 1'b0, verify = 1'b0);
-        return '{p, b, r, s, c, capture, verify};
+        return '{capture, verify, p, b, r, s, c};
     endfunction
 
     // Icarus has no queues of structs
     logic [$bits(entry_t)-1:0] schedule [$];
+
+    localparam int WAKE = 300;
+    localparam int PULSE = 500;
+    localparam int GAP = 50;
+    localparam int STROBE = 1;
+    localparam int CAPTURE = 3;
 
     task automatic plan_read(input logic verify);
         repeat (STROBE) schedule.push_back(entry(1'b1, 1'b1, 1'b1, 1'b0, 8'h00));
@@ -145,7 +116,7 @@ module soak_chip #(
     bit         boot = 1'b1;
 
     always @(posedge strobe) begin
-        strobed = fuse_word();
+        strobed = harness.fuse_word();
         check((strobed & ~pulsed) == 0, $sformatf("fuses %b read blown with no pulse", strobed & ~pulsed));
     end
 
@@ -220,10 +191,10 @@ module soak_chip #(
                 for (int b = 0; b < 8; b++) begin
                     if (ended[b]) begin
                         if (vpp_good && !stuck[b])
-                            check(ohm[b] > macro.TRIP_OHM, $sformatf("bit %0d not blown by a full pulse", b));
+                            check(ohm[b] > harness.macro.TRIP_OHM, $sformatf("bit %0d not blown by a full pulse", b));
                         else if (!blown_before[b])
-                            check(ohm[b] < macro.TRIP_OHM, $sformatf("bit %0d blown without VPP", b));
-                        if (!blown_before[b] && ohm[b] > macro.TRIP_OHM)
+                            check(ohm[b] < harness.macro.TRIP_OHM, $sformatf("bit %0d blown without VPP", b));
+                        if (!blown_before[b] && ohm[b] > harness.macro.TRIP_OHM)
                             blown++;
                     end
                 end
@@ -231,7 +202,7 @@ module soak_chip #(
             #1;
             compare("edge");
             if (col_en != 0) pulsed |= col_en;
-            if (expected.col_en == 0) blown_before = fuse_word();
+            if (expected.col_en == 0) blown_before = harness.fuse_word();
         end
     end
 
@@ -252,8 +223,10 @@ module soak_chip #(
         // the seed comes from a plusarg read at time zero
         #1;
         stream = seed * 1009 + INDEX;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 8; i++) begin
             stuck[i] = chance(10);
+            intact[i] = 300.0;
+        end
 
         #4 rst_n = 1'b0;
         reset_seen = 1'b1;

@@ -8,14 +8,6 @@ module tb_snapfuse_seq;
     localparam int STROBE = 1;
     localparam int CAPTURE = 3;
 
-    // q resolves at the specification's read-time limit plus the setup of the capture flop
-    // (sky130_fd_sc_hd__dfrtp_1, 0.37 ns in the slow Liberty view of the flow), so only a capture
-    // later than 40 ns after strobe sees it
-    localparam real READ_NS = 40.0 + 0.4;
-
-    // bit 3's fuse cannot take enough energy to blow
-    localparam int DUD = 3;
-
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       prog = 1'b0;
@@ -23,37 +15,16 @@ module tb_snapfuse_seq;
     logic [7:0] wdata = '0;
     logic       busy, refused, pd, rden, strobe;
     logic [7:0] rdata, failed, col_en, q;
-
-    real vpp = 7.0;
-    real vdd = 1.8;
-    real vref = 1.2;
-    real vl, fb;
-    real fz [0:7];
-    real ifuse [0:7];
-    real ohm [0:7];
-
-    // a bit can be held at a chosen resistance in place of its fuse
+    real        vpp = 7.0;
+    real        ohm [0:7];
     logic [7:0] forced = '0;
     real        forced_ohm [0:7];
 
-    snapfuse_seq dut (
-        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused,
-        .pd, .col_en, .rden, .strobe, .q
+    // bit 3's fuse cannot take enough energy to blow
+    snapfuse_harness #(.DUD(3)) harness (
+        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused, .pd, .col_en, .rden,
+        .strobe, .q, .vpp, .forced, .forced_ohm, .ohm
     );
-
-    snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
-        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .col_en, .q,
-        .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
-    );
-
-    for (genvar i = 0; i < 8; i++) begin : fuse
-        real fuse_ohm;
-        efuse_model #(.e_blow(i == DUD ? 1.0 : 0.3e-6)) device (.current(ifuse[i]), .ohm(fuse_ohm));
-        always begin
-            ohm[i] = forced[i] ? forced_ohm[i] : fuse_ohm;
-            @(fuse_ohm or forced[i] or forced_ohm[i]);
-        end
-    end
 
     always #10 clk = ~clk;
 
@@ -68,16 +39,8 @@ module tb_snapfuse_seq;
         end
     endtask
 
-    // word that the macro reads at a strobe, by the model's own trip resistance
-    function automatic logic [7:0] fuse_word();
-        logic [7:0] word;
-        for (int i = 0; i < 8; i++)
-            word[i] = ohm[i] > macro.TRIP_OHM;
-        return word;
-    endfunction
-
     logic [7:0] strobed = 'x;
-    always @(posedge strobe) strobed = fuse_word();
+    always @(posedge strobe) strobed = harness.fuse_word();
 
     // output state that the segments are cut on
     typedef struct packed {
@@ -232,7 +195,7 @@ module tb_snapfuse_seq;
     endtask
 
     task automatic wait_state(input string name, input int cycles);
-        while (dut.state.name() != name) @(dut.state);
+        while (harness.dut.state.name() != name) @(harness.dut.state);
         repeat (cycles) @(posedge clk);
     endtask
 
@@ -256,12 +219,12 @@ module tb_snapfuse_seq;
 
         // reads at the trip resistance, each bit once on either side
         for (int i = 0; i < 8; i++) begin
-            forced_ohm[i] = macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? 1.0 : -1.0);
+            forced_ohm[i] = harness.macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? 1.0 : -1.0);
             forced[i] = 1'b1;
         end
         read_back(8'b1010_0101, "read at the trip resistance");
         for (int i = 0; i < 8; i++)
-            forced_ohm[i] = macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? -1.0 : 1.0);
+            forced_ohm[i] = harness.macro.TRIP_OHM + ((8'b1010_0101 >> i) & 1 ? -1.0 : 1.0);
         read_back(8'b0101_1010, "read at the trip resistance, swapped");
         forced = '0;
         read_back(8'h00, "read of intact fuses");
@@ -340,14 +303,14 @@ module tb_snapfuse_seq;
         wait_state("WAKE", 150);
         reset_pulse("reset in wake");
         boot(blown, "reset in wake");
-        check(ohm[2] < macro.TRIP_OHM && ohm[0] < macro.TRIP_OHM, "a fuse blew with no pulse");
+        check(ohm[2] < harness.macro.TRIP_OHM && ohm[0] < harness.macro.TRIP_OHM, "a fuse blew with no pulse");
 
         // 1 us of a pulse leaves bit 2 intact
         request(1'b1, 1'b0, 8'b0000_0101);
         wait (col_en == 8'b0000_0100);
         repeat (50) @(posedge clk);
         reset_pulse("reset in pulse");
-        boot(fuse_word(), "reset in pulse");
+        boot(harness.fuse_word(), "reset in pulse");
         check(rdata === blown, "a 1 us pulse blew a fuse");
 
         request(1'b1, 1'b0, 8'b0000_0101);
