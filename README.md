@@ -206,7 +206,7 @@ PDK_ROOT (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, and `sign
 | xschem/ | leaf schematics and symbols |
 | spice/ | column and row netlists |
 | veriloga/ | fuse model |
-| rtl/ | sequencer, its self-checking testbench around the model, and the soak |
+| rtl/ | sequencer, the harness of the sequencer around the model and eight fuse models, its self-checking testbench, and the soak |
 | model/ | real-number model, its generated parameters, the model bench that fits it from block runs, and the grid sweep's reader |
 | flow/ | stock OpenROAD flow script for the sequencer and its report reader |
 | benches/ | ngspice testbenches and their post-processing |
