@@ -424,8 +424,8 @@ Blown fuse of very high resistance read with VPP at 0 V
    node. With 1 Mohm fuses at VPP 0 V the read bench reads every bit right at every corner and both VDD limits. FZ
    rises to at most 0.549 V (ss_cold, VDD 1.98 V), below the 0.5 to 0.7 V at which the switch drain's junction to
    its n-well starts to conduct, and the switches' wells take at most 4.75 uA from the fuse nodes (ff_hot, VDD 1.98 V).
-   These figures come from the read bench (fz_open_max, i_well_open_ua, open_errors) in the sign-off run of
-   revision b81327e.
+   These figures come from the read bench (fz_open_max, i_well_open_ua, open_errors) in the sign-off runs of
+   revisions b81327e and 6f56de2, which gave the same values.
 
 VDD absent
    Every enable is active high in the VDD domain, so with VDD at 0 V every VPP path is cut, the footer is open and
@@ -486,3 +486,8 @@ model, and a read that resolves after its delay against the trip resistance. Its
 model bench from block runs at one corner (model/snapfuse_params.svh is the tt fit). At each corner the bench
 compares the model's drive with the whole macro's transistor-level drive over VPP 5.5 to 9.0 V (model_agreement
 row).
+In the sign-off run of the electrical table the model was within 6.14 mV of the circuit at every corner (worst at
+ff_hot), and its own drive stayed between 4.4961 V and 4.5141 V. With its committed tt fit, ``make model-grid`` sweeps
+the model over VPP 5.5 to 9.0 V in 0.05 V steps and -40 to 125 C in 5 C steps, idle and programming, and records
+the result in doc/model_grid.rst (4.49892 V to 4.50133 V on revision dea38fd). Between -40, 27 and 125 C the model
+follows its fitted polynomial, with no circuit run behind it.

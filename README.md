@@ -85,69 +85,74 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
-The model and flow rows come from the single-bench runs named in the table. Every other figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
-revision b81327e with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
+Every figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
+revision 6f56de2 with an empty HOME (40 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
 signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
 column blocks, the VL clamp, the footer and the enables as schematics with estimated wire loads. The sequencer ran in
-Icarus, inside the row bench through ngspice's d_cosim. The worst value is over the five corners, the `at`
-conditions of each row and, for the mismatch rows, 30 fixed-seed samples at tt. In that run the four 1.8 V stress
-rows errored, because their out_of_reach records were written as text where signoff reads files; the records
-are now files in doc/attempts/, and the figures shown for those rows come from the single-bench runs named.
+Icarus, inside the row bench through ngspice's d_cosim. The model rows judge the real-number model, fitted at each
+corner from block runs of that corner. The worst value is over the five corners, the `at` conditions of each row
+and, for the mismatch rows, 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| drive_low | at least 4.365 | 4.49242 V | ff_hot temp=125 |
+| drive_low | at least 4.365 | 4.4924 V | ff_hot temp=125 |
 | drive_high | at most 4.635 | 4.5128 V | ss_hot temp=125 |
-| drive_low_mismatch | at least 4.365 | 4.47973 V | tt temp=125 sample 23 |
-| drive_high_mismatch | at most 4.635 | 4.53307 V | tt temp=-40 sample 5 |
-| switch_vgs_min | at least 4 | 4.321855 V | ff_hot vpp=5.5 |
+| drive_low_mismatch | at least 4.365 | 4.4797 V | tt temp=125 sample 23 |
+| drive_high_mismatch | at most 4.635 | 4.5331 V | tt temp=-40 sample 5 |
+| switch_vgs_min | at least 4 | 4.3219 V | ff_hot vpp=5.5 |
 | switch_vgs_max | at most 5 | 4.5069 V | ss_cold vpp=9.0 |
-| program_current | at least 12 | 13.7733 mA | ss_hot vpp=5.5 |
+| program_current | at least 12 | 13.773 mA | ss_hot vpp=5.5 |
 | read_pattern | at most 0 | 0 | tt vdd=1.62 |
-| read_time | at most 40 | 9.47104 ns | ss_hot vdd=1.62 |
-| wake_settle | at most 2 | 0.817155 % | ss_hot vpp=5.5 |
-| wake_peak | at most 5 | 4.51392 V | ss_hot vpp=9.0 |
-| idle_current | at most 120 | 89.366 uA | tt vpp=9.0 |
-| powerdown_current | at most 1 | 0.521871 uA | ff_hot vpp=9.0 |
+| read_time | at most 40 | 9.471 ns | ss_hot vdd=1.62 |
+| wake_settle | at most 2 | 0.817 % | ss_hot vpp=5.5 |
+| wake_peak | at most 5 | 4.5139 V | ss_hot vpp=9.0 |
+| idle_current | at most 120 | 89.37 uA | tt vpp=9.0 |
+| powerdown_current | at most 1 | 0.522 uA | ff_hot vpp=9.0 |
 | function_typical | at most 0 | 0 | tt |
 | function | at most 0 | 0 | tt |
 | rail_stability | at least 45 | 56.68 deg | ff_hot vpp=5.5 |
 | bias_stability | at least 45 | 82.43 deg | ff_hot vpp=9.0 |
-| bias_startup | at most 2 | 0.584702 us | ss_hot vpp=5.5 |
-| model_agreement | at most 25 | 2.14 mV (`signoff sim ... model --corner tt` on 2625092; 2.13 mV at ss_hot on the same bench before it was committed) | tt |
-| model_drive_low, model_drive_high (project rows) | 4.365 to 4.635 V | 4.499 to 4.501 V (model, tt fit, same run) | tt |
+| bias_startup | at most 2 | 0.585 us | ss_hot vpp=5.5 |
+| model_agreement | at most 25 | 6.14 mV (model against the macro's transistor-level drive) | ff_hot |
 | logic_bench | at most 0 | 0 | tt |
 | logic_reset | at most 0 | 0 | tt |
-| flow_routing | at most 0 | 0 (`signoff sim ... flow` on 0c9f1b4) | stock flow, sky130_fd_sc_hd |
-| flow_setup_slack | at least 0 | 9.16 ns (same run) | slow and fast corners, 5 % derate |
-| flow_hold_slack | at least 0 | 0.23 ns (same run) | slow and fast corners, 5 % derate |
-| unpowered_drive | at most 5 | 0.5688221 V | ff_hot |
-| ramp_drive_peak | at most 5 | 4.87472 V | ss_hot |
-| ramp_rail_floor | at least -0.3 | -0.253576 V | ss_hot |
-| mim_stress | at most 5 | 4.52872 V | ss_hot vpp=9.0 |
-| mim_stress_ramp | at most 5 | 4.87472 V | ss_hot |
-| mim_stress_wake | at most 5 | 4.51392 V | ss_hot vpp=9.0 |
+| flow_routing | at most 0 | 0 | stock flow, sky130_fd_sc_hd |
+| flow_setup_slack | at least 0 | 9.16 ns | slow and fast corners, 5 % derate |
+| flow_hold_slack | at least 0 | 0.23 ns | slow and fast corners, 5 % derate |
+| model_drive_low, model_drive_high (project rows) | 4.365 to 4.635 V | 4.4961 V (ff_cold) to 4.5141 V (ss_hot), model | |
+| unpowered_drive | at most 5 | 0.569 V | ff_hot |
+| ramp_drive_peak | at most 5 | 4.8747 V | ss_hot |
+| ramp_rail_floor | at least -0.3 | -0.2536 V | ss_hot |
+| mim_stress | at most 5 | 4.5287 V | ss_hot vpp=9.0 |
+| mim_stress_ramp | at most 5 | 4.8747 V | ss_hot |
+| mim_stress_wake | at most 5 | 4.5139 V | ss_hot vpp=9.0 |
 | mim_stress_row | at most 5 | 4.5641 V | ff_hot |
-| mim_stress_nosupply | at most 5 | 3.55236 V | ff_hot |
-| lv_stress | at most 1.98 | 2.058 V (out of reach, listed; from a `signoff sim` run on 9c5ba6e) | ff_hot vpp=9.0 |
-| lv_stress_wake | at most 1.98 | 2.062 V (out of reach, listed; `signoff sim` on 6caeb96) | ff_hot vpp=9.0 |
-| lv_stress_read | at most 1.98 | 2.045 V (out of reach, listed; `signoff sim` on the read column of 6caeb96) | ff_cold vdd=1.98 |
-| lv_stress_row | at most 1.98 | 2.119 V (out of reach, listed; `signoff sim` on 4dd31aa) | ff_cold |
-| read_mismatch | at most 0 | 0 | tt sample 1 |
-| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.49242 to 4.5128 V nominal, not judged with mismatch | |
-| read_time_stretch (stretch) | at most 20 ns | 9.47104 ns | ss_hot vdd=1.62 |
+| mim_stress_nosupply | at most 5 | 3.5524 V | ff_hot |
+| lv_stress | at most 1.98 | 2.0527 V (out of reach, listed) | ff_hot vpp=9.0 |
+| lv_stress_wake | at most 1.98 | 2.0623 V (out of reach, listed) | ff_hot vpp=9.0 |
+| lv_stress_read | at most 1.98 | 2.0452 V (out of reach, listed) | ff_cold vdd=1.98 |
+| lv_stress_row | at most 1.98 | 2.1191 V (out of reach, listed) | ff_cold |
+| read_mismatch | at most 0 | 0 | tt, every sample |
+| read_trip_low, read_trip_high (project rows) | 300 to 5000 ohm | 2310.8 ohm (ff_cold) to 3349.2 ohm (ss_hot) | |
+| read_trip_low_mismatch, read_trip_high_mismatch (project rows) | 300 to 5000 ohm | 2639.7 to 3085.8 ohm | tt, samples 17 and 23 |
+| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.4924 to 4.5128 V nominal, not judged with mismatch | |
+| read_time_stretch (stretch) | at most 20 ns | 9.471 ns | ss_hot vdd=1.62 |
 
 The same run judged both drawn blocks alone on their extracted layouts (signoff/bias_gen.toml and
 signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % (ff_hot, 125 C) against 1.0 %,
 and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %.
 
-Rows that are not met stand in signoff/pending with their reasons. The model's own tests, its long sweeps, the circuit fault
-that moves a model figure and the trip resistance under mismatch are not built yet and are listed there. The four 1.8 V device stress rows are out of reach after four recorded attempts: at VDD 1.98 V every node
-that a gate edge drives passes its rail by tens of mV (design notes, 1.8 V device stress at VDD 1.98 V). The VL
-clamp holds VL at -0.254 V or above when VPP is lost awake, and the read column's 2.6 kOhm reference and larger
-latch read all 30 mismatch samples right. The planted faults were caught: the footer finger slip by program_current
-and the early capture by logic_bench, and in bias_gen's configuration the VA tap at the wrong column and the RA unit
-slip by LVS.
+Rows that are not met stand in signoff/pending with their reasons. The four 1.8 V device stress rows are out of reach
+after four recorded attempts: at VDD 1.98 V every node that a gate edge drives passes its rail by tens of mV (design
+notes, 1.8 V device stress at VDD 1.98 V). The switch and footer are not drawn yet, and the supply-order interlocks,
+the slow-corner read timing and the margin-read mode are not built; each stands in the list. The planted faults were
+caught: the footer finger slip by program_current, the early capture by logic_bench, the RA unit drawn and captured
+short (so that LVS still matches) by model_drive_low, and in bias_gen's configuration the VA tap at the wrong column
+and the RA unit slip by LVS.
+
+The whole run took 40 minutes against the 30 minutes aimed at: 32 minutes for the macro's rows (about 256 CPU
+minutes, of which the drive bench's 70 runs take 70 and the row bench's five take 62) and 7 minutes for the three
+faults, where the model fault reruns the model bench at every corner.
 
 ![whole row at tt](doc/row_tt.png)
 
