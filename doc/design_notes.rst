@@ -443,3 +443,11 @@ step went back past a time that d_cosim had already handed to Icarus, and ngspic
 coarser step moved a stress peak or the ramp overshoot by 20 to 160 mV: the ramp bench's peak rose from 4.842 to
 4.871 V with a 25 ns limit, the pulse bench's gate stress fell from 4.963 to 4.943 V with a 10 ns limit, and the
 read bench's 1.8 V stress fell from 2.52 to 2.36 V with a 100 ps limit.
+
+The CI run on a clean clone of 6f56de2 took 40 minutes: 32 for the macro's rows, about 256 CPU minutes on 8
+cores, and 7 for the three planted faults. The drive bench's 70 runs take about 70 CPU minutes, the row bench's five
+about 62, the read bench's ten 24 and the ramp bench's five 20. Each drive run spends 2 s on its operating point and
+about 3 s on each of its 16 DC points, because every point falls back on gmin stepping. A larger Newton limit
+(``itl2=200``) did not help: the run took 75 s in place of 52 s, and the lowest drive moved by 0.3 mV, which shows
+that the points are not settled tightly enough to change their solver options lightly. The benches are unchanged,
+and the run stays over the 30 minutes aimed at.
