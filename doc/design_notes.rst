@@ -448,6 +448,6 @@ The CI run on a clean clone of 6f56de2 took 40 minutes: 32 for the macro's rows,
 cores, and 7 for the three planted faults. The drive bench's 70 runs take about 70 CPU minutes, the row bench's five
 about 62, the read bench's ten 24 and the ramp bench's five 20. Each drive run spends 2 s on its operating point and
 about 3 s on each of its 16 DC points, because every point falls back on gmin stepping. A larger Newton limit
-(``itl2=200``) did not help: the run took 75 s in place of 52 s, and the lowest drive moved by 0.3 mV, which shows
+(``itl2=200``) did not help: the run took 75 s in place of 52 s, and the lowest drive moved by 0.3 mV, which suggests
 that the points are not settled tightly enough to change their solver options lightly. The benches are unchanged,
 and the run stays over the 30 minutes aimed at.
