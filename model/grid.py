@@ -5,10 +5,20 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-LOW = 4.365
-HIGH = 4.635
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "snapfuse.limits.toml"
+
+
+def drive_limits(path=LIMITS):
+    """The drive window of the specification's drive_low and drive_high rows."""
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    return rows["drive_low"]["min"], rows["drive_high"]["max"]
+
+
+LOW, HIGH = drive_limits()
 STATES = ("idle", "program")
 
 DRIVE = re.compile(r"drive state=(idle|program) temp=(\S+) vpp=(\S+) vdrv=(\S+)")
@@ -126,7 +136,7 @@ def render(verdict, points, sweep, revision, command):
     missed = [name for name, met in (("lowest", verdict["low_met"]), ("highest", verdict["high_met"])) if not met]
     if missed:
         result = f"Result: failed, the {' and the '.join(missed)} drive {'are' if len(missed) > 1 else 'is'} " \
-            "outside 4.365 to 4.635 V."
+            f"outside {LOW:g} to {HIGH:g} V."
     else:
         result = "Result: passed."
 
@@ -144,19 +154,19 @@ def render(verdict, points, sweep, revision, command):
         "Every figure comes from the model with its tt fit (model/snapfuse_params.svh), not from the circuit.",
         "The model's temperature dependence is the polynomial fitted from block runs at -40, 27 and 125 C, so",
         "between those three temperatures the drive follows the fit, with no circuit run behind it.",
-        "Each drive is held to the specification's 4.5 V within 3 %, 4.365 to 4.635 V.",
+        f"Each drive is held to the specification's 4.5 V within 3 %, {LOW:g} to {HIGH:g} V.",
         "",
         result,
         "",
     ]
     text += table(["Figure", "Drive", "State", "Temperature", "VPP", "Limit", "Result"], [
-        row("Lowest drive", lowest, "at least 4.365 V", verdict["low_met"]),
-        row("Highest drive", highest, "at most 4.635 V", verdict["high_met"]),
+        row("Lowest drive", lowest, f"at least {LOW:g} V", verdict["low_met"]),
+        row("Highest drive", highest, f"at most {HIGH:g} V", verdict["high_met"]),
     ])
     text += [""]
     text += table(["Item", "Value"], [
         ["Points run", f"{len(points)} ({len(STATES)} states, {len(temps)} temperatures, {len(vpps)} VPP values)"],
-        ["Points outside 4.365 to 4.635 V", str(verdict["outside"])],
+        [f"Points outside {LOW:g} to {HIGH:g} V", str(verdict["outside"])],
     ] + run_rows(revision, command))
     return "\n".join(text) + "\n"
 

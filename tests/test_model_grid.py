@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from grid import GridError, check_grid, extremes, grid, judge, main, read_drive  # noqa: E402
+from grid import GridError, check_grid, drive_limits, extremes, grid, judge, main, read_drive  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_grid" / "drive.log"
 TEMPS, VPPS = grid(-40.0, 165.0, 2, 5.5, 9.0, 1.75)
@@ -141,3 +141,17 @@ def test_failed_run_or_missing_output_fails(tmp_path):
     empty = tmp_path / "empty.log"
     empty.write_text("sweep done\n")
     assert main(arguments(empty, out)) == 1
+
+
+def test_drive_limits_come_from_the_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "drive_high"\nmax = 4.7\n\n[[spec]]\nname = "drive_low"\nmin = 4.3\n')
+    assert drive_limits(limits) == (4.3, 4.7)
+    assert drive_limits() == (4.365, 4.635)
+
+
+def test_drive_limits_refuse_a_file_without_the_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "drive_low"\nmin = 4.3\n')
+    with pytest.raises(KeyError):
+        drive_limits(limits)
