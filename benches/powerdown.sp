@@ -16,7 +16,7 @@ vc6 c6 0 0
 vc7 c7 0 0
 
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
-+ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 0 0 ready rig
 
 * intact fuses, each with a probe for the switch leakage it returns
 .model fuse_intact efuse r_intact=200

@@ -8,21 +8,21 @@ vsrc_a vpp_src_a 0 pwl(0 0 3u 0 4u {vpp} 15u {vpp} 16u 0)
 vpd_a pd_in_a 0 pwl(0 0 0.5u 0 1.5u {vdd} 2u {vdd} 2.001u 0)
 xrig_a vpp_src_a vdd 0 pd_in_a 0 0 0 0 0 0 0 0 0 0
 + vpp_a fb_a fz0_a fz1_a fz2_a fz3_a fz4_a fz5_a fz6_a fz7_a
-+ q0_a q1_a q2_a q3_a q4_a q5_a q6_a q7_a rig
++ q0_a q1_a q2_a q3_a q4_a q5_a q6_a q7_a 0 0 ready_a rig
 
 * asleep: the same VPP
 vsrc_s vpp_src_s 0 pwl(0 0 3u 0 4u {vpp} 15u {vpp} 16u 0)
 vpd_s pd_in_s 0 pwl(0 0 0.5u 0 1.5u {vdd})
 xrig_s vpp_src_s vdd 0 pd_in_s 0 0 0 0 0 0 0 0 0 0
 + vpp_s fb_s fz0_s fz1_s fz2_s fz3_s fz4_s fz5_s fz6_s fz7_s
-+ q0_s q1_s q2_s q3_s q4_s q5_s q6_s q7_s rig
++ q0_s q1_s q2_s q3_s q4_s q5_s q6_s q7_s 0 0 ready_s rig
 
 * awake at 5.5 V, stepped to 9.0 V in 1 us at 8 us and back at 14 us
 vsrc_t vpp_src_t 0 pwl(0 0 1u 5.5 8u 5.5 9u 9.0 14u 9.0 15u 5.5)
 vpd_t pd_in_t 0 pwl(0 0 0.5u 0 1.5u {vdd} 2u {vdd} 2.001u 0)
 xrig_t vpp_src_t vdd 0 pd_in_t 0 0 0 0 0 0 0 0 0 0
 + vpp_t fb_t fz0_t fz1_t fz2_t fz3_t fz4_t fz5_t fz6_t fz7_t
-+ q0_t q1_t q2_t q3_t q4_t q5_t q6_t q7_t rig
++ q0_t q1_t q2_t q3_t q4_t q5_t q6_t q7_t 0 0 ready_t rig
 
 .model fuse_intact efuse r_intact=200
 nf0_a fz0_a fb_a fuse_intact

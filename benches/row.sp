@@ -46,7 +46,7 @@ vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.0u r=0
 rcomb comb 0 1k
 
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
-+ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 rig
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 0 0 ready rig
 
 aq [ q7 q6 q5 q4 q3 q2 q1 q0 ] [ q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ] to_logic
 ardata [ rdata_bit7 rdata_bit6 rdata_bit5 rdata_bit4 rdata_bit3 rdata_bit2 rdata_bit1 rdata_bit0 ]

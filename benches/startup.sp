@@ -9,7 +9,7 @@ vsrc_release vpp_src_release 0 pwl(0 0 1u 0 3u {vpp})
 vpd_release pd_in_release 0 pwl(0 0 0.5u 0 1.5u {vdd} 10u {vdd} 10.001u 0)
 xrig_release vpp_src_release vdd 0 pd_in_release 0 0 0 0 0 0 0 0 0 0
 + vpp_release fb_release fz0_release fz1_release fz2_release fz3_release fz4_release fz5_release fz6_release fz7_release
-+ q0_release q1_release q2_release q3_release q4_release q5_release q6_release q7_release rig
++ q0_release q1_release q2_release q3_release q4_release q5_release q6_release q7_release 0 0 ready_release rig
 nf0_release fz0_release fb_release fuse_intact
 nf1_release fz1_release fb_release fuse_intact
 nf2_release fz2_release fb_release fuse_intact
@@ -24,7 +24,7 @@ vsrc_ramp vpp_src_ramp 0 pwl(0 0 1u 0 101u {vpp})
 vpd_ramp pd_in_ramp 0 0
 xrig_ramp vpp_src_ramp vdd 0 pd_in_ramp 0 0 0 0 0 0 0 0 0 0
 + vpp_ramp fb_ramp fz0_ramp fz1_ramp fz2_ramp fz3_ramp fz4_ramp fz5_ramp fz6_ramp fz7_ramp
-+ q0_ramp q1_ramp q2_ramp q3_ramp q4_ramp q5_ramp q6_ramp q7_ramp rig
++ q0_ramp q1_ramp q2_ramp q3_ramp q4_ramp q5_ramp q6_ramp q7_ramp 0 0 ready_ramp rig
 nf0_ramp fz0_ramp fb_ramp fuse_intact
 nf1_ramp fz1_ramp fb_ramp fuse_intact
 nf2_ramp fz2_ramp fb_ramp fuse_intact

@@ -1,7 +1,9 @@
 * one fuse column: level shift, dead-time buffer, high-side switch, read path
 
-.subckt column VPP VDD VSS VL vbn_ls col_en rden strobe FZ FB q
-xshift VPP VSS VDD vbn_ls col_en vls level_shift
+.subckt column VPP VDD VSS VL vbn_ls col_en ready rden strobe mblown mintact FZ FB q
+* no switch conducts before the rail is ready: col_en reaches the level shifter through ready
+xgate col_en ready VSS VSS VDD VDD col_on sky130_fd_sc_hd__and2_1
+xshift VPP VSS VDD vbn_ls col_on vls level_shift
 xbuffer VPP VL vls gate dt_buffer
 xswitch VPP gate FZ fuse_switch
 xread VDD VSS FZ rden strobe q FB read_col

@@ -2,14 +2,19 @@
 
 .include spice/column.spice
 
-.subckt snapfuse VPP VDD VSS PGND VREF pd rden strobe
+.subckt snapfuse VPP VDD VSS PGND VREF VREFN pd rden strobe margin0 margin1
 + col_en0 col_en1 col_en2 col_en3 col_en4 col_en5 col_en6 col_en7
 + FB FZ0 FZ1 FZ2 FZ3 FZ4 FZ5 FZ6 FZ7
-+ q0 q1 q2 q3 q4 q5 q6 q7
++ q0 q1 q2 q3 q4 q5 q6 q7 ready
 
 * enables, VDD domain
 xawake pd VSS VSS VDD VDD en sky130_fd_sc_hd__inv_2
 xfooter_enable en rden VSS VSS VDD VDD fen sky130_fd_sc_hd__or2_2
+* read mode, one-hot: 01 blown margin, 10 intact margin, 00 and 11 normal
+xmargin_blown margin1 margin0 VSS VSS VDD VDD mblown sky130_fd_sc_hd__and2b_1
+xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1
+* ready: the rail detector is not built yet, so ready follows en
+xready en VSS VSS VDD VDD ready sky130_fd_sc_hd__buf_2
 
 xbias VPP VSS VDD VREF en va vb vbp vbn_ls vr vrs bias_gen
 * bias loop probe point
@@ -20,14 +25,14 @@ rrail_link ao sg sky130_fd_pr__res_generic_m1 w=1 l=1
 xfooter FB VSS VDD fen PGND footer
 xclamp VL VSS en vl_clamp
 
-xcolumn0 VPP VDD VSS VL vbn_ls col_en0 rden strobe FZ0 FB q0 column
-xcolumn1 VPP VDD VSS VL vbn_ls col_en1 rden strobe FZ1 FB q1 column
-xcolumn2 VPP VDD VSS VL vbn_ls col_en2 rden strobe FZ2 FB q2 column
-xcolumn3 VPP VDD VSS VL vbn_ls col_en3 rden strobe FZ3 FB q3 column
-xcolumn4 VPP VDD VSS VL vbn_ls col_en4 rden strobe FZ4 FB q4 column
-xcolumn5 VPP VDD VSS VL vbn_ls col_en5 rden strobe FZ5 FB q5 column
-xcolumn6 VPP VDD VSS VL vbn_ls col_en6 rden strobe FZ6 FB q6 column
-xcolumn7 VPP VDD VSS VL vbn_ls col_en7 rden strobe FZ7 FB q7 column
+xcolumn0 VPP VDD VSS VL vbn_ls col_en0 ready rden strobe mblown mintact FZ0 FB q0 column
+xcolumn1 VPP VDD VSS VL vbn_ls col_en1 ready rden strobe mblown mintact FZ1 FB q1 column
+xcolumn2 VPP VDD VSS VL vbn_ls col_en2 ready rden strobe mblown mintact FZ2 FB q2 column
+xcolumn3 VPP VDD VSS VL vbn_ls col_en3 ready rden strobe mblown mintact FZ3 FB q3 column
+xcolumn4 VPP VDD VSS VL vbn_ls col_en4 ready rden strobe mblown mintact FZ4 FB q4 column
+xcolumn5 VPP VDD VSS VL vbn_ls col_en5 ready rden strobe mblown mintact FZ5 FB q5 column
+xcolumn6 VPP VDD VSS VL vbn_ls col_en6 ready rden strobe mblown mintact FZ6 FB q6 column
+xcolumn7 VPP VDD VSS VL vbn_ls col_en7 ready rden strobe mblown mintact FZ7 FB q7 column
 
 * wire loads along the row, estimated
 * VPP-referenced lines run between VPP shields, so a fast VPP ramp finds no
