@@ -1,4 +1,4 @@
-drive: VPP - VL over VPP 5.5 to 9.0 V, whole macro awake, idle and with one column programming
+drive: VPP - VL over VPP 5.5 to 9.0 V, whole macro awake, idle, programming, and programming on a shared ground
 .include benches/rig.spice
 
 vsrc vpp_src 0 {vpp}
@@ -81,11 +81,36 @@ let vdrv_max = dc1.idle_max
 if program_max gt vdrv_max
   let vdrv_max = program_max
 end
-echo "vdrv_min = $&vdrv_min"
-echo "vdrv_max = $&vdrv_max"
 echo "vdrv_program_min = $&program_min"
 echo "vdrv_program_max = $&program_max"
 echo "ifuse_min_ma = $&ifuse_min_ma"
 echo "ifuse_max_ma = $&ifuse_max_ma"
+
+* the programming state again with 0.5 ohm of grid shared ahead of VSS and PGND
+alter r.xrig.rgrid_shared = 0.5
+dc vsrc 5.5 9.0 0.5
+let vdrv = v(vpp) - v(xrig.xdut.vl)
+let shared_min = vecmin(vdrv)
+let shared_max = vecmax(vdrv)
+let shift_mv = 1e3 * (vdrv - dc2.vdrv)
+let shared_ground_shift_mv = vecmax(shift_mv)
+if -vecmin(shift_mv) gt shared_ground_shift_mv
+  let shared_ground_shift_mv = vecmin(shift_mv)
+end
+print vdrv shift_mv
+
+let vdrv_min = dc2.vdrv_min
+if shared_min lt vdrv_min
+  let vdrv_min = shared_min
+end
+let vdrv_max = dc2.vdrv_max
+if shared_max gt vdrv_max
+  let vdrv_max = shared_max
+end
+echo "vdrv_min = $&vdrv_min"
+echo "vdrv_max = $&vdrv_max"
+echo "vdrv_shared_min = $&shared_min"
+echo "vdrv_shared_max = $&shared_max"
+echo "shared_ground_shift_mv = $&shared_ground_shift_mv"
 .endc
 .end

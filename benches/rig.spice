@@ -30,10 +30,12 @@ xc7 c7 vss vss vdd vdd col_en7 sky130_fd_sc_hd__buf_2
 xm0 m0_in vss vss vdd vdd margin0 sky130_fd_sc_hd__buf_2
 xm1 m1_in vss vss vdd vdd margin1 sky130_fd_sc_hd__buf_2
 
-* ground grid: the core ground and the program current's own return
-rgrid vss gnd_core 1
-rgrid_program vss gnd_program 1
-* the reference's return, at the board ground where VREF's source sits
+* ground grid: the core ground and the program current's own return, 1 ohm each from a grid they share;
+* the shared grid is 0 ohm (ngspice makes it 1e-12 ohm) unless a bench alters it
+rgrid_shared vss gnd_shared 0
+rgrid gnd_shared gnd_core 1
+rgrid_program gnd_shared gnd_program 1
+* the reference's return, at the board ground where VREF's source sits, ahead of the shared grid
 rgrid_reference vss gnd_reference 1
 
 xdut VPP vdd gnd_core gnd_program VREF gnd_reference pd rden strobe margin0 margin1
