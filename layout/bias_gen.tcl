@@ -141,7 +141,7 @@ set groups {
         M1R bias_gen_n20l1 xr go vrr
         M2R bias_gen_n20l1 xr3 g2 xr
         M3R bias_gen_n20l1 vbp g3 xr3
-        MSR bias_gen_n10l05 rcut en VSS
+        MSR bias_gen_n10l05 rcut en VREFN
         MSD bias_gen_n2l05 dcut en VSS
         MLS bias_gen_n2l2 vbn_ls vbn_ls VSS
         MSDET bias_gen_n4l1 sdet vr VSS
@@ -174,7 +174,7 @@ foreach {body members} $groups {
 }
 
 # channel: one met3 track for each net
-set nets {VPP VSS VDD VREF en enb vrs vr go om tail om1 ob x VB g2 g3 xr xr3 vrr rcut dcut vbp copy vbn_ls
+set nets {VPP VSS VDD VREF VREFN en enb vrs vr go om tail om1 ob x VB g2 g3 xr xr3 vrr rcut dcut vbp copy vbn_ls
     sdet scut VA}
 set track_pitch 1.0
 set track_top [expr {$row_y - 1.5}]
@@ -260,8 +260,9 @@ proc tap {net p side} {
     stack $x $pad($side)
     riser $net $x $pad($side)
 }
+# R1 returns to VREFN on a track of its own, apart from VSS
 tap vr 2 top
-tap VSS 22 top
+tap VREFN 22 top
 tap VA 23 top
 tap VB 31 top
 tap g3 46 top
@@ -324,7 +325,7 @@ foreach net $nets {
 
 # ports in the schematic's order
 set index 1
-foreach net {VPP VSS VDD VREF en VA VB vbp vbn_ls vr vrs} {
+foreach net {VPP VSS VDD VREF VREFN en VA VB vbp vbn_ls vr vrs} {
     set x [expr {[lindex [lsort -real $reach($net)] 0] - 0.35}]
     set y $track($net)
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

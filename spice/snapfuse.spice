@@ -16,7 +16,7 @@ xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1
 * ready: the rail detector is not built yet, so ready follows en
 xready en VSS VSS VDD VDD ready sky130_fd_sc_hd__buf_2
 
-xbias VPP VSS VDD VREF en va vb vbp vbn_ls vr vrs bias_gen
+xbias VPP VSS VDD VREF VREFN en va vb vbp vbn_ls vr vrs bias_gen
 * bias loop probe point
 rbias_link vr vrs sky130_fd_pr__res_generic_m1 w=1 l=1
 xrail VPP VSS VDD en va vb vbp VL ao sg rail_reg

@@ -13,7 +13,8 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 xen vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-xdut vpp vss vdd vref en va vb vbp vbn_ls vr vrs bias_gen
+* VREFN at the ground of the reference's source
+xdut vpp vss vdd vref 0 en va vb vbp vbn_ls vr vrs bias_gen
 rlink vr vrs sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * rail_reg and level_shift gates
