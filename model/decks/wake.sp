@@ -14,7 +14,7 @@ rref vref_src vref 1k
 vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 xawake pd 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-xbias vpp 0 vdd vref en va vb vbp vbn_ls vr vrs bias_gen
+xbias vpp 0 vdd vref 0 en va vb vbp vbn_ls vr vrs bias_gen
 rbias_link vr vrs sky130_fd_pr__res_generic_m1 w=1 l=1
 xrail vpp 0 vdd en va vb vbp vl ao sg rail_reg
 rrail_link ao sg sky130_fd_pr__res_generic_m1 w=1 l=1
