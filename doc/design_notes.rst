@@ -101,6 +101,24 @@ VL 0.69 V below VSS when VPP is lost awake
    below VSS. A probe run of the awake case alone at ss_hot, with the clamp twice as wide on the same replica and
    feed, gained 23 mV for twice the idle current.
 
+Drive 48 mV low on a shared ground
+   R1 returned to VSS, so the drive was 3.75 x (VREF - dVSS), and a ground that VSS shares with the program return
+   moved it. The drive bench's shared-ground case (0.5 Ohm ahead of VSS and PGND, column 7 on into 300 Ohm) shifted
+   the drive by -47.9 mV at ff_cold (-40 C, VPP 9 V) and by -26.7 mV at ss_hot (125 C, VPP 5.5 V) on revision
+   dd00c25. R1 and the replica string R1R, through its cut switch, now return to the VREFN pin, and the shift is
+   +0.16 to +0.20 mV at every corner on revision c2d7f22. Both sets of runs are ``signoff sim signoff/snapfuse.toml
+   drive --corner CORNER --samples 0`` with bias_gen and rail_reg extracted.
+
+   The rest of bias_gen still refers to VSS, and none of it sets I0, since the loop forces vr to VREF whatever VSS
+   does. A ground difference of tens of mV moves the amplifier's input common mode against its VSS-referred load by
+   that much, a small part of its headroom. The start-up detector compares vr with VSS and trips near half of I0, a
+   level that the running loop never comes near. The cascode gate divider, the loop's capacitor and the level
+   shifters' mirror return to VSS, where their currents belong.
+
+   The shared case costs one more DC sweep of the programming state, and every point of that sweep falls back on
+   gmin stepping as the others do. At tt the bench's runs at -40 and 125 C took 95 and 62 s before it (revision
+   3d372d8) and 141 and 77 s with it (revision c2d7f22, beside one other drive run).
+
 Column blocks
 -------------
 
@@ -196,6 +214,12 @@ Comparisons in ngspice control scripts
    In a ``let``, ``a - b > c`` does not give 0 or 1, and ``$name.suffix`` is read as one variable name. Benches
    compare precomputed vectors with ``gt`` and unroll loops over node names.
 
+Shared ground grid as a controlled source
+   The rig's shared grid was first a current-controlled voltage source of gain 0, an exact short that the drive bench
+   could alter. The stress lists that ``make netlists`` builds refused it, since the list tool knows only R, C, L, V
+   and I elements. The grid is now a resistor of 0 ohm, which ngspice sets to 1e-12 ohm with a warning in each bench
+   log, and the drive bench alters it to 0.5 ohm.
+
 Model bench accepted a read whose q moved before the strobe
    The read fit checked only the later of the two q edges against the strobe, so a bit that moved early passed when
    the other moved late. Each edge is now checked. A pytest case with one edge at 35 ns and the strobe at 40 ns found
@@ -233,6 +257,11 @@ rail_reg latch-up spacing
    devices, whose 20 um channels put the far diffusion more than 15 um from their one n-well tap, and LU.2 in the
    middle of the NMOS mirror group. Each stack device now has a tap on both sides, and the mirror group a tap at its
    centre.
+
+Fault patches after the VREFN track
+   The VREFN tap and its comment changed the lines around the VA tap in the bias_gen layout script. The VA tap slip
+   fault then no longer applied, and the drawn RA short applied only with a fuzz of 2. Both were made again on the
+   new script and plant the same change. The schematic-only RA short still applies with an offset.
 
 Drive mismatch by block
 -----------------------

@@ -164,3 +164,17 @@ ramps of any rate), the entry gives the corrected fix.
        rings past the device ratings whatever the circuit does.
      - ramp bench: 1 us ramps up and down, awake and asleep, and 5.5 to 9.0 V steps awake (project row
        ramp_drive_peak); mim_stress
+   * - 26
+     - low
+     - The drive is 3.75 x (VREF - dVSS) while R1 returns to VSS, so a ground that VSS shares with the program return
+       moves it. With 0.5 Ohm of grid shared ahead of VSS and PGND (each still with its own 1 Ohm) and column 7 on
+       into its 300 Ohm fuse, the drive bench measured a shift of -47.9 mV at ff_cold (-40 C, VPP 9 V, 24.7 mA) and
+       -26.7 mV at ss_hot (125 C, VPP 5.5 V, 13.9 mA), and -45.1 mV at worst over VPP at ss_hot. These runs hold the
+       rig's shared grid on the circuit before the fix (revision dd00c25, bias_gen and rail_reg extracted, the rest
+       schematic, no mismatch).
+     - R1 and its replica return to a VREFN pin, which the SoC ties to the ground of the VREF source, so
+       I0 = (VREF - VREFN) / R1. VREFN runs on a met3 track of its own in the layout. The rig has a shared grid ahead
+       of the VSS and PGND returns, 0 Ohm unless a bench alters it, with VREFN returned to the board ground ahead of
+       it. On revision c2d7f22 the shift is +0.16 to +0.20 mV at every corner.
+     - drive bench, shared-ground case (shared_ground_shift_mv; vdrv_min and vdrv_max hold it, so the drive rows
+       judge it)
