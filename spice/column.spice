@@ -6,7 +6,7 @@ xgate col_en ready VSS VSS VDD VDD col_on sky130_fd_sc_hd__and2_1
 xshift VPP VSS VDD vbn_ls col_on vls level_shift
 xbuffer VPP VL vls gate dt_buffer
 xswitch VPP gate FZ fuse_switch
-xread VDD VSS FZ rden strobe q FB read_col
+xread VDD VSS FZ rden strobe q FB mblown mintact read_col
 
 * wire loads, estimated
 cvls vls VSS 30f

@@ -11,6 +11,8 @@ C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=rden}
 C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=strobe}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=q}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=FB}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=mblown}
+C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=mintact}
 T {reference and latch input capacitors return to the fuse return FB, so a ground bounce is common to both sides} -360 -420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P
 W=1
@@ -31,8 +33,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {pulls the clears on at once when rden falls} 90 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1N
-W=0.42
-L=4
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,11 +45,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l11 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l11 sig_type=std_logic lab=rden_pull}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l12 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {weak with cc, so the clears let go about 5 ns after rden, once fb has settled} 90 110 0 0 0.15 0.15 {}
+T {pulls the clears off through rd} 90 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M2P
 W=2
 L=0.15
@@ -104,14 +106,14 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {diode, 18 ua, low vt for less vdd pull} 390 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R1
 W=1
-L=180
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 120 0 1 {name=l27 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l28 sig_type=std_logic lab=bias_bottom}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {60 kohm, blown fuse node under 0.3 v at ff} 330 160 0 0 0.15 0.15 {}
+T {40 kohm, about 25 ua, blown fuse node under 0.3 v at ff} 330 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
 W=1
 L=0.15
@@ -215,23 +217,104 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l50 sig_type=std_logic lab=reference_top}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l51 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l50 sig_type=std_logic lab=tap_normal}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l51 sig_type=std_logic lab=select_normal}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l52 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {matches m8} 990 210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=R2
-W=2
-L=16
+T {matches m8, normal tap} 990 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R2_1
+W=4
+L=3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 270 0 1 {name=l54 sig_type=std_logic lab=reference_top}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l55 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {2.6 kohm, balances the margins to 300 ohm and 5 kohm} 1130 310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3000 270 0 1 {name=l400 sig_type=std_logic lab=string1}
+C {devices/lab_pin.sym} 3000 330 0 1 {name=l401 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 2980 300 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 300 0 0 {name=R2_2
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3200 270 0 1 {name=l410 sig_type=std_logic lab=string2}
+C {devices/lab_pin.sym} 3200 330 0 1 {name=l411 sig_type=std_logic lab=string1}
+C {devices/lab_pin.sym} 3180 300 0 0 {name=l412 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3400 300 0 0 {name=R2_3
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3400 270 0 1 {name=l420 sig_type=std_logic lab=string3}
+C {devices/lab_pin.sym} 3400 330 0 1 {name=l421 sig_type=std_logic lab=string2}
+C {devices/lab_pin.sym} 3380 300 0 0 {name=l422 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 300 0 0 {name=R2_4
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3600 270 0 1 {name=l430 sig_type=std_logic lab=string4}
+C {devices/lab_pin.sym} 3600 330 0 1 {name=l431 sig_type=std_logic lab=string3}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l432 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3800 300 0 0 {name=R2_5
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3800 270 0 1 {name=l440 sig_type=std_logic lab=tap_intact}
+C {devices/lab_pin.sym} 3800 330 0 1 {name=l441 sig_type=std_logic lab=string4}
+C {devices/lab_pin.sym} 3780 300 0 0 {name=l442 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 300 0 0 {name=R2_6
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4000 270 0 1 {name=l450 sig_type=std_logic lab=string6}
+C {devices/lab_pin.sym} 4000 330 0 1 {name=l451 sig_type=std_logic lab=tap_intact}
+C {devices/lab_pin.sym} 3980 300 0 0 {name=l452 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4200 300 0 0 {name=R2_7
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4200 270 0 1 {name=l460 sig_type=std_logic lab=string7}
+C {devices/lab_pin.sym} 4200 330 0 1 {name=l461 sig_type=std_logic lab=string6}
+C {devices/lab_pin.sym} 4180 300 0 0 {name=l462 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 300 0 0 {name=R2_8
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4400 270 0 1 {name=l470 sig_type=std_logic lab=tap_normal}
+C {devices/lab_pin.sym} 4400 330 0 1 {name=l471 sig_type=std_logic lab=string7}
+C {devices/lab_pin.sym} 4380 300 0 0 {name=l472 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4600 300 0 0 {name=R2_9
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4600 270 0 1 {name=l480 sig_type=std_logic lab=string9}
+C {devices/lab_pin.sym} 4600 330 0 1 {name=l481 sig_type=std_logic lab=tap_normal}
+C {devices/lab_pin.sym} 4580 300 0 0 {name=l482 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4800 300 0 0 {name=R2_10
+W=4
+L=3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4800 270 0 1 {name=l490 sig_type=std_logic lab=tap_blown}
+C {devices/lab_pin.sym} 4800 330 0 1 {name=l491 sig_type=std_logic lab=string9}
+C {devices/lab_pin.sym} 4780 300 0 0 {name=l492 sig_type=std_logic lab=VSS}
+T {reference string, ten equal units from fb shared by the three taps: intact margin 5, normal 8 (about 2.6 kohm), blown margin 10, so the trip ratios are fixed in units} 3000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=reference_top}
+C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=tap_normal}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=FB}
 T {0.25 pf, stands for the fuse pin, evens kickback} 1130 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -815,7 +898,81 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CQ model=cap_mim_m3_1 W=5 
 C {devices/lab_pin.sym} 1600 1020 0 1 {name=l234 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1600 1080 0 1 {name=l235 sig_type=std_logic lab=VSS}
 T {50 ff} 1630 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -200 1100 0 0 {name=RD
+W=1
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -200 1070 0 1 {name=l302 sig_type=std_logic lab=rden_pull}
+C {devices/lab_pin.sym} -200 1130 0 1 {name=l303 sig_type=std_logic lab=rden_bar}
+C {devices/lab_pin.sym} -220 1100 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {33 kohm, with cc about 4 ns: the clears let go after fb has fallen from its sleeping level, and an rc holds that delay over the corners better than a weak device} -170 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1300 0 0 {name=CC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 1270 0 1 {name=l300 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -200 1330 0 1 {name=l301 sig_type=std_logic lab=VSS}
 T {0.1 pf} -170 1310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M9B
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 1 {name=l500 sig_type=std_logic lab=tap_blown}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l501 sig_type=std_logic lab=select_blown}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l502 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 920 1500 0 1 {name=l503 sig_type=std_logic lab=VSS}
+T {matches m8, blown margin tap} 990 1510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1500 0 0 {name=C1B model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1470 0 1 {name=l504 sig_type=std_logic lab=tap_blown}
+C {devices/lab_pin.sym} 1100 1530 0 1 {name=l505 sig_type=std_logic lab=FB}
+T {matches c1} 1130 1510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1700 0 0 {name=M9I
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 1670 0 1 {name=l510 sig_type=std_logic lab=tap_intact}
+C {devices/lab_pin.sym} 880 1700 0 0 {name=l511 sig_type=std_logic lab=select_intact}
+C {devices/lab_pin.sym} 920 1730 0 1 {name=l512 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 920 1700 0 1 {name=l513 sig_type=std_logic lab=VSS}
+T {matches m8, intact margin tap} 990 1710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1700 0 0 {name=C1I model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1670 0 1 {name=l514 sig_type=std_logic lab=tap_intact}
+C {devices/lab_pin.sym} 1100 1730 0 1 {name=l515 sig_type=std_logic lab=FB}
+T {matches c1} 1130 1710 0 0 0.15 0.15 {}
+C {sky130_stdcells/nor2_1.sym} 900 1900 0 0 {name=xmode VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1880 0 0 {name=l600 sig_type=std_logic lab=mblown}
+C {devices/lab_pin.sym} 840 1920 0 0 {name=l601 sig_type=std_logic lab=mintact}
+C {devices/lab_pin.sym} 960 1900 0 1 {name=l602 sig_type=std_logic lab=mode_normal}
+T {normal read when neither margin is asked} 1000 1910 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 900 2000 0 0 {name=xselect_normal VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1980 0 0 {name=l610 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 840 2020 0 0 {name=l611 sig_type=std_logic lab=mode_normal}
+C {devices/lab_pin.sym} 960 2000 0 1 {name=l612 sig_type=std_logic lab=select_normal}
+T {selects the normal tap} 1000 2010 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 900 2100 0 0 {name=xselect_blown VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 2080 0 0 {name=l620 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 840 2120 0 0 {name=l621 sig_type=std_logic lab=mblown}
+C {devices/lab_pin.sym} 960 2100 0 1 {name=l622 sig_type=std_logic lab=select_blown}
+T {selects the blown margin tap} 1000 2110 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 900 2200 0 0 {name=xselect_intact VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 2180 0 0 {name=l630 sig_type=std_logic lab=rden}
+C {devices/lab_pin.sym} 840 2220 0 0 {name=l631 sig_type=std_logic lab=mintact}
+C {devices/lab_pin.sym} 960 2200 0 1 {name=l632 sig_type=std_logic lab=select_intact}
+T {selects the intact margin tap} 1000 2210 0 0 0.15 0.15 {}

@@ -29,5 +29,11 @@ T {q} 75 64 0 1 0.2 0.2 {}
 B 5 97.5 87.5 102.5 92.5 {name=FB dir=inout}
 L 4 100 90 80 90 {}
 T {FB} 75 84 0 1 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=mblown dir=in}
+T {mblown} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=mintact dir=in}
+T {mintact} -75 64 0 0 0.2 0.2 {}
 T {@symname} -75 -35 0 0 0.25 0.25 {}
 T {@name} -75 -55 0 0 0.25 0.25 {}

@@ -18,17 +18,17 @@ xfooter fb 0 vdd fen 0 footer
 cfb fb 0 1p
 
 * an intact and a blown fuse, and the one whose resistance is swept; the switches are off
-xintact vdd 0 fz_intact rden strobe q_intact fb read_col
+xintact vdd 0 fz_intact rden strobe q_intact fb 0 0 read_col
 xswitch_intact vpp vpp fz_intact fuse_switch
 rintact fz_intact fb 300
 cfz_intact fz_intact 0 150f
-xblown vdd 0 fz_blown rden strobe q_blown fb read_col
+xblown vdd 0 fz_blown rden strobe q_blown fb 0 0 read_col
 xswitch_blown vpp vpp fz_blown fuse_switch
 rblown fz_blown fb 5k
 cfz_blown fz_blown 0 150f
 * the swept column's core current, read with rden and strobe low
 vmeter_read vdd vdd_swept 0
-xswept vdd_swept 0 fz_swept rden strobe q_swept fb read_col
+xswept vdd_swept 0 fz_swept rden strobe q_swept fb 0 0 read_col
 xswitch_swept vpp vpp fz_swept fuse_switch
 rswept fz_swept fb 2.6k
 cfz_swept fz_swept 0 150f
