@@ -1,5 +1,8 @@
 * test rig around the macro: pad, reference, logic drivers and output loads
 
+* time from rden to strobe in every read bench, at least 1.5 times the settling time t_RS, in whole 50 MHz clocks
+.param rden_to_strobe = 40n
+
 .include spice/snapfuse.spice
 
 .subckt rig vpp_src vdd vss pd_in rden_in strobe_in
