@@ -4,10 +4,12 @@ read the pattern 10110010 from eight preset fuses
 vsrc vpp_src 0 {vpp}
 vsupply vdd 0 {vdd}
 
-* asleep, rden then strobe one 50 MHz clock later
+* asleep, rden then strobe rden_to_strobe later, both low again four 50 MHz clocks after the strobe
+.param t_strobe_in = {20n + rden_to_strobe}
+.csparam t_strobe_in = {t_strobe_in}
 vpd_in pd_in 0 {vdd}
-vrden_in rden_in 0 pwl(0 0 20n 0 20.2n {vdd} 120n {vdd} 120.2n 0)
-vstrobe_in strobe_in 0 pwl(0 0 40n 0 40.2n {vdd} 120n {vdd} 120.2n 0)
+vrden_in rden_in 0 pwl(0 0 20n 0 20.2n {vdd} {t_strobe_in + 80n} {vdd} {t_strobe_in + 80.2n} 0)
+vstrobe_in strobe_in 0 pwl(0 0 {t_strobe_in} 0 {t_strobe_in + 0.2n} {vdd} {t_strobe_in + 80n} {vdd} {t_strobe_in + 80.2n} 0)
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -42,6 +44,8 @@ set wr_singlescale
 set wr_vecnames
 save vdd xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz1 fz4 fz5 fz7 i(vsrc)
 save xrig.rden fz0
+save xrig.xdut.xcolumn0.xread.sense xrig.xdut.xcolumn0.xread.reference
+save xrig.xdut.xcolumn1.xread.sense xrig.xdut.xcolumn1.xread.reference
 .include build/stress/read_save.ctl
 
 * bits 0 to 7 of the pattern 10110010
@@ -50,6 +54,10 @@ let errors = 0
 let t_read_ns = 0
 let i_vpp_absent_ua = 0
 let run = 0
+let margin_intact_mv = 0
+let margin_blown_mv = 0
+let t_stop = t_strobe_in + 90n
+let t_capture = t_strobe_in + 60n
 
 * VPP present, then absent, then absent with the blown fuses at 1 Mohm
 foreach case present absent open
@@ -59,7 +67,7 @@ foreach case present absent open
   if run eq 2
     altermod fuse_blown r_blown=1meg
   end
-  tran 20p 130n
+  tran 20p $&t_stop
   wrdata read_{$case}.txt xrig.rden xrig.strobe q0 q1 q2 q3 q4 q5 q6 q7 fz0 fz7
   let half = v(vdd)[0] / 2
   meas tran t_strobe when v(xrig.strobe) = $&half rise=1
@@ -70,19 +78,30 @@ foreach case present absent open
   foreach bit 0 1 2 3 4 5 6 7
     let want = pattern[$bit]
     meas tran q_start_$bit find v(q$bit) at=$&t_strobe
-    meas tran q_capture_$bit find v(q$bit) at=100n
+    meas tran q_capture_$bit find v(q$bit) at=$&t_capture
     let wrong_bits = wrong_bits + ((q_start_{$bit} gt half) eq want) + ((q_capture_{$bit} gt half) ne want)
     let wrong = want * (v(q$bit) lt half) + (1 - want) * (v(q$bit) gt half)
-    let late = vecmax(time * (time gt t_strobe) * (time lt 100n) * wrong)
+    let late = vecmax(time * (time gt t_strobe) * (time lt t_capture) * wrong)
     if late > t_last
       let t_last = late
     end
   end
   let t_read_run = (t_last - t_strobe) * 1e9
 
+  * latch inputs at the strobe with VPP present, positive towards the side that each bit must read
+  if run eq 0
+    meas tran sense_intact find v(xrig.xdut.xcolumn0.xread.sense) at=$&t_strobe
+    meas tran reference_intact find v(xrig.xdut.xcolumn0.xread.reference) at=$&t_strobe
+    meas tran sense_blown find v(xrig.xdut.xcolumn1.xread.sense) at=$&t_strobe
+    meas tran reference_blown find v(xrig.xdut.xcolumn1.xread.reference) at=$&t_strobe
+    let margin_intact_mv = 1000 * (reference_intact - sense_intact)
+    let margin_blown_mv = 1000 * (sense_blown - reference_blown)
+  end
+
   * VPP pin current once the read has settled, with VPP at 0 V and 5 kohm fuses, against which
   * the open run is taken
-  meas tran i_vpp_$case avg i(vsrc) from=60n to=100n
+  let t_quiet = t_strobe + 20n
+  meas tran i_vpp_$case avg i(vsrc) from=$&t_quiet to=$&t_capture
   if run eq 1
     let i_vpp_absent_ua = 1e6 * i_vpp_absent
   end
@@ -113,6 +132,8 @@ end
 
 echo "errors = $&errors"
 echo "t_read_ns = $&t_read_ns"
+echo "margin_intact_mv = $&margin_intact_mv"
+echo "margin_blown_mv = $&margin_blown_mv"
 echo "open_errors = $&open_errors"
 echo "t_read_open_ns = $&t_read_open_ns"
 echo "fz_open_max = $&fz_open_max"

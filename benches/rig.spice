@@ -1,7 +1,7 @@
 * test rig around the macro: pad, reference, logic drivers and output loads
 
 * time from rden to strobe in every read bench, at least 1.5 times the settling time t_RS, in whole 50 MHz clocks
-.param rden_to_strobe = 40n
+.param rden_to_strobe = 20n
 
 .include spice/snapfuse.spice
 
