@@ -99,21 +99,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l23 sig_type=std_logic lab=bias_source}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l24 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l25 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {diode, 18 ua, low vt for less vdd pull} 390 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R1
 W=1
-L=120
+L=84
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 120 0 1 {name=l27 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l28 sig_type=std_logic lab=bias_bottom}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {40 kohm, about 25 ua, blown fuse node under 0.3 v at ff} 330 160 0 0 0.15 0.15 {}
+T {28 kohm, with rs3 about 25 ua, blown fuse node under 0.3 v at ff} 330 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
 W=1
 L=0.15
@@ -163,7 +163,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l38 sig_type=std_logic lab=sense_source}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l39 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l40 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l41 sig_type=std_logic lab=VDD}
@@ -181,7 +181,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l42 sig_type=std_logic lab=reference_source}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l43 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l44 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l45 sig_type=std_logic lab=VDD}
@@ -976,3 +976,31 @@ C {devices/lab_pin.sym} 840 2180 0 0 {name=l630 sig_type=std_logic lab=rden}
 C {devices/lab_pin.sym} 840 2220 0 0 {name=l631 sig_type=std_logic lab=mintact}
 C {devices/lab_pin.sym} 960 2200 0 1 {name=l632 sig_type=std_logic lab=select_intact}
 T {selects the intact margin tap} 1000 2210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RS3
+W=1
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -330 0 1 {name=l700 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 -270 0 1 {name=l710 sig_type=std_logic lab=bias_source}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l720 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=RS6
+W=1
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 -330 0 1 {name=l701 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l711 sig_type=std_logic lab=sense_source}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l721 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RS7
+W=1
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -330 0 1 {name=l702 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 -270 0 1 {name=l712 sig_type=std_logic lab=reference_source}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l722 sig_type=std_logic lab=VSS}
+T {8 kohm source degeneration of the read mirror: about 0.2 v, so the pull-ups match through the resistors rather than their thresholds} 300 -380 0 0 0.15 0.15 {}
