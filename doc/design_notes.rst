@@ -150,6 +150,38 @@ An intact bit read as blown in 2 of 30 samples
    (revision 5680cd8) six of 30 samples read one bit wrong, on both sides, from about 45 mV of margin. The resets
    are now W 8 um, L 1 um, and revision c025322 read every bit right in all 30 samples (table below).
 
+Read inputs still cleared at a 20 ns strobe at ss_hot
+   At ss_hot (VDD 1.62 V, 125 C) read_margin on revision 3d372d8 printed 0.44 mV on the blown side and 2.6 mV on
+   the intact side with the strobe 20 ns after rden. A probe copy of the bench on that revision with the strobe moved
+   out (not kept) showed the cause. The clears' gate, pulled down by W 0.42 um, L 4 um into 0.1 pF, was still at 1.31 V 10 ns after
+   rden and at 0.83 V after 20 ns, so both inputs sat near 5 mV at the strobe. The read bias was up 5 ns after rden,
+   FB was down from its sleeping level (1.79 V at ss_cold) within 7 ns, and once free the inputs settled in about
+   10 ns, the blown side as 5 kOhm into some 0.4 pF. The clears' gate is now pulled down by a W 1 um, L 0.15 um device
+   through 33 kOhm of res_high_po into the same 0.1 pF, so the clears let go 5 to 8 ns after rden at every corner.
+   That delay follows the poly and the MIM, where the weak device's overdrive collapsed at 1.62 V and 125 C. The
+   pull-up still sets the clears at once when rden falls.
+
+Blown side at 24 mV at the slow corners with the inputs settled
+   The same probe copy with the strobe late settled at 24 mV on the blown side at ss_hot and at ss_cold (43 mV at
+   tt), too little for the 20 mV goal against the blown side's mismatch sigma of 2.3 to 2.8 mV. The read current was
+   13 to 16 uA there, since VDD 1.62 V less the low-Vt diode's VSG leaves under 1 V across R1 at its high corner, and
+   the normal trip sits at 3.1 to 3.35 kOhm. The read current is now about 1.45 times its first value.
+
+Trip spread of 4 % under mismatch
+   With the larger read current, 30 samples of read_trip at ss_hot (revision 900e74f) spread the normal trip with a
+   sigma of 129 Ohm, and the blown margin trip reached 4478 Ohm against the 4.5 kOhm limit. The spread moved all
+   three trips of a sample together, which points at the current ratio of the two pull-ups (low-Vt PMOS, W 8 um,
+   L 1 um) rather than at the string. Each pull-up and the diode now have 8 kOhm of res_high_po in the source, about
+   0.2 V, and R1 is 28 kOhm to keep the current. The same run on revision 6566829 gave a sigma of 57 Ohm and
+   4256 Ohm at most.
+
+First reference string 50 % high
+   The reference became ten equal units, and units of W 2 um, L 2 um put the normal trip at 4944 Ohm at ss_hot
+   against 3349 Ohm for the single W 2 um, L 16 um resistor. The kit's res_high_po model gives each device a head
+   resistance of about 346 Ohm um over its width, some 160 Ohm at W 2 um, which eight units count eight times. The
+   units are now W 4 um, L 3 um, and eight of them give the normal trip of 3287 Ohm at ss_hot. The trip ratios are
+   set by the unit counts alone.
+
 Fuse model and sequencer
 ------------------------
 
@@ -349,6 +381,10 @@ blown bit of column 1. The latch's own offset is not part of that figure, only o
      - 0 in every sample
      - 45.1 to 51.8 mV, sigma 1.52 mV
      - 33.9 to 44.5 mV, sigma 2.82 mV
+   * - 6566829, read-path deck, lowest of the four intact and of the four blown bits, three modes read
+     - 0 in every mode and sample
+     - 63.7 to 66.0 mV, sigma 0.53 mV
+     - 55.8 to 60.4 mV, sigma 0.86 mV
 
 On fb42154 the row was missed. Sample 12 read the intact bit of column 2 as blown, and sample 28 that of column 3. The
 probe deck ``crossings/read_columns.sp`` (``crossings/read_columns.toml``, the same 30 samples) prints every column's
@@ -356,6 +392,154 @@ input at the strobe. The failing bits had 25.4 and 23.5 mV on the correct side, 
 (20.4 to 25.7 mV). The failures therefore came from the latch's own offset exceeding the intact side's margin of
 about 24 mV, in 2 of the 120 intact bits drawn, not from mismatch in front of the latch. The reference and latch
 changes of the column blocks section balance the two margins and met the row on revision c025322.
+
+From revision 6566829 the bench is the read-path deck of the section on read settling below, the row is judged at
+tt, ss_hot and ss_cold, and the inputs are the lowest over the bits of each kind rather than those of columns 0
+and 1. The degenerated read mirror of that revision cut the blown side's sigma at tt from 2.65 mV (revision
+900e74f) to 0.86 mV.
+
+Read settling and the margin read
+---------------------------------
+
+The read_margin bench is a deck of the macro's read path: eight read columns with their switches held off, the
+footer and its enable, FB's 1 pF wire load, the margin decode, and the rig's drivers, ground grid and q loads, with
+VPP present and the macro asleep. The bias and the rail are not in the read path, and the whole macro's own read
+stays in the read bench. One run reads the pattern 10110010 from 300 Ohm intact and 5 kOhm blown fuses three times,
+in the normal, blown margin and intact margin modes, with the mode set 20 ns before each rden, the strobe
+rden_to_strobe after it and q captured three clocks after the strobe. At each strobe it takes the lowest latch input
+over the four intact bits and over the four blown bits, positive towards the side that the bit must read. A bit is
+wrong if its input is on the wrong side at the strobe or its q is wrong at capture, and in the first read also if
+its latch was not opposite at the strobe.
+
+t_RS is taken from the first read, which starts from sleep with FB at its floating level. t_settle_ns is the time
+from rden's half-supply crossing at the macro to the last crossing of 20 mV by the lower of the two inputs before
+the strobe, so that both inputs hold the 20 mV goal from then on. The worst of 30 samples at ss_hot and ss_cold is
+t_RS = 9.10 ns (ss_cold, sample 28), and 1.5 t_RS = 13.7 ns rounds up to one 50 MHz clock, so rden_to_strobe is
+20 ns, the gap that the sequencer already used. The read_settle row holds t_settle_ns to 13.3 ns. Every figure in
+the two tables below comes from ``signoff sim signoff/snapfuse.toml read_margin`` or ``read_trip`` on revision
+6566829, read column on the schematic, with 30 samples where the table says so and at the corner's VDD otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Intact input, normal read
+     - Blown input, normal read
+     - Blown input, blown margin read
+     - Intact input, intact margin read
+     - t_settle_ns
+     - Bits read wrong
+   * - tt
+     - 30
+     - 63.7 to 66.0 mV
+     - 55.8 to 60.4 mV
+     - 37.6 to 42.1 mV
+     - 37.0 to 38.4 mV
+     - 5.54 to 5.62
+     - 0
+   * - ss_hot
+     - 30
+     - 57.1 to 59.2 mV
+     - 32.3 to 36.1 mV
+     - 16.7 to 20.1 mV
+     - 33.8 to 35.3 mV
+     - 7.27 to 7.63
+     - 0
+   * - ss_cold
+     - 30
+     - 45.4 to 47.7 mV
+     - 31.6 to 35.2 mV
+     - 18.2 to 21.6 mV
+     - 27.0 to 28.4 mV
+     - 8.74 to 9.10
+     - 0
+   * - ff_hot
+     - none
+     - 83.3 mV
+     - 94.1 mV
+     - 70.6 mV
+     - 47.9 mV
+     - 4.74
+     - 0
+   * - ff_cold
+     - none
+     - 74.1 mV
+     - 98.4 mV
+     - 77.1 mV
+     - 42.2 mV
+     - 4.68
+     - 0
+
+Without samples every corner also read every bit right in all three modes at VDD 1.62 and 1.98 V. The lowest
+inputs there were 47.7 mV (intact) and 34.7 mV (blown) in the normal read, both at ss_cold and 1.62 V, and 19.5 mV
+for the blown bits in the blown margin read at ss_hot and 1.62 V.
+
+The trips come from read_trip, one read column with rden high and the fuse swept in each mode until sense equals
+reference. The ratios are 1.250 and 0.625 without samples at every corner, and 1.245 to 1.255 and 0.622 to 0.631
+over the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Normal trip
+     - Blown margin trip
+     - Intact margin trip
+   * - tt
+     - 2772 Ohm, 30 samples 2679 to 2863
+     - 3465 Ohm, 30 samples 3349 to 3576
+     - 1733 Ohm, 30 samples 1679 to 1798
+   * - ss_hot
+     - 3287 Ohm, 30 samples 3171 to 3410
+     - 4109 Ohm, 30 samples 3965 to 4256
+     - 2055 Ohm, 30 samples 1986 to 2145
+   * - ss_cold
+     - 3072 Ohm, 30 samples 2942 to 3225
+     - 3840 Ohm, 30 samples 3679 to 4026
+     - 1920 Ohm, 30 samples 1843 to 2028
+   * - ff_hot
+     - 2476 Ohm
+     - 3095 Ohm
+     - 1547 Ohm
+   * - ff_cold
+     - 2316 Ohm
+     - 2895 Ohm
+     - 1447 Ohm
+
+The read bench of the whole macro on revision 6566829 printed the same inputs as the read-path deck at ss_hot and
+1.62 V, 59.3 mV intact and 35.4 mV blown. The larger read current lifts an open fuse's node at VPP 0 V from 0.420 to
+0.448 V and the current into the switch wells from 1.82 to 2.52 uA at ss_hot (0.533 to 0.545 V and 0.19 to 0.21 uA
+at ff_cold), and every open bit still reads right. The 1.8 V stress of the read bench at ss_hot and 1.62 V is
+unchanged at 1.672 V.
+
+Run times were taken with ``signoff sim`` on this machine, one thread a run, on revision 6566829 against 3d372d8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+     - Runs for its rows
+   * - read_margin
+     - 29 s, whole macro, one read (ss_hot)
+     - 7 s, read path, three reads (tt and ss_hot)
+     - 90 with samples and 10 without, about 12 CPU minutes, against 30 and about 15 before
+   * - read_trip
+     - 1.9 to 2.4 s, one sweep of 396 points
+     - 3.4 s, three sweeps of 141 to 161 points
+     - 5 without samples and 30 at tt, about 2 CPU minutes
+   * - read
+     - 2 min 37 s at ss_hot, 1.62 V
+     - 4 min 3 s at ss_hot, 1.62 V
+     - 10, unchanged
+
+The read bench is half as long again, since each of the eight read columns now carries the string's ten units, two
+more isolation devices and capacitors, the mode selection and the degeneration, and the bench saves every device's
+terminals for its stress figure. The powerdown bench at ff_hot and VPP 9 V printed 0.548 uA against 0.522 uA on
+3d372d8, with FB floating at 1.915 V in place of 1.986 V through the leakage of the two added isolation devices of
+each column.
 
 1.8 V device stress at VDD 1.98 V
 ---------------------------------
@@ -402,6 +586,13 @@ and rail_reg extracted.
        2.277 to 2.031 V (ff_rc_high), 2.207 to 2.036 V (ss_cold_vmax) and 2.179 to 2.040 V (fs_cold), so the
        change is kept.
      - read, ff_cold, ss_cold, ff_hot; read_margin, tt; read at three crossings (``crossings/snapfuse.toml``)
+   * - Clears let go through 33 kOhm into 0.1 pF, 5 to 8 ns after rden at every corner, in place of the weak
+       pull-down
+     - the weak pull-down held the clears past a 20 ns strobe at ss_hot, where the inputs read 0.44 and 2.6 mV
+     - lv_stress_read 2.045 V (3d372d8, the latch nodes at the end of the read) to 2.062 V (6566829) at ff_cold,
+       VDD 1.98 V, the worst then the footer buffer's output pushed below VSS at the rden edge. The run holds the
+       other read column changes of 6566829 too, and which of them moved the figure was not isolated.
+     - read, ff_cold
 
 The floor is set by switching itself. A copy of the read bench (ff_cold, VDD 1.98 V, revision a32d8bb, not kept)
 that printed every terminal pair above 1.95 V found the rig's rden and strobe buffers (sky130_fd_sc_hd__buf_2 driven

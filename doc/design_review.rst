@@ -164,3 +164,51 @@ ramps of any rate), the entry gives the corrected fix.
        rings past the device ratings whatever the circuit does.
      - ramp bench: 1 us ramps up and down, awake and asleep, and 5.5 to 9.0 V steps awake (project row
        ramp_drive_peak); mim_stress
+
+Review of the corners-and-core release
+--------------------------------------
+
+A later review ran the release with bias_gen and rail_reg drawn in cases that the project's benches did not hold, and
+a reviewer then read the plan's second-release section against the netlists. The read column's findings are below.
+Their figures come from the reviewers' runs and estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - high
+     - A read at ss_hot (VDD 1.62 V, 125 C) with the strobe 20 ns after rden. The sense and reference nodes had not
+       settled, and the latch saw 0.44 mV on the blown side (5 kOhm) and 2.6 mV on the intact side (300 Ohm), against
+       39 and 48 mV at tt. With 30 mismatch samples reads returned up to 4 of 8 bits wrong, while read_mismatch was
+       judged at tt alone.
+     - The clears of sense and reference are released through 33 kOhm of res_high_po into 0.1 pF, about 5 to 8 ns
+       after rden at every corner, in place of a weak device whose overdrive collapsed at 1.62 V and 125 C. The read
+       current is about 1.45 times its first value, and the read mirror is degenerated so that its mismatch halves.
+       Both latch inputs reach 20 mV within t_RS = 9.10 ns of rden (worst of 30 samples at ss_hot and ss_cold), and
+       the strobe follows rden by rden_to_strobe, 20 ns, at least 1.5 t_RS in whole 50 MHz clocks.
+     - read_margin with 30 samples at tt, ss_hot and ss_cold (read_mismatch, read_margin_intact, read_margin_blown,
+       read_settle) and without samples at every corner and both VDD limits (read_modes and the margin rows)
+   * - 28
+     - high
+     - Margin tap switches of 1.8 V between the isolation device and the reference string sit at FB whenever the
+       isolation is off, and FB floats to about 2.6 V in power-down and without VDD, against 1.98 V.
+     - Each tap of the reference string has its own nfet_g5v0d10v5 isolation device, the size of the sense side's,
+       from the tap to the reference node. A nor2 and three and2 in the VDD domain select one of them from rden,
+       mblown and mintact and drive only their gates, so no 1.8 V device touches the string, and the selected path
+       has no resistance that the sense side lacks other than the tap itself.
+     - read_trip (trip of each mode, ratio rows) and read_margin (reads in all three modes)
+   * - 30
+     - medium
+     - Margin trips at 1.5 and 0.4 times normal misread fuses that meet the specification. The blown margin trip
+       would be 5.0 kOhm at ss_hot, and an intact 300 Ohm fuse read at 0.4 times normal leaves the latch about 15 mV.
+     - The reference is ten equal res_high_po units (W 4 um, L 3 um) from FB, with the intact margin tap at 5 units,
+       the normal tap at 8 and the blown margin tap at 10, so the ratios are 0.625 and 1.25 at every corner. The
+       blown margin trip is at most 4109 Ohm over the corners (ss_hot).
+     - read_trip rows read_trip_blown_high and read_ratio_*; read_margin reads of 300 Ohm and 5 kOhm fuses in all
+       three modes with 30 samples at tt, ss_hot and ss_cold (read_mismatch)
