@@ -312,7 +312,7 @@ mult=1}
 C {devices/lab_pin.sym} 4800 270 0 1 {name=l490 sig_type=std_logic lab=tap_blown}
 C {devices/lab_pin.sym} 4800 330 0 1 {name=l491 sig_type=std_logic lab=string9}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l492 sig_type=std_logic lab=VSS}
-T {reference string, ten equal units from fb shared by the three taps: intact margin 5, normal 8 (about 2.6 kohm), blown margin 10, so the trip ratios are fixed in units} 3000 200 0 0 0.2 0.2 {}
+T {reference string of ten equal units from fb, shared by the taps at 5 (intact margin), 8 (normal, about 2.8 kohm) and 10 units (blown margin), so the trip ratios are fixed} 3000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l57 sig_type=std_logic lab=tap_normal}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l58 sig_type=std_logic lab=FB}
@@ -907,7 +907,7 @@ mult=1}
 C {devices/lab_pin.sym} -200 1070 0 1 {name=l302 sig_type=std_logic lab=rden_pull}
 C {devices/lab_pin.sym} -200 1130 0 1 {name=l303 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -220 1100 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {33 kohm, with cc about 4 ns: the clears let go after fb has fallen from its sleeping level, and an rc holds that delay over the corners better than a weak device} -170 1110 0 0 0.15 0.15 {}
+T {33 kohm, with cc about 4 ns, so the clears let go once fb has fallen from its sleeping level. an rc holds that delay over the corners, where a weak device slowed sixfold at ss_hot} -170 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1300 0 0 {name=CC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 1270 0 1 {name=l300 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -200 1330 0 1 {name=l301 sig_type=std_logic lab=VSS}
@@ -1003,4 +1003,4 @@ mult=1}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l702 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l712 sig_type=std_logic lab=reference_source}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l722 sig_type=std_logic lab=VSS}
-T {8 kohm source degeneration of the read mirror: about 0.2 v, so the pull-ups match through the resistors rather than their thresholds} 300 -380 0 0 0.15 0.15 {}
+T {8 kohm in each source of the read mirror, about 0.2 v, so the pull-ups match through the resistors more than through their thresholds} 300 -380 0 0 0.15 0.15 {}
