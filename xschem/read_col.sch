@@ -907,7 +907,7 @@ mult=1}
 C {devices/lab_pin.sym} -200 1070 0 1 {name=l302 sig_type=std_logic lab=rden_pull}
 C {devices/lab_pin.sym} -200 1130 0 1 {name=l303 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -220 1100 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {33 kohm, with cc about 4 ns, so the clears let go once fb has fallen from its sleeping level. an rc holds that delay over the corners, where a weak device slowed sixfold at ss_hot} -170 1110 0 0 0.15 0.15 {}
+T {33 kohm, with cc about 4 ns, so the clears let go once fb has fallen from its sleeping level. an rc holds that delay over the corners, where a weak device took over 20 ns at ss_hot} -170 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1300 0 0 {name=CC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 1270 0 1 {name=l300 sig_type=std_logic lab=rden_bar}
 C {devices/lab_pin.sym} -200 1330 0 1 {name=l301 sig_type=std_logic lab=VSS}
