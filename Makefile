@@ -1,7 +1,7 @@
 # snapfuse build: xschem netlists, device stress lists, fuse model, logic, layouts
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-CELLS := bias_gen rail_reg vl_clamp level_shift dt_buffer fuse_switch footer read_col
+CELLS := bias_gen rail_reg vl_clamp power_on ready_det level_shift dt_buffer fuse_switch footer read_col
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -8,13 +8,14 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 ready
 
 * enables, VDD domain
-xawake pd VSS VSS VDD VDD en sky130_fd_sc_hd__inv_2
+* en waits for a valid VDD, so a VDD return wakes the macro as a pd release does
+xpower_on VDD VSS pd en power_on
 xfooter_enable en rden VSS VSS VDD VDD fen sky130_fd_sc_hd__or2_2
 * read mode, one-hot: 01 blown margin, 10 intact margin, 00 and 11 normal
 xmargin_blown margin1 margin0 VSS VSS VDD VDD mblown sky130_fd_sc_hd__and2b_1
 xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1
-* ready: the rail detector is not built yet, so ready follows en
-xready en VSS VSS VDD VDD ready sky130_fd_sc_hd__buf_2
+* ready: the drive measured against a copy of I0 in a string of its own
+xready VPP VSS VDD en vbp vbn_ls VL ready ready_det
 
 xbias VPP VSS VDD VREF en va vb vbp vbn_ls vr vrs bias_gen
 * bias loop probe point

@@ -1,0 +1,279 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
+C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=en}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MDET
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {on once VDD passes a thick-oxide pmos threshold, as the sink-gate hold's pull-up is} 70 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RDET
+W=1
+L=1800
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l6 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {600 kohm, so det reaches VDD about 0.3 V above that threshold} 470 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l8 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l9 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l12 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MRESET
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l16 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l17 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {empties the delay at once when VDD sags} 1670 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RDELAY
+W=0.5
+L=1600
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l20 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 2000 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CDELAY
+model=cap_mim_m3_1
+W=30
+L=30
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l23 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {en waits about 1 us after VDD is valid, while the hold discharges the sink gate} 70 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN2
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l25 sig_type=std_logic lab=delayb}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l26 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=delayb}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNA3
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l33 sig_type=std_logic lab=awake}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l34 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNB3
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l37 sig_type=std_logic lab=awake}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l38 sig_type=std_logic lab=delayb}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPA3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l41 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l42 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l45 sig_type=std_logic lab=awake}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l46 sig_type=std_logic lab=delayb}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l47 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN4
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l49 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l50 sig_type=std_logic lab=awake}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MP4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l53 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l54 sig_type=std_logic lab=awake}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MN5
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l57 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l58 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {drives the enables of the whole macro} 1270 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MP5
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l61 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
