@@ -42,6 +42,9 @@ set wr_singlescale
 set wr_vecnames
 save v(fb) v(fz7) v(vpp) v(xrig.xdut.vl) v(xrig.xdut.xcolumn7.gate)
 save xrig.gnd_program
+* drain current of every switch
+save @m.xrig.xdut.xcolumn0.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn1.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn2.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn3.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xrig.xdut.xcolumn4.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn5.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn6.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrig.xdut.xcolumn7.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 .include build/stress/pulse_save.ctl
 tran 1n 13u
 wrdata pulse_waves.txt vpp xrig.xdut.xcolumn7.gate fz7 fb xrig.gnd_program
@@ -56,6 +59,19 @@ meas tran t_on when vgs = $&on_level rise=1
 let t_start = t_on + 5n
 meas tran vgs_min min vgs from=$&t_start to=12u
 meas tran vgs_max max vgs from=1.5u to=13u
+
+* lowest drive while any switch carries more than 100 uA; 99 when none ever does
+let on = (abs(@m.xrig.xdut.xcolumn0.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn1.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn2.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn3.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn4.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn5.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn6.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let on = on + (abs(@m.xrig.xdut.xcolumn7.xswitch.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]) gt 1e-4)
+let conducting = drive * (on gt 0) + 99 * (on eq 0)
+let vdrv_conducting_min = vecmin(conducting)
+echo "vdrv_conducting_min = $&vdrv_conducting_min"
 
 * device stress
 .include build/stress/pulse_max.ctl
