@@ -27,10 +27,10 @@ xrig_t vpp_src_t vdd_t 0 pd_in_t 0 0 0 0 0 0 0 0 0 0
 + vpp_t fb_t fz0_t fz1_t fz2_t fz3_t fz4_t fz5_t fz6_t fz7_t
 + q0_t q1_t q2_t q3_t q4_t q5_t q6_t q7_t 0 0 ready_t rig
 
-* brownouts awake at the corner's VPP: col_en7 high from 1 us, before the wake, and held through;
+* brownouts awake at the corner's VPP, which rises in 1 us before VDD: col_en7 high from 1 us, before the wake, and held through;
 * VDD lost in 1 us at 8 us, off for 4 us and back in 1 us (b), or down and up again in 10 us each
 * from 7 us with a column on (c) and idle (d)
-vsrc_b vpp_src_b 0 {vpp}
+vsrc_b vpp_src_b 0 pwl(0 0 0.2u 0 1.2u {vpp})
 vpd_b pd_in_b 0 0
 vc7_b c7_b 0 pwl(0 0 1u 0 1.001u {vdd})
 vsupply_b vdd_b 0 pwl(0 0 0.5u 0 1.5u {vdd} 8u {vdd} 9u 0 13u 0 14u {vdd})

@@ -9,8 +9,9 @@
 
 * enables, VDD domain
 * en waits for a valid VDD, so a VDD return wakes the macro as a pd release does
-xpower_on VDD VSS pd en power_on
-xfooter_enable en rden VSS VSS VDD VDD fen sky130_fd_sc_hd__or2_2
+xpower_on VDD VSS pd en awake_late power_on
+* the footer opens after the switches have turned off, so a brownout mid-pulse leaves FB near VSS
+xfooter_enable awake_late rden VSS VSS VDD VDD fen sky130_fd_sc_hd__or2_2
 * read mode, one-hot: 01 blown margin, 10 intact margin, 00 and 11 normal
 xmargin_blown margin1 margin0 VSS VSS VDD VDD mblown sky130_fd_sc_hd__and2b_1
 xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=en}
+C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=awake_late}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MDET
 W=1
 L=4
@@ -277,3 +278,124 @@ C {devices/lab_pin.sym} 1620 430 0 1 {name=l61 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l62 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MLATEUP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l65 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l66 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {the footer enable rises with en} 2070 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RLATE
+W=0.5
+L=1000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l69 sig_type=std_logic lab=lated}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l70 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MLATEDOWN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l72 sig_type=std_logic lab=lated}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l73 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CLATE
+model=cap_mim_m3_1
+W=15
+L=15
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 1 {name=l76 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 800 630 0 1 {name=l77 sig_type=std_logic lab=VSS}
+T {and falls about 0.2 us after it, so that the switches are off before the footer opens} 870 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN6
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l78 sig_type=std_logic lab=lateb}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l79 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP6
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l82 sig_type=std_logic lab=lateb}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l83 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MN7
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l86 sig_type=std_logic lab=awake_late}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l87 sig_type=std_logic lab=lateb}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP7
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l90 sig_type=std_logic lab=awake_late}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l91 sig_type=std_logic lab=lateb}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l93 sig_type=std_logic lab=VDD}
