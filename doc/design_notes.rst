@@ -185,6 +185,53 @@ Slow corner of the sequencer flow
    view at 1.60 V gave 7.50 ns of worst setup slack against 8.14 ns, because the cells slow down in the cold at this
    supply. The flow's slow corner is now the -40 C view.
 
+Supply interlocks
+-----------------
+
+The figures in this section come from probe decks, not kept, of bias_gen and ready_det on their schematics with VL
+swept slowly at each corner and at VPP 5.5 and 9.0 V, and from ``signoff sim`` runs of the wake and ramp benches
+with the drawn core extracted, unless an entry says otherwise.
+
+ready never rose: comparator output held low
+   The first default pull-down on each comparator's output was an nfet_01v8 of L 20 um with its gate at VDD. It
+   drew about 5 uA against the 0.6 uA that the comparator's second stage can source, so the output stayed low with
+   the drive at 4.5 V. It is now two nfet_g5v0d10v5 of W 0.5 um and L 20 um in series with their gates on vbn_ls,
+   about I0 / 80, which moves the trip by about 30 mV toward not ready. A single device of L 40 um has no model bin,
+   and an pfet_01v8 of W 0.42 um and L 20 um, first used as the weak pull-up of the bias check, stops ngspice at
+   ss_cold with a negative Pclm, so that pull-up is a pfet_g5v0d10v5 of W 0.5 um and L 10 um like the hold's.
+
+Set level 8 % low and spread over 15 % by the sink's geometry
+   A quarter of I0 taken from vbn_ls by one nfet_g5v0d10v5 of W 1 um and L 4 um carried 8 % less than a quarter
+   at tt, and one of W 2 um and L 8 um spread the string's drop from 3.74 to 4.37 V over the corners at VPP 9 V,
+   because the kit's bins differ from the W 2 um, L 2 um reference device. The sink is now four copies of that
+   reference device in series, which spreads the drop by about 1.5 % over the corners at one VPP. Its cascode was
+   L 1 um at first, and its impact ionisation at VDS 4 V added 54 mV to the set level at VPP 9 V; it is L 4 um.
+
+Set level 8 % higher at VPP 9 V than at 5.5 V
+   The copy of I0 that makes vbn_ls runs 4.8 % higher at VPP 9 V than at 5.5 V (a W 2 um, L 2 um probe device on
+   vbn_ls against 1.2 V over eight units, every corner), and the series sink adds about 2 %. An accurate copy of
+   I0 from vbp would need a PMOS of MREF's size at MREF's VSD and an NMOS mirror behind it, and with the string that
+   passes 5 uA from VPP. The set level therefore runs from 3.85 V (ss_cold, 5.5 V) to 4.38 V (ff_hot, 9.0 V). The
+   1.5 us set filter carries the drive past it before ready rises, and the wake bench reads the drive when ready
+   rises and while the switch conducts.
+
+Kit logic cells swinging past their rails
+   With sky130_fd_sc_hd cells in ready_det, the inner node between the two PMOS of a nor2_1 went to -2.4 V when its
+   output fell (wake bench, tt, VPP 5.5 V), because the kit's cell netlist gives its devices no junction areas. The
+   logic of power_on and ready_det is now drawn as transistors with junction areas, and the toggling input of each
+   NOR sits on the PMOS next to the output.
+
+FB at VPP through a brownout mid-pulse
+   The first ramp bench run with brownouts (tt, revision 97d2ef8) put 7.04 V across a read column's sense capacitor:
+   en and the footer's enable fell together as VDD sagged, the footer opened while the switch still carried 24 mA,
+   and FB then floated at VPP for the whole time without VDD. The footer's enable now comes from power_on, which
+   lowers it about 0.2 us after en (0.20 to 0.33 us at tt, ss_cold and ff_hot), so the switch is off first. A probe
+   run of the same brownout macro then held FB within 0.1 V of VSS.
+
+Brownout macros started with VPP present
+   The brownout macros first had VPP at its value from the first time point. With every node started at 0 V the
+   switch gates read 6.56 V and a switch conducted at 0.08 V of drive. Their VPP now rises in 1 us before VDD does.
+
 Bench slips
 -----------
 

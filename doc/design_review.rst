@@ -164,3 +164,54 @@ ramps of any rate), the entry gives the corrected fix.
        rings past the device ratings whatever the circuit does.
      - ramp bench: 1 us ramps up and down, awake and asleep, and 5.5 to 9.0 V steps awake (project row
        ramp_drive_peak); mim_stress
+
+The release with bias_gen and rail_reg drawn was then run in cases of supply order that its benches did not hold, and
+its second-release plan was read once more. The entries below are those that the power-on detector and the ready
+detector answer. Their failing cases are the reviewers' figures, from whole-macro runs with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - medium
+     - pd low, column 7 pulsing at VPP 9 V (ff_cold) or 5.5 V (ss_hot). VDD falls to 0 V in 1 us, stays off 4 us and
+       returns in 1 us. en rose with VDD before the sink-gate hold engaged, the sink pulled VL down at 5 to 13 V/us,
+       and VPP - VL peaked at 5.13 V (ff_cold) and 5.08 V (ss_hot).
+     - A power-on detector, power_on, makes en. A thick-oxide PMOS like the hold's pull-up lifts a node against
+       600 kOhm, so en stays low until VDD is 1.3 to 1.5 V, and then for about 1 us more while the hold discharges
+       the sink gate. With en low the bias is cut, and VA returns to VPP through RA with no VDD, so a VDD return
+       wakes the macro as a pd release does. The footer's enable falls about 0.2 us after en, so that a brownout
+       mid-pulse turns the switches off before the footer opens.
+     - ramp bench, brownouts with 1 us and 10 us edges, idle and with column 7 on (ramp_drive_peak,
+       mim_stress_ramp, ramp_rail_floor)
+   * - 25
+     - medium
+     - The same brownout with col_en7 held high, or col_en high before a pd release. The switch turned on during the
+       wake with VPP - VL at 3.40 V (ff_cold) and 3.43 V (ss_hot).
+     - ready_det drives ready, which gates every column's col_en in the VDD domain and is the macro's ready pin.
+     - wake bench with col_en7 high from before the release, ramp bench with col_en7 held through the brownouts,
+       pulse bench (project rows wake_conducting_drive, ramp_conducting_drive, pulse_conducting_drive, each at least
+       4.0 V of drive while any switch carries more than 100 uA)
+   * - 27
+     - high
+     - A ready threshold from a tap of RA follows the soft start. After 3 us of power-down at VPP 9 V, VA is back at
+       VPP in 0.5 us while VL still sits 3.2 V below it, and such a comparator calls the sagging rail ready at once.
+     - The threshold is a string of 120 units of R1's kind hung from VPP, with no capacitor, carrying a quarter of
+       I0 from four of the level shifters' reference devices in series. A comparator with a PMOS pair compares VL
+       with its foot. A pull-down of about I0 / 80 on its output makes an even or unbiased comparator read not
+       ready, and the set path also needs a copy of I0 to beat a weak pull-up from VDD.
+     - wake bench (t_ready_us, vdrv_at_ready, wake_conducting_drive)
+   * - 29
+     - medium
+     - ready at 95 % of the drive sits inside the band that a switch turn-on uses (switch_vgs_min 4.32 V), so a
+       ready that fell during the kick would chop the pulse.
+     - ready is a latch. It sets after the drive has held above the set level for about 1.5 us and clears on en
+       (pd or the power-on detector), or once the drive has stayed below a second tap, seven units higher on the
+       same string, for about 1 us, longer than the 150 to 500 ns turn-on recovery.
+     - pulse bench (pulse_conducting_drive; ready holds through the pulse), wake bench
