@@ -232,6 +232,11 @@ Brownout macros started with VPP present
    The brownout macros first had VPP at its value from the first time point. With every node started at 0 V the
    switch gates read 6.56 V and a switch conducted at 0.08 V of drive. Their VPP now rises in 1 us before VDD does.
 
+Ramp bench run time
+   With the three brownout macros and 32 us of simulated time in place of 20 us, one ramp run took 29 minutes at
+   tt and 30 minutes at ff_cold on revision 6478f05, single-threaded, against about 4 minutes before. Most of it
+   is the six whole macros stepping at 5 ns or less through every edge of any one of them.
+
 Bench slips
 -----------
 
