@@ -7,8 +7,10 @@ module snapfuse_model (
     input  logic       pd,
     input  logic       rden,
     input  logic       strobe,
+    input  logic [1:0] margin,
     input  logic [7:0] col_en,
     output logic [7:0] q,
+    output logic       ready,
     output real        VL,
     output real        FB,
     output real        FZ [0:7],
@@ -83,8 +85,19 @@ module snapfuse_model (
         return 0.5 * (low + high);
     endfunction
 
+    // trip of the read for a margin setting, unknown for an unknown setting
+    function automatic real trip_of(input logic [1:0] mode);
+        case (mode)
+            2'b01:        return TRIP_BLOWN_OHM;
+            2'b10:        return TRIP_INTACT_OHM;
+            2'b00, 2'b11: return TRIP_OHM;
+            default:      return -1.0;
+        endcase
+    endfunction
+
     // analog state
     logic awake;
+    real  low_since;
     real  drive;
     real  target;
     real  woken_ns;
@@ -99,6 +112,8 @@ module snapfuse_model (
     initial begin
         drive = 0.0;
         woken_ns = -1.0;
+        low_since = -1.0;
+        ready = 1'b0;
         VL = 0.0;
         FB = 0.0;
         for (int i = 0; i < 8; i++) begin
@@ -118,6 +133,8 @@ module snapfuse_model (
         // asleep, every VPP path is cut and VL floats to VPP
         if (!awake) begin
             woken_ns = -1.0;
+            low_since = -1.0;
+            ready = 1'b0;
             drive = 0.0;
             for (int i = 0; i < 8; i++)
                 current[i] = 0.0;
@@ -127,7 +144,7 @@ module snapfuse_model (
 
             active = 0;
             for (int i = 0; i < 8; i++)
-                if (col_en[i] === 1'b1)
+                if (col_en[i] === 1'b1 && ready)
                     active++;
             load = active * COLUMN_LOAD;
 
@@ -145,8 +162,23 @@ module snapfuse_model (
                 drive = drive + alpha * (target - drive);
             end
 
+            // ready sets near the top of the drive, and clears on a drive held below its lower
+            // threshold for the filter time
+            if (!ready && drive >= READY_SET_V) begin
+                ready = 1'b1;
+                low_since = -1.0;
+            end else if (ready && drive < READY_CLEAR_V) begin
+                if (low_since < 0.0)
+                    low_since = $realtime;
+                else if ($realtime - low_since >= READY_FILTER_NS)
+                    ready = 1'b0;
+            end else begin
+                low_since = -1.0;
+            end
+
+            // every column's level shifter is gated by ready
             for (int i = 0; i < 8; i++)
-                if (col_en[i] === 1'b1 && drive > 0.0)
+                if (col_en[i] === 1'b1 && ready && drive > 0.0)
                     current[i] = fuse_current(VPP, drive, FUSE_OHM[i]);
                 else
                     current[i] = 0.0;
@@ -176,8 +208,8 @@ module snapfuse_model (
         end
     endtask
 
-    // read: q is unknown from the strobe until the latch has resolved, and a strobe without rden
-    // or without VDD leaves it unknown
+    // read: q is unknown from the strobe until the latch has resolved, and a strobe without rden,
+    // without VDD or with an unknown margin setting leaves it unknown
     int reads = 0;
 
     initial q = 'x;
@@ -193,9 +225,9 @@ module snapfuse_model (
         reads++;
         q <= 'x;
         value = 'x;
-        if (rden === 1'b1 && VDD >= VDD_MIN)
+        if (rden === 1'b1 && VDD >= VDD_MIN && trip_of(margin) > 0.0)
             for (int i = 0; i < 8; i++)
-                value[i] = (FUSE_OHM[i] > TRIP_OHM);
+                value[i] = (FUSE_OHM[i] > trip_of(margin));
         fork
             resolve(reads, value);
         join_none

@@ -4,10 +4,11 @@ module snapfuse_harness #(
     // bit whose fuse cannot take enough energy to blow, -1 for none
     parameter int DUD = -1
 ) (
-    input  logic       clk, rst_n, prog, read,
+    input  logic       clk, rst_n, prog, read, check,
     input  logic [7:0] wdata,
-    output logic       busy, refused, pd, rden, strobe,
-    output logic [7:0] rdata, failed, col_en, q,
+    output logic       busy, refused, supply_error, pd, rden, strobe, ready,
+    output logic [1:0] margin,
+    output logic [7:0] rdata, failed, marginal, col_en, q,
     input  real        vpp,
     input  logic [7:0] forced,
     input  real        forced_ohm [0:7],
@@ -26,12 +27,12 @@ module snapfuse_harness #(
     real ifuse [0:7];
 
     snapfuse_seq dut (
-        .clk, .rst_n, .prog, .read, .wdata, .busy, .rdata, .failed, .refused,
-        .pd, .col_en, .rden, .strobe, .q
+        .clk, .rst_n, .prog, .read, .check, .wdata, .busy, .rdata, .failed, .marginal, .supply_error,
+        .refused, .pd, .col_en, .margin, .rden, .strobe, .ready, .q
     );
 
     snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
-        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .col_en, .q,
+        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .margin, .col_en, .q, .ready,
         .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
     );
 
@@ -45,11 +46,11 @@ module snapfuse_harness #(
         end
     end
 
-    // word that the macro reads at a strobe, by the model's own trip resistance
-    function automatic logic [7:0] fuse_word();
+    // word that the macro reads at a strobe, by the model's own trip resistance for the margin setting
+    function automatic logic [7:0] fuse_word(input logic [1:0] mode = 2'b00);
         logic [7:0] word;
         for (int i = 0; i < 8; i++)
-            word[i] = ohm[i] > macro.TRIP_OHM;
+            word[i] = ohm[i] > macro.trip_of(mode);
         return word;
     endfunction
 
