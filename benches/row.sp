@@ -14,13 +14,15 @@ vsupply vdd 0 {vdd}
 + t_rise=200p t_fall=200p
 
 aclock 0 clk_bit clock_50m
-aseq [ clk_bit rst_n_bit prog_bit read_bit
+aseq [ clk_bit rst_n_bit prog_bit read_bit zero_bit
 + wdata_bit7 wdata_bit6 wdata_bit5 wdata_bit4 wdata_bit3 wdata_bit2 wdata_bit1 wdata_bit0
-+ q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ]
++ ready_bit q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ]
 + [ busy_bit rdata_bit7 rdata_bit6 rdata_bit5 rdata_bit4 rdata_bit3 rdata_bit2 rdata_bit1 rdata_bit0
 + failed_bit7 failed_bit6 failed_bit5 failed_bit4 failed_bit3 failed_bit2 failed_bit1 failed_bit0
++ marginal_bit7 marginal_bit6 marginal_bit5 marginal_bit4 marginal_bit3 marginal_bit2 marginal_bit1
++ marginal_bit0 supply_error_bit
 + refused_bit pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_en_bit2 col_en_bit1
-+ col_en_bit0 rden_bit strobe_bit ] seq_model
++ col_en_bit0 margin_bit1 margin_bit0 rden_bit strobe_bit ] seq_model
 
 * requests from the soc, edges between clock rises; the macro sleeps 3 us before the request
 vrst_n rst_n 0 pwl(0 0 105n 0 105.2n {vdd})
@@ -34,8 +36,8 @@ awdata [ one zero one one zero zero one zero ]
 
 * sequencer outputs into the rig's kit buffers
 adrive [ pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_en_bit2 col_en_bit1
-+ col_en_bit0 rden_bit strobe_bit ]
-+ [ pd_in c7 c6 c5 c4 c3 c2 c1 c0 rden_in strobe_in ] to_analog
++ col_en_bit0 margin_bit1 margin_bit0 rden_bit strobe_bit ]
++ [ pd_in c7 c6 c5 c4 c3 c2 c1 c0 m1_in m0_in rden_in strobe_in ] to_analog
 
 * breakpoints every 50 ps through the read after reset, the verify read and the read: Icarus cannot step
 * back, and a step that ngspice rejects after the sequencer has seen a clock edge makes the cosimulation
@@ -46,7 +48,9 @@ vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.0u r=0
 rcomb comb 0 1k
 
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
-+ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 0 0 ready rig
++ vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 m0_in m1_in ready rig
+
+aready [ ready ] [ ready_bit ] to_logic
 
 aq [ q7 q6 q5 q4 q3 q2 q1 q0 ] [ q_bit7 q_bit6 q_bit5 q_bit4 q_bit3 q_bit2 q_bit1 q_bit0 ] to_logic
 ardata [ rdata_bit7 rdata_bit6 rdata_bit5 rdata_bit4 rdata_bit3 rdata_bit2 rdata_bit1 rdata_bit0 ]
