@@ -289,18 +289,6 @@ def fit_read(idle, trip, wave, vdd, strobe_after, columns=8):
 
 # model against the macro
 
-def grid_ohm(path):
-    """Resistance of the rig's core ground grid, from its rgrid line."""
-    with open(path) as handle:
-        match = re.search(r"^rgrid\s+\S+\s+gnd_core\s+(\S+)\s*$", handle.read(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise FitError(f"{path} has no core ground grid")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise FitError(f"{path}: core ground grid of {match.group(1)!r}") from None
-
-
 def parse_model_drive(text):
     """Rows (state, temperature, VPP, drive) that tb_drive printed; it must end with its closing line."""
     rows = []
@@ -389,7 +377,7 @@ def main():
         handle.write(kit_subset(kit_text, wanted, subcircuits(netlist_text)))
 
     runner = Runner(folder, header, netlist, kit)
-    values = {"TEMP_C": temp, "GRID_OHM": grid_ohm(os.path.join(ROOT, "benches", "rig.spice"))}
+    values = {"TEMP_C": temp}
     figures = {}
 
     # bias_gen
@@ -444,6 +432,7 @@ def main():
     figures["wake_tau_ns"] = values["WAKE_TAU_NS"]
     figures["footer_ohm"] = values["FOOTER_OHM"]
     figures["core_current_ua"] = 1e6 * values["CORE_CURRENT"]
+    figures["shift_current_ua"] = 1e6 * values["SHIFT_CURRENT"]
 
     modelled = {(state, round(vpp, 6)): drive for state, _, vpp, drive in model}
     for state, vpp, drive in circuit:

@@ -16,9 +16,6 @@ PARAMETERS = [
     ("RAIL_EVT", "1/(V 100 C)", "rail_reg: cross term"),
     ("RAIL_ROUT", "ohm", "rail_reg: drive lost per ampere of extra load on VL"),
     ("COLUMN_LOAD", "A", "extra current that one programming column draws from VL"),
-    ("GRID_OHM", "ohm", "core ground grid from the macro's VSS to the reference's ground, as in the bench rig"),
-    ("CORE_CURRENT", "A", "current of the idle read columns into the core ground"),
-    ("SHIFT_CURRENT", "A", "extra current into the core ground of one programming column's level shifter"),
     ("WAKE_DELAY_NS", "ns", "wake: time from pd falling to VL leaving VPP"),
     ("WAKE_TAU_NS", "ns", "wake: settling time constant of the drive"),
     ("SW_K", "A/V^2", "fuse_switch: transconductance factor"),
@@ -27,7 +24,12 @@ PARAMETERS = [
     ("SW_LAMBDA", "1/V", "fuse_switch: output conductance"),
     ("FOOTER_OHM", "ohm", "footer: on-resistance from FB to PGND"),
     ("TRIP_OHM", "ohm", "read_col: fuse resistance at which sense equals reference"),
+    ("TRIP_BLOWN_OHM", "ohm", "read_col: trip in the blown margin"),
+    ("TRIP_INTACT_OHM", "ohm", "read_col: trip in the intact margin"),
     ("READ_DELAY_NS", "ns", "read_col: strobe to q"),
+    ("READY_SET_V", "V", "ready: drive at which ready sets"),
+    ("READY_CLEAR_V", "V", "ready: drive below which ready clears after the filter time"),
+    ("READY_FILTER_NS", "ns", "ready: time the drive must stay below READY_CLEAR_V"),
 ]
 
 NAMES = [name for name, _, _ in PARAMETERS]

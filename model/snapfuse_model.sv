@@ -4,6 +4,7 @@ module snapfuse_model (
     input  real        VPP,
     input  real        VDD,
     input  real        VREF,
+    input  real        VREFN,
     input  logic       pd,
     input  logic       rden,
     input  logic       strobe,
@@ -102,7 +103,6 @@ module snapfuse_model (
     real  target;
     real  woken_ns;
     real  load;
-    real  ground;
     real  current [0:7];
     real  total;
     int   active;
@@ -148,9 +148,8 @@ module snapfuse_model (
                     active++;
             load = active * COLUMN_LOAD;
 
-            // R1 returns to the core ground, which the macro's own core current lifts above the reference's
-            ground = GRID_OHM * (CORE_CURRENT + active * SHIFT_CURRENT);
-            target = rail_drive(VPP, bias_drop(VPP, VREF - ground, TEMP_C), TEMP_C, load);
+            // R1 returns to VREFN, so no ground current of the macro moves the drive
+            target = rail_drive(VPP, bias_drop(VPP, VREF - VREFN, TEMP_C), TEMP_C, load);
             if (target > VPP)
                 target = VPP;
 

@@ -31,12 +31,12 @@ module tb_drive #(
         real ifuse [0:7];
         if (T_COUNT > 0) begin : swept
             snapfuse_model #(.TEMP_C(T_START + k * T_STEP), .UPDATE_NS(UPDATE_NS)) dut (
-                .VPP(vpp), .VDD(vdd), .VREF(vref), .pd(pd), .rden(rden), .strobe(strobe), .margin(2'b00), .col_en(col_en),
+                .VPP(vpp), .VDD(vdd), .VREF(vref), .VREFN(0.0), .pd(pd), .rden(rden), .strobe(strobe), .margin(2'b00), .col_en(col_en),
                 .q(q), .ready(), .VL(vl[k]), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm));
             initial celsius[k] = dut.TEMP_C;
         end else begin : fixed
             snapfuse_model #(.UPDATE_NS(UPDATE_NS)) dut (
-                .VPP(vpp), .VDD(vdd), .VREF(vref), .pd(pd), .rden(rden), .strobe(strobe), .margin(2'b00), .col_en(col_en),
+                .VPP(vpp), .VDD(vdd), .VREF(vref), .VREFN(0.0), .pd(pd), .rden(rden), .strobe(strobe), .margin(2'b00), .col_en(col_en),
                 .q(q), .ready(), .VL(vl[k]), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm));
             initial celsius[k] = dut.TEMP_C;
         end

@@ -32,7 +32,7 @@ module snapfuse_harness #(
     );
 
     snapfuse_model #(.READ_DELAY_NS(READ_NS)) macro (
-        .VPP(vpp), .VDD(vdd), .VREF(vref), .pd, .rden, .strobe, .margin, .col_en, .q, .ready,
+        .VPP(vpp), .VDD(vdd), .VREF(vref), .VREFN(0.0), .pd, .rden, .strobe, .margin, .col_en, .q, .ready,
         .VL(vl), .FB(fb), .FZ(fz), .IFUSE(ifuse), .FUSE_OHM(ohm)
     );
 

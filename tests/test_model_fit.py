@@ -372,22 +372,6 @@ def test_fit_read_refuses_a_bad_idle_point():
             characterise.fit_read(bad, trip, wave, VDD, strobe_after=30e-9)
 
 
-# grid_ohm
-
-def test_grid_ohm_reads_the_core_ground_line(tmp_path):
-    rig = tmp_path / "rig.spice"
-    rig.write_text(".subckt rig vss\nrgrid_program vss gnd_program 7\nrgrid vss gnd_core 1.5\n.ends\n")
-    assert characterise.grid_ohm(str(rig)) == 1.5
-
-
-@pytest.mark.parametrize("line", ["", "rgrid vss gnd_core\n", "rgrid vss gnd_core 1.5ohm\n", "rgrid vss gnd_core one\n"])
-def test_grid_ohm_refuses_a_missing_or_garbled_line(tmp_path, line):
-    rig = tmp_path / "rig.spice"
-    rig.write_text(".subckt rig vss\nrgrid_program vss gnd_program 7\n" + line + ".ends\n")
-    with pytest.raises(FitError):
-        characterise.grid_ohm(str(rig))
-
-
 # model drive
 
 MODEL_OUTPUT = """VCD info: dumpfile not opened
