@@ -24,10 +24,13 @@ aseq [ clk_bit rst_n_bit prog_bit read_bit zero_bit
 + refused_bit pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_en_bit2 col_en_bit1
 + col_en_bit0 margin_bit1 margin_bit0 rden_bit strobe_bit ] seq_model
 
-* requests from the soc, edges between clock rises; the macro sleeps 3 us before the request
+* requests from the soc, edges between clock rises; the macro sleeps 3 us before the request.
+* Sequencer timing (Icarus run of the sequencer alone, ready before 6 us): boot read 120 to 240 ns,
+* wake 3.02 to 9.02 us, four pulses and gaps to 53.02 us, verify read 53.02 to 53.14 us, and the read
+* from 53.18 to 53.30 us
 vrst_n rst_n 0 pwl(0 0 105n 0 105.2n {vdd})
 vprog prog 0 pwl(0 0 3005n 0 3005.2n {vdd} 3025n {vdd} 3025.2n 0)
-vread read 0 pwl(0 0 53105n 0 53105.2n {vdd} 53125n {vdd} 53125.2n 0)
+vread read 0 pwl(0 0 53165n 0 53165.2n {vdd} 53185n {vdd} 53185.2n 0)
 vone one 0 {vdd}
 vzero zero 0 0
 arequest [ rst_n prog read one zero ] [ rst_n_bit prog_bit read_bit one_bit zero_bit ] to_logic
@@ -42,7 +45,7 @@ adrive [ pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_
 * breakpoints every 50 ps through the read after reset, the verify read and the read: Icarus cannot step
 * back, and a step that ngspice rejects after the sequencer has seen a clock edge makes the cosimulation
 * report a time reversal
-vcomb_boot comb_boot 0 pulse(0 1 100n 24p 24p 2p 50p 2200)
+vcomb_boot comb_boot 0 pulse(0 1 100n 24p 24p 2p 50p 3200)
 rcomb_boot comb_boot 0 1k
 vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.0u r=0
 rcomb comb 0 1k
@@ -89,7 +92,7 @@ save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0
 .include build/stress/row_save.ctl
-tran 2n 53.22u
+tran 2n 53.34u
 wrdata row_waves.txt xrig.xdut.vl xrig.xdut.xcolumn7.gate fz7 q7 vpp
 wrdata row_words.txt rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0

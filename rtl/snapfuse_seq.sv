@@ -7,9 +7,10 @@ module snapfuse_seq #(
     parameter longint PULSE_NS = 10000,
     parameter longint GAP_NS = 1000,
     parameter longint MARGIN_SETUP_NS = 20,
-    // minimum rden to strobe time of the macro, and the gap this sequencer keeps
-    parameter longint T_RS_NS = 40,
-    parameter longint RDEN_TO_STROBE_NS = 60,
+    // minimum rden to strobe time of the macro (9.10 ns, read bench with mismatch at ss_hot and
+    // ss_cold, rounded up), and the gap this sequencer keeps: the rig's rden_to_strobe
+    parameter longint T_RS_NS = 10,
+    parameter longint RDEN_TO_STROBE_NS = 20,
     parameter longint CAPTURE_NS = 60
 ) (
     input  logic       clk,
