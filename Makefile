@@ -7,7 +7,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # an interpreter with the klayout module
 PYTHON_EXE ?= python3
-STRESS_BENCHES := startup ramp wake row pulse program read idle powerdown nosupply
+STRESS_BENCHES := startup ramp brownout wake row pulse program read idle powerdown nosupply
 STRESS := build/stress/devices.txt build/stress/report.ctl \
   $(STRESS_BENCHES:%=build/stress/%_save.ctl) $(STRESS_BENCHES:%=build/stress/%_max.ctl)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

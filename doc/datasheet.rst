@@ -16,12 +16,13 @@ it has absorbed 0.3 uJ above a 1 mW loss threshold.
 Principle
 ---------
 
-The bias generator forces VREF across R1 with an OTA. The current I0 = VREF / R1 flows through two stacked
+The bias generator forces VREF across R1, which returns to its own pin VREFN, with an OTA. The current
+I0 = (VREF - VREFN) / R1 flows through two stacked
 nfet_g5v0d10v5 devices into a res_high_po string hung from VPP, so its tap VA sits VREF x RA / R1 below VPP. The
 rail regulator compares VA with the midpoint of R4 + R5 between VPP and VL and drives a thick-oxide sink that
 pulls VL down until the two are equal::
 
-    VPP - VL = VREF x (RA / R1) x (R4 + R5) / R4 = 1.2 V x 15/8 x 2 = 4.5 V
+    VPP - VL = (VREF - VREFN) x (RA / R1) x (R4 + R5) / R4 = 1.2 V x 15/8 x 2 = 4.5 V
 
 Every resistor is a whole number of one res_high_po unit, so sheet resistance, head resistance and temperature
 coefficient drop out of the drive. What remains is the offset of the two amplifiers, the mismatch of the units,
@@ -63,9 +64,17 @@ Block diagram
    * - footer
      - nfet_g5v0d10v5 (W 940 um) from FB to PGND, on while awake or while rden is high
    * - read_col
-     - isolation switch, 2.6 kohm reference, StrongARM latch on ordered strobe edges, output latch
+     - isolation switch, reference string of ten res_high_po units from FB with taps for the three read modes,
+       StrongARM latch on ordered strobe edges, output latch
+   * - power_on
+     - holds en low until VDD has passed 1.3 to 1.5 V for about 1 us, and lowers the footer's enable about 0.2 us
+       after en
+   * - ready_det
+     - compares the drive with a copy of I0 in a string of its own, and latches ready once the drive has held
+       above the set level for about 1.5 us
 
-bias_gen and rail_reg are drawn in Magic. The other blocks are schematics with estimated wire loads.
+bias_gen and rail_reg are drawn in Magic. The other blocks are schematics with estimated wire loads. ready gates
+every column's col_en in the VDD domain, so no switch turns on before the drive has settled.
 
 Pins
 ----
@@ -86,10 +95,13 @@ Pins
    * - PGND
      - ground
      - return of the program current through the footer, kept apart from VSS so that the program current does not
-       move the ground under R1
+       flow in the core ground
    * - VREF
      - 1.2 V
      - reference from the SoC; draws no DC current
+   * - VREFN
+     - ground
+     - return of R1 and its replica, to be tied to the ground of the VREF source; carries I0 (about 5 uA)
    * - pd
      - VDD
      - power-down, active high; every VPP path is cut and the footer is open
@@ -99,12 +111,20 @@ Pins
    * - rden
      - VDD
      - read enable, active high; turns on the footer and the read bias
+   * - margin0, margin1
+     - VDD
+     - read mode: 00 and 11 normal, 01 blown margin, 10 intact margin; may change only while rden is low, and
+       must be stable for 20 ns before rden rises
    * - strobe
      - VDD
      - read latch strobe, rising edge
    * - q0 to q7
      - VDD
      - read data, held by the output latches until the next strobe
+   * - ready
+     - VDD
+     - high once the drive has settled after a wake; low in power-down, without VDD, and when the drive has sagged
+       below the clear level for about 1 us; col_en has no effect while ready is low
    * - FZ0 to FZ7
      - VPP
      - fuse terminals, one for each bit
@@ -113,7 +133,8 @@ Pins
      - shared fuse return
 
 Every enable is active high in the VDD domain, so a missing VDD leaves every VPP path cut and the footer open, and
-no fuse can be programmed by a VPP ramp.
+no fuse can be programmed by a VPP ramp. VREFN is a reference ground. A ground that VSS or PGND shares with the
+program current does not move the drive as long as VREFN returns to the ground of the VREF source.
 
 Operating conditions
 --------------------
@@ -202,28 +223,103 @@ Modes
      - 1
      - 1
      - rden turns on the footer and the read bias, and strobe's rising edge latches every column; VPP may be 0 V
-       or present
+       or present. The margin pins select the reference tap
 
 Never raise more than one col_en at a time. The sequencer guarantees it, and the program current, switch drive
 and stress figures below hold for one column on.
 
+Read modes
+----------
+
+The margin pins move the reference of every read column along one string of ten res_high_po units returned to FB.
+The normal read compares the fuse with the tap at eight units, the blown margin with the whole string and the
+intact margin with the tap at five units, so the two margin trips are 1.25 and 0.625 times the normal trip at every
+corner. A fuse that reads 1 in the blown margin has at least a quarter more resistance than the normal read needs,
+and a fuse that reads 0 in the intact margin has at most five eighths of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - margin1, margin0
+     - Mode
+     - Use
+   * - 00, 11
+     - normal
+     - every read of the fuse word
+   * - 01
+     - blown margin
+     - the verify read after programming, so that a fuse that has only just blown is reported as failed
+   * - 10
+     - intact margin
+     - the check of intact fuses that drift toward the trip
+
+Each tap has its own thick-oxide isolation device, the size of the sense side's, so no 1.8 V device touches the
+string when FB floats in power-down, and the selected path adds no resistance that the sense side lacks.
+
+Supply order
+------------
+
+ready is the macro's own judgement that the drive is safe. It sets once VPP - VL has held above its set level for
+about 1.5 us after a wake, and it clears on power-down, on a VDD loss, or once the drive has stayed below the clear
+level for about 1 us. A switch's turn-on kick recovers within 0.5 us, so it never clears ready. While ready is low
+every col_en is ignored, and a col_en that is already high when ready rises starts its pulse then.
+
+VDD may be lost and restored at any time. power_on holds en low until VDD has been above 1.3 to 1.5 V for about
+1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep does. A VDD loss in the middle of a
+pulse turns the switch off first, because the footer's enable falls about 0.2 us after en, and the fuse is left
+partly programmed. The sequencer sees ready fall and reports it on supply_error. VPP may be lost and restored at
+any time as well, and the VL clamp holds VL near VSS while VPP is absent and the macro is awake.
+
 Timing
 ------
 
-The sequencer times every mode from its clock. At 50 MHz a program of the word 10100000 and the reads that
-surround it look as follows (not to scale)::
+The sequencer times every mode from its clock. At 50 MHz a program of the word 10100000 and the verify read that
+follows it look as follows (not to scale)::
 
-    clk      _|-|_|-|_|-|_ ...  _|-|_ ...     _|-|_ ...   _|-|_ ...     _|-|_|-|_|-|_|-|_|-|_
-    prog     __|---|______________________________________________________________________
-    busy     ______|------------------------------------------------------------------|____
-    pd       ------|____________________________________________________|-----------------
-    col_en7  __________________________|-----------|__________________________________________
-    col_en5  ______________________________________________|-----------|______________________
+    clk      _|-|_|-|_|-|_ ...  _|-|_ ...     _|-|_ ...   _|-|_ ...     _|-|_|-|_|-|_|-|_|-|_|-|_
+    prog     __|---|__________________________________________________________________________
+    busy     ______|----------------------------------------------------------------------|____
+    pd       ------|____________________________________________________|---------------------
+    ready    __________________|-----------------------------------------|____________________
+    col_en7  __________________________|-----------|______________________________________________
+    col_en5  ______________________________________________|-----------|__________________________
     VPP-VL   0 V   /--- 4.5 V ----------------------------------------------\ floats to 0 V
-    rden     ___________________________________________________________________|-------|____
-    strobe   _______________________________________________________________________|-|______
-    rdata    ========================================================================X= word
-                   |<-- 6 us wake -->|<- 10 us ->|<1 us>|<- 10 us ->|<1 us>|20 ns|60 ns|
+    margin   ===========================================================X= 01 blown margin =====
+    rden     _______________________________________________________________|-----------|____
+    strobe   ___________________________________________________________________|-|________
+    rdata    ============================================================================X= word
+                   |<-- 6 us wake -->|<- 10 us ->|<1 us>|<- 10 us ->|<1 us>|40 ns|20 ns|60 ns|
+
+.. list-table:: Read timing
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Parameter
+     - Minimum
+     - Sequencer
+     - Unit
+   * - margin stable before rden rises (t_MS)
+     - 20
+     - 20
+     - ns
+   * - rden to strobe (t_RS)
+     - 9.10
+     - 20
+     - ns
+   * - strobe to q valid (read time)
+     -
+     - 40 maximum
+     - ns
+   * - strobe to capture of q
+     -
+     - 60
+     - ns
+
+t_RS is the time from rden until both latch inputs of every column stay 20 mV or more apart, the worst of 30
+fixed-seed mismatch samples at ss_hot and ss_cold (read_settle row). The sequencer keeps its rden-to-strobe gap
+at 1.5 t_RS or more and refuses to elaborate otherwise. The read benches set the margin pins 20 ns before rden,
+and no shorter setup was run.
 
 .. list-table:: Sequencer timing at 50 MHz
    :header-rows: 1
@@ -233,10 +329,14 @@ surround it look as follows (not to scale)::
      - Parameter
      - Time
      - Cycles
-   * - Wake wait, pd low to the first pulse
+   * - Wake wait, pd low to the first pulse, at least
      - WAKE_NS
      - 6 us
      - 300
+   * - Wake wait without ready, at most
+     - WAKE_TIMEOUT_NS
+     - 20 us
+     - 1000
    * - Program pulse for each 1 bit, bit 7 first
      - PULSE_NS
      - 10 us
@@ -245,8 +345,12 @@ surround it look as follows (not to scale)::
      - GAP_NS
      - 1 us
      - 50
+   * - margin set to rden
+     - MARGIN_SETUP_NS
+     - 20 ns
+     - 1
    * - rden to strobe
-     - STROBE_NS
+     - RDEN_TO_STROBE_NS
      - 20 ns
      - 1
    * - strobe to capture of q
@@ -255,22 +359,35 @@ surround it look as follows (not to scale)::
      - 3
 
 Each time is turned into whole cycles of CLK_HZ, rounded up, so a slower clock keeps every step at least as long.
-The capture comes 60 ns after strobe, 20 ns more than the specification's read time of 40 ns, so that a read path at
-the limit still meets the capture flop's setup.
+A read starts with pd high for one cycle, and the margin is set on the next edge and held for MARGIN_SETUP_NS
+before rden rises. The capture comes 60 ns
+after strobe, 20 ns more than the specification's read time of 40 ns, so that a read path at the limit still meets
+the capture flop's setup.
 
 Sequencer
 ---------
 
 snapfuse_seq (rtl/snapfuse_seq.sv) is synthesised with the SoC on sky130_fd_sc_hd and sits in the VDD domain. It
 takes one request at a time. After reset it reads the row once, so that rdata holds the fuse word as soon as busy
-falls. A program wakes the macro, pulses every 1 bit of wdata from bit 7 down, and ends with a verify read that
-sets a bit of failed for every requested bit that still reads 0. A request that arrives while busy is high, or a
-read in the same cycle as a program, is dropped and flagged on refused for one cycle. A reset in any state
-returns every macro-side output to its idle level at once.
+falls.
+
+A program wakes the macro and waits at least WAKE_NS and until ready is high. It then pulses every 1 bit of wdata
+from bit 7 down and ends with a verify read in the blown margin, which sets a bit of failed for every requested bit
+that does not read 1 there. Without ready by WAKE_TIMEOUT_NS nothing is pulsed, supply_error is set and the verify
+read reports every requested bit. If ready falls during a pulse, that pulse ends at once, the remaining bits are
+dropped and supply_error is set.
+
+A check reads the word three times, in the normal mode, the blown margin and the intact margin. rdata takes the
+normal read, and marginal flags every bit whose margin reads differ from it. Such a bit is near the trip and
+should be reprogrammed or treated as unreliable.
+
+A request that arrives while busy is high, or together with another request, is dropped and flagged on refused
+for one cycle. prog wins over read, and read over check. A reset in any state returns every macro-side output to
+its idle level at once.
 
 .. list-table:: Parameters
    :header-rows: 1
-   :widths: 20 15 65
+   :widths: 24 15 61
 
    * - Parameter
      - Default
@@ -280,16 +397,25 @@ returns every macro-side output to its idle level at once.
      - clock frequency, from which every step's cycle count is derived
    * - WAKE_NS
      - 6000
-     - wait from pd low to the first pulse
+     - least wait from pd low to the first pulse
+   * - WAKE_TIMEOUT_NS
+     - 20000
+     - longest wait for ready; must exceed WAKE_NS
    * - PULSE_NS
      - 10000
      - program pulse for each bit
    * - GAP_NS
      - 1000
      - gap after each pulse
-   * - STROBE_NS
+   * - MARGIN_SETUP_NS
      - 20
-     - rden to strobe
+     - margin stable before rden, after the cycle in which it is set
+   * - T_RS_NS
+     - 10
+     - the macro's t_RS, rounded up
+   * - RDEN_TO_STROBE_NS
+     - 20
+     - rden to strobe; at least 1.5 T_RS_NS
    * - CAPTURE_NS
      - 60
      - strobe to the capture of q into rdata
@@ -317,7 +443,11 @@ returns every macro-side output to its idle level at once.
    * - read
      - input
      - 1
-     - read request, sampled like prog; prog wins when both are high
+     - read request, sampled like prog
+   * - check
+     - input
+     - 1
+     - margin check request, sampled like prog
    * - wdata
      - input
      - 8
@@ -325,28 +455,37 @@ returns every macro-side output to its idle level at once.
    * - busy
      - output
      - 1
-     - high from the cycle after a request until its capture
+     - high from the cycle after a request until its last capture
    * - rdata
      - output
      - 8
-     - word of the last read (after reset, on request, or the verify read of a program)
+     - word of the last normal or verify read (after reset, on request, on a check, or after a program)
    * - failed
      - output
      - 8
-     - bits requested by the last program that its verify read found unblown; cleared by the next program
+     - bits requested by the last program that its verify read did not find blown with margin; cleared by the
+       next program
+   * - marginal
+     - output
+     - 8
+     - bits whose margin reads differed from the normal read in the last check
+   * - supply_error
+     - output
+     - 1
+     - the last program saw no ready by its timeout, or lost ready during a pulse; cleared by the next program
    * - refused
      - output
      - 1
-     - high for one cycle after a request was dropped (while busy, on the first clock edge after reset, or a read
-       beside a program)
-   * - pd, col_en[7:0], rden, strobe
+     - high for one cycle after a request was dropped (while busy, on the first clock edge after reset, or beside
+       another request)
+   * - pd, col_en[7:0], margin[1:0], rden, strobe
      - output
-     - 1, 8, 1, 1
+     - 1, 8, 2, 1, 1
      - to the macro pins of the same names
-   * - q
+   * - ready, q
      - input
-     - 8
-     - from the macro's q pins
+     - 1, 8
+     - from the macro's pins of the same names
 
 Every register of the sequencer is internal. It has no bus interface, so its ports are its programming model.
 

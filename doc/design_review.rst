@@ -204,16 +204,17 @@ Their figures come from the reviewers' runs and estimates.
        the sink gate. With en low the bias is cut, and VA returns to VPP through RA with no VDD, so a VDD return
        wakes the macro as a pd release does. The footer's enable falls about 0.2 us after en, so that a brownout
        mid-pulse turns the switches off before the footer opens.
-     - ramp bench, brownouts with 1 us and 10 us edges, idle and with column 7 on (ramp_drive_peak,
-       mim_stress_ramp, ramp_rail_floor)
+     - brownout bench, VDD lost and restored with 1 us and 10 us edges, idle and with column 7 on
+       (brownout_drive_peak, mim_stress_brownout, brownout_rail_floor)
    * - 25
      - medium
      - The same brownout with col_en7 held high, or col_en high before a pd release. The switch turned on during the
        wake with VPP - VL at 3.40 V (ff_cold) and 3.43 V (ss_hot).
      - ready_det drives ready, which gates every column's col_en in the VDD domain and is the macro's ready pin.
-     - wake bench with col_en7 high from before the release, ramp bench with col_en7 held through the brownouts,
-       pulse bench (project rows wake_conducting_drive, ramp_conducting_drive, pulse_conducting_drive, each at least
-       4.0 V of drive while any switch carries more than 100 uA)
+     - wake bench with col_en7 high from before the release, brownout bench with col_en7 held through the
+       brownouts, ramp and pulse benches (project rows wake_conducting_drive, brownout_conducting_drive,
+       ramp_conducting_drive, pulse_conducting_drive, each at least 4.0 V of drive while any switch carries more
+       than 100 uA)
    * - 26
      - low
      - The drive is 3.75 x (VREF - dVSS) while R1 returns to VSS, so a ground that VSS shares with the program return

@@ -9,12 +9,12 @@ between uses.
 ## Principle
 
 The bias generator forces VREF (1.2 V from the SoC) across R1 with an OTA whose PMOS input pair sits in an n-well at
-VPP. The current I0 = VREF / R1 flows through two stacked nfet_g5v0d10v5 devices (the upper one's gate at about
+VPP. R1 returns to its own pin VREFN, the ground of the VREF source, and the current I0 = (VREF - VREFN) / R1 flows through two stacked nfet_g5v0d10v5 devices (the upper one's gate at about
 0.55 VPP, so that neither sees more than about 2.5 V) into a res_high_po string hung from VPP, whose tap VA sits a
 fixed offset below VPP. The rail regulator compares VA with the midpoint of R4 + R5 between VPP and VL and drives a
 thick-oxide NMOS sink that pulls VL down until the two are equal:
 
-    VPP - VL = VREF * (RA / R1) * (R4 + R5) / R4 = 1.2 V * 15/8 * 2 = 4.5 V
+    VPP - VL = (VREF - VREFN) * (RA / R1) * (R4 + R5) / R4 = 1.2 V * 15/8 * 2 = 4.5 V
 
 Every resistor is a whole number of one res_high_po unit, so sheet resistance, head resistance and temperature
 coefficient drop out of the drive.
@@ -40,10 +40,12 @@ coefficient drop out of the drive.
 | dt_buffer | xschem/dt_buffer.sch | dead-time buffer on the floating rail driving the switch gate |
 | fuse_switch | xschem/fuse_switch.sch | pfet_g5v0d10v5 high-side switch with a res_high_po keeper |
 | footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to the program ground PGND, off in power-down |
-| read_col | xschem/read_col.sch | isolation switch, 2.6 kOhm reference returned to FB, clears that let go after FB has settled, StrongARM latch on ordered strobe edges, output latch |
+| read_col | xschem/read_col.sch | isolation switch, reference string of ten res_high_po units returned to FB with a tap and an isolation device for each read mode, clears released through an RC after FB has settled, StrongARM latch on ordered strobe edges, output latch |
+| power_on | xschem/power_on.sch | holds en low until VDD has passed 1.3 to 1.5 V for about 1 us; the footer's enable falls about 0.2 us after en |
+| ready_det | xschem/ready_det.sch | drive against a quarter of I0 in a 120-unit string from VPP, set and clear comparators, filters and the ready latch that gates every col_en |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
 | snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, vl_clamp, footer, eight columns, the two loop-probe links and wire loads |
-| snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: timing from the clock frequency, read after reset, wake, one 10 us pulse per 1 bit, verify read that flags bits that did not blow, read strobe and capture |
+| snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: timing from the clock frequency, read after reset, wake that ends on ready, one 10 us pulse per 1 bit, verify read in the blown margin, margin check, read strobe and capture |
 | snapfuse_model | model/snapfuse_model.sv | real-number model of the macro, with parameters fitted from block runs (model/snapfuse_params.svh, generated at tt) |
 | efuse | veriloga/efuse.va, model/efuse_model.sv | fuse model for testbenches (outside the macro), in Verilog-A and as a real-number model with the same law |
 
@@ -53,13 +55,16 @@ coefficient drop out of the drive.
 |---|---|---|
 | VPP | 5.5 to 9.0 V | program supply |
 | VDD, VSS | 1.8 V core | core supply and ground |
-| PGND | ground | return of the program current, through the footer; kept apart from VSS so that the program current does not move the ground under R1 |
+| PGND | ground | return of the program current, through the footer; kept apart from VSS so that the program current does not flow in the core ground |
 | VREF | 1.2 V | reference from the SoC |
+| VREFN | ground | return of R1, tied to the ground of the VREF source |
 | pd | VDD | power-down, active high; every VPP path is cut and the footer is open |
 | col_en0 to col_en7 | VDD | program pulse for one column, active high |
 | rden, strobe | VDD | read enable and latch strobe |
+| margin0, margin1 | VDD | read mode: 00 normal, 01 blown margin, 10 intact margin, 11 normal; stable 20 ns before rden |
 | FZ0 to FZ7, FB | VPP | fuse terminals; each fuse sits between its FZ pin and the shared return FB |
 | q0 to q7 | VDD | read data, held by the output latches |
+| ready | VDD | high once the drive has settled after a wake; every col_en is ignored while it is low |
 
 ## Layout
 
