@@ -504,51 +504,50 @@ Read trip resistance
 ^^^^^^^^^^^^^^^^^^^^
 
 A column reads 1 when its fuse is above the trip resistance, the value at which the sense node equals the
-reference node of the read column. The read_trip bench finds it from a DC sweep of the fuse with rden high and the
-strobe low, on one read column with its switch off and the footer on. The figures below come from
-``signoff sim signoff/snapfuse.toml read_trip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3`` on revision
-697f7b5, on the schematics of read_col, fuse_switch and footer, with 30 fixed-seed mismatch samples at each corner.
-The sign-off run judges the mismatch rows at tt alone.
+reference node of the read column. The read_trip bench finds it in each read mode from a DC sweep of the fuse with
+rden high and the strobe low, on one read column with its switch off and the footer on. The figures below come
+from ``signoff sim signoff/snapfuse.toml read_trip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 30 -j 2`` on
+revision dcf2144, on the schematics of read_col, fuse_switch and footer. Each cell gives the nominal trip in ohms
+and, in parentheses, the lowest and highest of 30 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Nominal
-     - Lowest of 30 samples
-     - Highest of 30 samples
-     - Sigma
+     - Normal
+     - Blown margin
+     - Intact margin
    * - tt
-     - 2795 ohm
-     - 2640 ohm
-     - 3086 ohm
-     - 122 ohm
+     - 2772 (2679 to 2863)
+     - 3465 (3349 to 3576)
+     - 1732 (1679 to 1798)
    * - ss_hot
-     - 3349 ohm
-     - 3152 ohm
-     - 3714 ohm
-     - 154 ohm
+     - 3287 (3171 to 3410)
+     - 4109 (3965 to 4256)
+     - 2054 (1986 to 2145)
    * - ss_cold
-     - 3081 ohm
-     - 2826 ohm
-     - 3565 ohm
-     - 204 ohm
+     - 3072 (2942 to 3225)
+     - 3840 (3679 to 4026)
+     - 1920 (1844 to 2028)
    * - ff_hot
-     - 2511 ohm
-     - 2409 ohm
-     - 2692 ohm
-     - 75 ohm
+     - 2476 (2405 to 2533)
+     - 3095 (3007 to 3164)
+     - 1547 (1507 to 1590)
    * - ff_cold
-     - 2311 ohm
-     - 2192 ohm
-     - 2531 ohm
-     - 92 ohm
+     - 2316 (2242 to 2380)
+     - 2895 (2804 to 2974)
+     - 1447 (1405 to 1493)
 
-Over every corner and sample the trip lies between 2192 ohm and 3714 ohm, inside the 300 ohm of the highest intact
-fuse and the 5 kohm of the lowest blown one (read_trip rows). The trip is a static balance point. The latch adds its
-own offset at the strobe, which the read_mismatch row covers by reading 300 ohm and 5 kohm fuses in 30 samples at
-tt. The model bench fits the nominal trip and the strobe-to-q delay at its corner (6.0 ns at tt, 9.1 ns at
-ss_hot, from ``signoff sim signoff/snapfuse.toml model --corner CORNER`` while the model was built).
+The ratios of the margin trips to the normal trip are 1.245 to 1.255 and 0.622 to 0.631 over every corner and
+sample, because the three taps share one string. The normal trip lies between 2242 and 3410 ohm, inside the 300 ohm
+of the highest intact fuse and the 5 kohm of the lowest blown one. The blown margin trip is at most 4109 ohm
+nominal and 4256 ohm with mismatch (ss_hot), so a fuse that blows to 5 kohm passes the verify read. The intact
+margin trip is at least 1405 ohm, well above an intact fuse.
+
+The trip is a static balance point. The latch adds its own offset at the strobe, which the read_mismatch row covers
+by reading 300 ohm and 5 kohm fuses in all three modes in 30 samples at tt, ss_hot and ss_cold. The read_margin
+bench also prints the latch input at the strobe toward each side, at least 20 mV at every corner and sample
+(read_margin_intact and read_margin_blown rows).
 
 Behaviour outside normal operation
 ----------------------------------

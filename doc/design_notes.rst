@@ -283,9 +283,14 @@ Brownout macros started with VPP present
    switch gates read 6.56 V and a switch conducted at 0.08 V of drive. Their VPP now rises in 1 us before VDD does.
 
 Ramp bench run time
-   With the three brownout macros and 32 us of simulated time in place of 20 us, one ramp run took 29 minutes at
-   tt and 30 minutes at ff_cold on revision 6478f05, single-threaded, against about 4 minutes before. Most of it
-   is the six whole macros stepping at 5 ns or less through every edge of any one of them.
+   With three brownout macros and 32 us of simulated time in place of 20 us, one ramp run took 29 minutes at tt
+   and 30 minutes at ff_cold on revision 6478f05, single-threaded, against about 4 minutes before. The brownouts
+   are now a bench of their own with their own rows, which halves the longest single run: at ff_cold on revision
+   dcf2144 the ramp bench (three macros, 32 us) took 14 minutes and the brownout bench (three macros, 36 us) 16
+   minutes. Both step at 5 ns or less for most of the run, and one whole macro costs about twice as much a step as
+   before the read modes and the interlocks. A 20 ns step bound gave the same peaks (4.754 and 4.5075 V) in 10 and
+   9 minutes, but the stress lists moved with it (11.15 against 11.84 V of thick-oxide VDS in ramp, and 20.3 V
+   against 4.84 V on a 1.8 V device in brownout), so the bound stays at 5 ns.
 
 Bench slips
 -----------
