@@ -29,6 +29,14 @@ SWITCH_DRIVES = ("4.0", "4.5", "5.0")
 SWITCH_OHMS = (200, 300, 1000)
 INTACT_OHM = 300.0
 VPP_POINTS = np.arange(5.5, 9.0 + 1e-9, 0.5)
+READ_MODES = {"normal": "TRIP_OHM", "blown": "TRIP_BLOWN_OHM", "intact": "TRIP_INTACT_OHM"}
+# ready deck: drive trapezoids from below the clear level to above the set level, in V, V/s and s
+READY_LOW = 3.0
+READY_HIGH = 5.0
+READY_SLEWS = (0.05e6, 0.1e6, 0.2e6)
+READY_START = 3e-6
+READY_HOLD = 3e-6
+READY_VPPS = (5.5, 7.0, 9.0)
 
 
 class FitError(Exception):
@@ -192,15 +200,13 @@ def switch_current(k, vt, theta, lam, drive, vsd):
 
 
 def fit_column(idle, on, sweeps):
-    """Current that a programming column puts into VL and into the core ground, the footer's resistance and the
-    switch law."""
+    """Current that a programming column puts into VL, the footer's resistance and the switch law."""
     if idle.shape != on.shape:
         raise FitError("the idle and programming column sweeps differ in length")
     # an idle buffer passes only leakage into VL, so more than this is a false operating point
     if np.max(np.abs(idle[:, 5])) > 1e-6:
         raise FitError("the idle column passes %.3g A into VL" % np.max(np.abs(idle[:, 5])))
     column_load = float(np.mean(on[:, 5] - idle[:, 5]))
-    shift_current = float(np.mean(on[:, 6] - idle[:, 6]))
 
     drive, vsd, current, fb = [], [], [], []
     for (_, ohm), data in sweeps.items():
@@ -223,7 +229,7 @@ def fit_column(idle, on, sweeps):
         raise FitError("the switch fit did not converge: " + fit.message)
     worst_pct = 100.0 * float(np.max(np.abs(residual(fit.x))))
     values = dict(zip(("SW_K", "SW_VT", "SW_THETA", "SW_LAMBDA"), map(float, fit.x)))
-    values.update(COLUMN_LOAD=column_load, SHIFT_CURRENT=shift_current, FOOTER_OHM=footer_ohm)
+    values.update(COLUMN_LOAD=column_load, FOOTER_OHM=footer_ohm)
     return values, worst_pct
 
 
@@ -260,18 +266,25 @@ def crossing(x, y, level, rising=True, last=False):
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
-def fit_read(idle, trip, wave, vdd, strobe_after, columns=8):
-    """Core current of the idle columns, the fuse resistance where sense equals reference, and the slower
-    strobe-to-q time of the two bits."""
-    if idle.shape[0] != 1:
-        raise FitError("the idle read column gave more than one operating point")
-    core_current = columns * float(idle[0, 1])
-    if core_current < 0:
-        raise FitError("the idle read column gives current to VDD")
-    ohm, difference = trip[:, 0], trip[:, 1] - trip[:, 2]
+def trip(sweep):
+    """Fuse resistance at which sense equals reference in one DC sweep of the fuse."""
+    ohm, difference = sweep[:, 0], sweep[:, 1] - sweep[:, 2]
+    if np.any(np.diff(ohm) <= 0):
+        raise FitError("the fuse resistance does not rise through the sweep")
     if np.any(np.diff(difference) <= 0):
         raise FitError("sense minus reference does not rise with the fuse resistance")
-    trip_ohm = crossing(ohm, difference, 0.0)
+    return crossing(ohm, difference, 0.0)
+
+
+def fit_read(trips, wave, vdd, strobe_after):
+    """The fuse resistance where sense equals reference in each read mode, and the slower strobe-to-q time of the
+    two bits."""
+    if set(trips) != set(READ_MODES):
+        raise FitError("the trip sweeps are not one for each of " + ", ".join(READ_MODES))
+    values = {name: trip(trips[mode]) for mode, name in READ_MODES.items()}
+    if not values["TRIP_INTACT_OHM"] < values["TRIP_OHM"] < values["TRIP_BLOWN_OHM"]:
+        raise FitError("the trips are not in the order intact margin, normal, blown margin: %.0f, %.0f, %.0f ohm"
+                       % (values["TRIP_INTACT_OHM"], values["TRIP_OHM"], values["TRIP_BLOWN_OHM"]))
 
     t, strobe, intact, blown = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3]
     half = vdd / 2
@@ -283,8 +296,109 @@ def fit_read(idle, trip, wave, vdd, strobe_after, columns=8):
     t_blown = crossing(t, blown, half, last=True)
     if min(t_intact, t_blown) <= t_strobe:
         raise FitError("q moved before the strobe")
-    delay_ns = 1e9 * (max(t_intact, t_blown) - t_strobe)
-    return {"CORE_CURRENT": core_current, "TRIP_OHM": trip_ohm, "READ_DELAY_NS": delay_ns}
+    values["READ_DELAY_NS"] = 1e9 * (max(t_intact, t_blown) - t_strobe)
+    return values
+
+
+def ready_schedule(slews=READY_SLEWS):
+    """Drive corners of the ready deck's trapezoids, each ramp's start and end, and the run's length, in seconds."""
+    t = READY_START
+    points = [(0.0, 0.0), (t, 0.0), (t + 1e-6, READY_LOW), (t + 1e-6 + READY_HOLD, READY_LOW)]
+    t = points[-1][0]
+    ramps = []
+    for slew in slews:
+        span = (READY_HIGH - READY_LOW) / slew
+        for level in (READY_HIGH, READY_LOW):
+            ramps.append((t, t + span))
+            points += [(t + span, level), (t + span + READY_HOLD, level)]
+            t += span + READY_HOLD
+    points += [(t + 1e-6, 0.0), (t + 2e-6, 0.0)]
+    return points, ramps, t + 2e-6
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def edges(t, y, level):
+    """Times where y passes level, linearly interpolated, each with True for a rising pass."""
+    above = y > level
+    found = []
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        found.append((float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])), bool(above[i + 1])))
+    return found
+
+
+def ready_edges(data, ramps, vdd):
+    """(slew, drive) at each ready edge, the rising ones under True and the falling ones under False, with one edge
+    on each ramp and none elsewhere."""
+    t, drive, ready = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
+    if ready[0] > vdd / 2:
+        raise FitError("ready was high before the first ramp")
+    found = edges(t, ready, vdd / 2)
+    if len(found) != len(ramps):
+        raise FitError(f"ready moved {len(found)} times on {len(ramps)} ramps")
+    points = {True: [], False: []}
+    for (start, end), (when, rising) in zip(ramps, found):
+        if not start < when < end:
+            raise FitError("ready %s at %.3f us, outside its ramp from %.3f to %.3f us"
+                           % ("set" if rising else "cleared", 1e6 * when, 1e6 * start, 1e6 * end))
+        slew = float((np.interp(end, t, drive) - np.interp(start, t, drive)) / (end - start))
+        if (slew > 0) != rising:
+            raise FitError("ready %s on a drive that %s" % ("set" if rising else "cleared", "fell" if rising else "rose"))
+        points[rising].append((slew, float(np.interp(when, t, drive))))
+    return points
+
+
+def fit_ready(tables, ramps, vdd):
+    """Drive levels of ready at VPP 7 V with their relative change over VPP, and its filter times, from the drive at
+    each ready edge against the ramp's slew, and the worst edge of the fitted model against the circuit in volts.
+
+    On a ramp of slew s the edge comes a filter time F after the drive passes its level V, at a drive of V + s F, so
+    at each VPP a line through the edges of each direction gives V and F."""
+    if V_CENTRE not in tables or len(tables) < 3:
+        raise FitError(f"the ready runs need VPP {V_CENTRE} V and two more points")
+    runs = {vpp: ready_edges(data, ramps, vdd) for vpp, data in tables.items()}
+    levels, filters = {}, {}
+    for rising, name in ((True, "SET"), (False, "CLEAR")):
+        for vpp, points in runs.items():
+            slews, at_edge = (np.array(column) for column in zip(*points[rising]))
+            if len(np.unique(np.round(slews, -3))) < 2:
+                raise FitError(f"ready {name.lower()} edges at VPP {vpp} V on fewer than two slews")
+            basis = np.column_stack([np.ones_like(slews), slews])
+            (level, filter_time), *_ = np.linalg.lstsq(basis, at_edge, rcond=None)
+            if filter_time <= 0:
+                raise FitError("ready %s %.1f ns before the drive passes its level at VPP %g V"
+                               % (name.lower(), -1e9 * filter_time, vpp))
+            levels[name, vpp] = float(level)
+            filters.setdefault(name, []).append(float(filter_time))
+
+    # both levels are taps of one string, so one relative curve in VPP serves them
+    dv, relative = [], []
+    for (name, vpp), level in levels.items():
+        dv.append(vpp - V_CENTRE)
+        relative.append(level / levels[name, V_CENTRE] - 1.0)
+    dv, relative = np.array(dv), np.array(relative)
+    (slope, curvature), *_ = np.linalg.lstsq(np.column_stack([dv, dv * dv]), relative, rcond=None)
+
+    values = {"READY_EV": float(slope), "READY_EV2": float(curvature)}
+    for name in ("SET", "CLEAR"):
+        values[f"READY_{name}_V"] = levels[name, V_CENTRE]
+        values[f"READY_{name}_FILTER_NS"] = 1e9 * float(np.mean(filters[name]))
+    for vpp in tables:
+        if levels["CLEAR", vpp] >= levels["SET", vpp]:
+            raise FitError("ready clears at %.3f V, not below its set level of %.3f V, at VPP %g V"
+                           % (levels["CLEAR", vpp], levels["SET", vpp], vpp))
+
+    worst = 0.0
+    for vpp, points in runs.items():
+        d = vpp - V_CENTRE
+        for rising, name in ((True, "SET"), (False, "CLEAR")):
+            level = values[f"READY_{name}_V"] * (1.0 + slope * d + curvature * d * d)
+            for slew, at_edge in points[rising]:
+                modelled = level + slew * 1e-9 * values[f"READY_{name}_FILTER_NS"]
+                worst = max(worst, abs(modelled - at_edge))
+    return values, worst
 
 
 # model against the macro
@@ -367,7 +481,7 @@ def main():
 
     with open(netlist) as handle:
         netlist_text = handle.read()
-    decks = {name: open(os.path.join(DECKS, f"{name}.sp")).read() for name in ("bias", "rail", "column", "wake", "read")}
+    decks = {name: open(os.path.join(DECKS, f"{name}.sp")).read() for name in ("bias", "rail", "column", "wake", "read", "ready")}
     decks["macro"] = open(os.path.join(DECKS, "macro.sp")).read().replace("@RIG@", flatten(os.path.join(ROOT, "benches", "rig.spice")))
     with open(kit_path) as handle:
         kit_text = handle.read()
@@ -395,7 +509,7 @@ def main():
     runner.run("column", decks["column"], vdd=vdd)
     sweeps = {(drive, ohm): runner.table(f"switch_{drive}_{ohm}.txt", 4)
               for drive in SWITCH_DRIVES for ohm in SWITCH_OHMS}
-    fit, figures["switch_fit_pct"] = fit_column(runner.table("column_idle.txt", 6), runner.table("column_on.txt", 6), sweeps)
+    fit, figures["switch_fit_pct"] = fit_column(runner.table("column_idle.txt", 5), runner.table("column_on.txt", 5), sweeps)
     values.update(fit)
 
     # wake
@@ -405,7 +519,17 @@ def main():
 
     # read_col
     runner.run("read", decks["read"], vdd=vdd)
-    values.update(fit_read(runner.table("read_idle.txt", 2), runner.table("read_trip.txt", 2), runner.table("read_wave.txt", 3), vdd, strobe_after=30e-9))
+    trips = {mode: runner.table(f"read_trip_{mode}.txt", 2) for mode in READ_MODES}
+    values.update(fit_read(trips, runner.table("read_wave.txt", 3), vdd, strobe_after=30e-9))
+
+    # ready_det
+    points, ramps, stop = ready_schedule()
+    supplies = [f"{vpp:.1f}" for vpp in READY_VPPS]
+    runner.run("ready", decks["ready"], drive=pwl(points), stop=f"{stop:.6g}", vpps=" ".join(supplies))
+    fit, worst = fit_ready({vpp: runner.table(f"ready_{supply}.txt", 3) for vpp, supply in zip(READY_VPPS, supplies)},
+                           ramps, vdd)
+    values.update(fit)
+    figures["ready_fit_mv"] = 1e3 * worst
 
     out = os.path.join(folder, "snapfuse_params.svh")
     params.write(out, values, params_line(corner, netlist_text))
@@ -427,12 +551,14 @@ def main():
     figures["circuit_vdrv_min"] = min(drive for _, _, drive in circuit)
     figures["circuit_vdrv_max"] = max(drive for _, _, drive in circuit)
     figures["trip_ohm"] = values["TRIP_OHM"]
+    figures["trip_blown_ohm"] = values["TRIP_BLOWN_OHM"]
+    figures["trip_intact_ohm"] = values["TRIP_INTACT_OHM"]
     figures["read_delay_ns"] = values["READ_DELAY_NS"]
     figures["wake_delay_ns"] = values["WAKE_DELAY_NS"]
     figures["wake_tau_ns"] = values["WAKE_TAU_NS"]
     figures["footer_ohm"] = values["FOOTER_OHM"]
-    figures["core_current_ua"] = 1e6 * values["CORE_CURRENT"]
-    figures["shift_current_ua"] = 1e6 * values["SHIFT_CURRENT"]
+    for name in ("READY_SET_V", "READY_CLEAR_V", "READY_SET_FILTER_NS", "READY_CLEAR_FILTER_NS"):
+        figures[name.lower()] = values[name]
 
     modelled = {(state, round(vpp, 6)): drive for state, _, vpp, drive in model}
     for state, vpp, drive in circuit:
@@ -447,6 +573,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, OSError) as error:
+    except (FitError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,9 +27,12 @@ PARAMETERS = [
     ("TRIP_BLOWN_OHM", "ohm", "read_col: trip in the blown margin"),
     ("TRIP_INTACT_OHM", "ohm", "read_col: trip in the intact margin"),
     ("READ_DELAY_NS", "ns", "read_col: strobe to q"),
-    ("READY_SET_V", "V", "ready: drive at which ready sets"),
-    ("READY_CLEAR_V", "V", "ready: drive below which ready clears after the filter time"),
-    ("READY_FILTER_NS", "ns", "ready: time the drive must stay below READY_CLEAR_V"),
+    ("READY_SET_V", "V", "ready: drive above which ready sets after the set filter time, at VPP 7 V"),
+    ("READY_CLEAR_V", "V", "ready: drive below which ready clears after the clear filter time, at VPP 7 V"),
+    ("READY_EV", "1/V", "ready: relative slope of both levels with VPP"),
+    ("READY_EV2", "1/V^2", "ready: curvature of both levels with VPP"),
+    ("READY_SET_FILTER_NS", "ns", "ready: time the drive must stay above READY_SET_V"),
+    ("READY_CLEAR_FILTER_NS", "ns", "ready: time the drive must stay below READY_CLEAR_V"),
 ]
 
 NAMES = [name for name, _, _ in PARAMETERS]

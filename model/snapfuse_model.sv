@@ -33,6 +33,10 @@ module snapfuse_model (
     localparam real V_CENTRE = 7.0;
     localparam real T_CENTRE = 27.0;
 
+    // VPP range of the ready fit
+    localparam real VPP_LOW = 5.5;
+    localparam real VPP_HIGH = 9.0;
+
     parameter real UPDATE_NS = 5.0;
 
     // bias_gen: VPP - VA
@@ -86,6 +90,14 @@ module snapfuse_model (
         return 0.5 * (low + high);
     endfunction
 
+    // ready's levels at a VPP, both from one string; outside the fitted VPP range they keep their values at its
+    // ends, since a quadratic carried down to a collapsing VPP would raise them without bound
+    function automatic real ready_level(input real level, input real vpp);
+        real dv;
+        dv = (vpp < VPP_LOW ? VPP_LOW : vpp > VPP_HIGH ? VPP_HIGH : vpp) - V_CENTRE;
+        return level * (1.0 + READY_EV * dv + READY_EV2 * dv * dv);
+    endfunction
+
     // trip of the read for a margin setting, unknown for an unknown setting
     function automatic real trip_of(input logic [1:0] mode);
         case (mode)
@@ -98,6 +110,7 @@ module snapfuse_model (
 
     // analog state
     logic awake;
+    real  high_since;
     real  low_since;
     real  drive;
     real  target;
@@ -112,6 +125,7 @@ module snapfuse_model (
     initial begin
         drive = 0.0;
         woken_ns = -1.0;
+        high_since = -1.0;
         low_since = -1.0;
         ready = 1'b0;
         VL = 0.0;
@@ -133,6 +147,7 @@ module snapfuse_model (
         // asleep, every VPP path is cut and VL floats to VPP
         if (!awake) begin
             woken_ns = -1.0;
+            high_since = -1.0;
             low_since = -1.0;
             ready = 1'b0;
             drive = 0.0;
@@ -161,18 +176,26 @@ module snapfuse_model (
                 drive = drive + alpha * (target - drive);
             end
 
-            // ready sets near the top of the drive, and clears on a drive held below its lower
-            // threshold for the filter time
-            if (!ready && drive >= READY_SET_V) begin
-                ready = 1'b1;
+            // ready sets on a drive held above its set level for the set filter time, and clears on a drive
+            // held below its clear level for the clear filter time
+            if (!ready) begin
                 low_since = -1.0;
-            end else if (ready && drive < READY_CLEAR_V) begin
-                if (low_since < 0.0)
-                    low_since = $realtime;
-                else if ($realtime - low_since >= READY_FILTER_NS)
-                    ready = 1'b0;
+                if (drive > ready_level(READY_SET_V, VPP)) begin
+                    if (high_since < 0.0)
+                        high_since = $realtime;
+                    if ($realtime - high_since >= READY_SET_FILTER_NS)
+                        ready = 1'b1;
+                end else
+                    high_since = -1.0;
             end else begin
-                low_since = -1.0;
+                high_since = -1.0;
+                if (drive < ready_level(READY_CLEAR_V, VPP)) begin
+                    if (low_since < 0.0)
+                        low_since = $realtime;
+                    if ($realtime - low_since >= READY_CLEAR_FILTER_NS)
+                        ready = 1'b0;
+                end else
+                    low_since = -1.0;
             end
 
             // every column's level shifter is gated by ready

@@ -205,12 +205,11 @@ def switch_sweep(drive, ohm):
     return np.array(rows)
 
 
-def column_runs(load=15.3e-6, shift=97e-6):
+def column_runs(load=15.3e-6):
     vpp = characterise.VPP_POINTS
-    idle = np.column_stack([vpp, vpp, vpp - 4.5, vpp, np.zeros_like(vpp), 2e-9 + 1e-10 * vpp, 1e-9 * vpp])
+    idle = np.column_stack([vpp, vpp, vpp - 4.5, vpp, np.zeros_like(vpp), 2e-9 + 1e-10 * vpp])
     on = idle.copy()
     on[:, 5] += load * (1.0 + 0.01 * (vpp - 7.25))
-    on[:, 6] += shift
     sweeps = {(drive, ohm): switch_sweep(float(drive), ohm)
               for drive in characterise.SWITCH_DRIVES for ohm in characterise.SWITCH_OHMS}
     return idle, on, sweeps
@@ -222,14 +221,14 @@ def test_fit_column_recovers_switch_footer_and_loads():
         assert fit[name] == pytest.approx(value, rel=1e-4), name
     assert fit["FOOTER_OHM"] == pytest.approx(FOOTER_OHM, rel=1e-9)
     assert fit["COLUMN_LOAD"] == pytest.approx(15.3e-6, rel=1e-9)
-    assert fit["SHIFT_CURRENT"] == pytest.approx(97e-6, rel=1e-9)
+    assert set(fit) == {"SW_K", "SW_VT", "SW_THETA", "SW_LAMBDA", "COLUMN_LOAD", "FOOTER_OHM"}
     assert worst_pct < 1e-3
 
 
-def test_fit_column_keeps_load_and_shift_apart():
-    fit, _ = characterise.fit_column(*column_runs(load=97e-6, shift=15.3e-6))
-    assert fit["COLUMN_LOAD"] == pytest.approx(97e-6, rel=1e-9)
-    assert fit["SHIFT_CURRENT"] == pytest.approx(15.3e-6, rel=1e-9)
+@pytest.mark.parametrize("load", [30.6e-6, -15.3e-6])
+def test_fit_column_sees_the_load_doubled_or_reversed(load):
+    fit, _ = characterise.fit_column(*column_runs(load=load))
+    assert fit["COLUMN_LOAD"] == pytest.approx(load, rel=1e-9)
 
 
 @pytest.mark.parametrize("leak", [1.5e-6, -1.5e-6])
@@ -307,7 +306,7 @@ def test_crossing_refuses_when_there_is_none():
 # read_col
 
 VDD = 1.8
-TRIP_OHM = 2795.0
+TRIPS = {"normal": 2772.0, "blown": 3466.0, "intact": 1733.0}
 
 
 def ramp(t, edge, rising):
@@ -316,31 +315,70 @@ def ramp(t, edge, rising):
     return VDD * (level if rising else 1.0 - level)
 
 
-def read_runs(intact_ns=45.0, blown_ns=46.0, strobe_ns=40.0):
-    idle = np.array([[0.0, 1.1e-9, VDD]])
+def trip_sweep(trip_ohm, gain=4e-5):
     ohm = np.arange(500.0, 10000.0 + 1e-9, 100.0)
-    trip = np.column_stack([ohm, 0.6 + 4e-5 * (ohm - TRIP_OHM), np.full_like(ohm, 0.6)])
+    # sense rises with the fuse and bends a little, as a diode's voltage does
+    sense = 0.6 + gain * (ohm - trip_ohm) - 1e-9 * (ohm - trip_ohm) ** 2
+    return np.column_stack([ohm, sense, np.full_like(ohm, 0.6)])
+
+
+def read_runs(intact_ns=45.0, blown_ns=46.0, strobe_ns=40.0, trips=TRIPS):
+    sweeps = {mode: trip_sweep(ohm) for mode, ohm in trips.items()}
     t = np.arange(5001) * 20e-12
     # a clear pulse before strobe_after, which must not count as the strobe
     strobe = ramp(t, 10e-9, True) - ramp(t, 15e-9, True) + ramp(t, strobe_ns * 1e-9, True)
     intact = ramp(t, intact_ns * 1e-9, False)
     blown = ramp(t, blown_ns * 1e-9, True)
-    return idle, trip, np.column_stack([t, strobe, intact, blown])
+    return sweeps, np.column_stack([t, strobe, intact, blown])
 
 
 @pytest.mark.parametrize("intact_ns, blown_ns", [(45.0, 46.0), (46.0, 45.0)])
-def test_fit_read_gives_trip_and_slower_delay(intact_ns, blown_ns):
+def test_fit_read_gives_trips_and_slower_delay(intact_ns, blown_ns):
     fit = characterise.fit_read(*read_runs(intact_ns, blown_ns), VDD, strobe_after=30e-9)
-    assert fit["TRIP_OHM"] == pytest.approx(TRIP_OHM, rel=1e-9)
+    assert set(fit) == {"TRIP_OHM", "TRIP_BLOWN_OHM", "TRIP_INTACT_OHM", "READ_DELAY_NS"}
+    assert fit["TRIP_OHM"] == pytest.approx(2772.0, abs=0.5)
+    assert fit["TRIP_BLOWN_OHM"] == pytest.approx(3466.0, abs=0.5)
+    assert fit["TRIP_INTACT_OHM"] == pytest.approx(1733.0, abs=0.5)
     assert fit["READ_DELAY_NS"] == pytest.approx(6.0, rel=1e-6)
-    assert fit["CORE_CURRENT"] == pytest.approx(8 * 1.1e-9, rel=1e-12)
+
+
+def test_fit_read_keeps_each_mode_to_its_trip():
+    trips = {"normal": 3000.0, "blown": 5800.0, "intact": 1500.0}
+    fit = characterise.fit_read(*read_runs(trips=trips), VDD, strobe_after=30e-9)
+    assert fit["TRIP_OHM"] == pytest.approx(3000.0, abs=0.5)
+    assert fit["TRIP_BLOWN_OHM"] == pytest.approx(5800.0, abs=0.5)
+    assert fit["TRIP_INTACT_OHM"] == pytest.approx(1500.0, abs=0.5)
+
+
+def test_trip_is_exact_on_a_straight_sweep():
+    ohm = np.arange(500.0, 10000.0 + 1e-9, 100.0)
+    sweep = np.column_stack([ohm, 0.6 + 4e-5 * (ohm - 2795.0), np.full_like(ohm, 0.6)])
+    assert characterise.trip(sweep) == pytest.approx(2795.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("swapped", [("blown", "intact"), ("normal", "blown"), ("normal", "intact")])
+def test_fit_read_refuses_trips_out_of_order(swapped):
+    sweeps, wave = read_runs()
+    first, second = swapped
+    sweeps[first], sweeps[second] = sweeps[second], sweeps[first]
+    with pytest.raises(FitError, match="order"):
+        characterise.fit_read(sweeps, wave, VDD, strobe_after=30e-9)
+
+
+def test_fit_read_refuses_a_missing_or_unknown_mode():
+    sweeps, wave = read_runs()
+    missing = {mode: sweep for mode, sweep in sweeps.items() if mode != "blown"}
+    with pytest.raises(FitError):
+        characterise.fit_read(missing, wave, VDD, strobe_after=30e-9)
+    with pytest.raises(FitError):
+        characterise.fit_read({**sweeps, "other": sweeps["normal"]}, wave, VDD, strobe_after=30e-9)
 
 
 def test_fit_read_refuses_wrong_bits():
-    idle, trip, wave = read_runs()
+    sweeps, wave = read_runs()
     for swapped in (wave[:, [0, 1, 3, 2]], wave[:, [0, 1, 2, 2]], wave[:, [0, 1, 3, 3]]):
         with pytest.raises(FitError, match="wrong bits"):
-            characterise.fit_read(idle, trip, swapped, VDD, strobe_after=30e-9)
+            characterise.fit_read(sweeps, swapped, VDD, strobe_after=30e-9)
 
 
 def test_fit_read_refuses_q_before_the_strobe():
@@ -353,23 +391,171 @@ def test_fit_read_refuses_one_q_before_the_strobe():
         characterise.fit_read(*read_runs(intact_ns=35.0, blown_ns=46.0), VDD, strobe_after=30e-9)
 
 
-def test_fit_read_refuses_a_trip_sweep_that_does_not_rise():
-    idle, trip, wave = read_runs()
+@pytest.mark.parametrize("mode", TRIPS)
+def test_fit_read_refuses_a_trip_sweep_that_does_not_rise(mode):
+    sweeps, wave = read_runs()
+    trip = sweeps[mode]
     dipped = trip.copy()
     dipped[40, 1] = dipped[38, 1]
     flat = trip.copy()
     flat[41, 1] = flat[40, 1]
     falling = trip[:, [0, 2, 1]]
-    for sweep in (dipped, flat, falling):
+    backwards = trip[::-1]
+    for sweep in (dipped, flat, falling, backwards):
         with pytest.raises(FitError):
-            characterise.fit_read(idle, sweep, wave, VDD, strobe_after=30e-9)
+            characterise.fit_read({**sweeps, mode: sweep}, wave, VDD, strobe_after=30e-9)
 
 
-def test_fit_read_refuses_a_bad_idle_point():
-    idle, trip, wave = read_runs()
-    for bad in (np.vstack([idle, idle]), -idle):
-        with pytest.raises(FitError):
-            characterise.fit_read(bad, trip, wave, VDD, strobe_after=30e-9)
+def test_fit_read_refuses_a_sweep_that_never_trips():
+    sweeps, wave = read_runs()
+    with pytest.raises(FitError):
+        characterise.fit_read({**sweeps, "blown": trip_sweep(12000.0)}, wave, VDD, strobe_after=30e-9)
+
+
+# ready_det
+
+READY = dict(READY_SET_V=4.0, READY_CLEAR_V=3.76, READY_EV=0.016, READY_EV2=0.0097,
+             READY_SET_FILTER_NS=1836.0, READY_CLEAR_FILTER_NS=1101.0)
+
+
+def ready_level(values, name, vpp):
+    dv = vpp - characterise.V_CENTRE
+    return values[f"READY_{name}_V"] * (1.0 + values["READY_EV"] * dv + values["READY_EV2"] * dv * dv)
+
+
+def ready_run(values, vpp, offsets=(0.0, 0.0), slews=characterise.READY_SLEWS, width=20e-9):
+    """The ready deck's table for a circuit that follows the model, with each direction's level moved by an offset."""
+    points, ramps, stop = characterise.ready_schedule(slews)
+    corners = np.array([t for t, _ in points])
+    t = np.union1d(np.arange(0.0, stop, 10e-9), corners)
+    drive = np.interp(t, corners, [v for _, v in points])
+    ready = np.zeros_like(t)
+    for number, (start, end) in enumerate(ramps):
+        rising = number % 2 == 0
+        name = "SET" if rising else "CLEAR"
+        level = ready_level(values, name, vpp) + offsets[0 if rising else 1]
+        from_level, to_level = (characterise.READY_LOW, characterise.READY_HIGH)[::1 if rising else -1]
+        passed = start + (level - from_level) / (to_level - from_level) * (end - start)
+        edge = passed + 1e-9 * values[f"READY_{name}_FILTER_NS"]
+        step = np.clip((t - edge) / width + 0.5, 0.0, 1.0)
+        ready = ready + VDD * (step if rising else -step)
+    return np.column_stack([t, np.full_like(t, vpp), vpp - drive, ready]), ramps
+
+
+def ready_tables(values=READY, offsets=None):
+    tables = {}
+    for vpp in characterise.READY_VPPS:
+        tables[vpp], ramps = ready_run(values, vpp, (offsets or {}).get(vpp, (0.0, 0.0)))
+    return tables, ramps
+
+
+def test_ready_schedule_by_hand():
+    points, ramps, stop = characterise.ready_schedule((1e6, 0.5e6))
+    span = characterise.READY_HIGH - characterise.READY_LOW
+    assert [end - start for start, end in ramps] == pytest.approx([span / 1e6, span / 1e6, span / 0.5e6, span / 0.5e6])
+    assert points[0] == (0.0, 0.0) and points[-1] == (pytest.approx(stop), 0.0)
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    assert characterise.pwl([(0.0, 0.0), (1.5e-6, 3.0)]) == "0 0 1.5e-06 3"
+
+
+def test_edges_by_hand():
+    t = np.arange(6.0)
+    y = np.array([0.0, 2.0, 2.0, 0.0, 0.0, 4.0])
+    assert characterise.edges(t, y, 1.0) == [(0.5, True), (2.5, False), (4.25, True)]
+    assert characterise.edges(t, y, 5.0) == []
+
+
+def test_fit_ready_recovers_levels_and_filters():
+    fit, worst = characterise.fit_ready(*ready_tables(), VDD)
+    assert set(fit) == set(READY)
+    for name, value in READY.items():
+        assert fit[name] == pytest.approx(value, rel=1e-5, abs=1e-7), name
+    assert worst < 1e-5
+
+
+@pytest.mark.parametrize("changed", [
+    dict(READY_SET_FILTER_NS=918.0, READY_CLEAR_FILTER_NS=2202.0),
+    dict(READY_SET_FILTER_NS=1101.0, READY_CLEAR_FILTER_NS=1836.0),
+    dict(READY_SET_V=4.3, READY_CLEAR_V=3.5),
+    dict(READY_EV=-0.016, READY_EV2=-0.005),
+])
+def test_fit_ready_sees_changed_values(changed):
+    values = {**READY, **changed}
+    fit, worst = characterise.fit_ready(*ready_tables(values), VDD)
+    for name, value in values.items():
+        assert fit[name] == pytest.approx(value, rel=1e-5, abs=1e-7), name
+    assert worst < 1e-5
+
+
+def test_fit_ready_keeps_the_vpp_runs_apart():
+    tables, ramps = ready_tables()
+    reordered = {vpp: tables[vpp] for vpp in reversed(list(tables))}
+    assert characterise.fit_ready(reordered, ramps, VDD)[0] == pytest.approx(characterise.fit_ready(tables, ramps, VDD)[0])
+    swapped, _ = characterise.fit_ready({5.5: tables[9.0], 7.0: tables[7.0], 9.0: tables[5.5]}, ramps, VDD)
+    for name in ("SET", "CLEAR"):
+        assert ready_level(swapped, name, 5.5) == pytest.approx(ready_level(READY, name, 9.0), rel=1e-5)
+        assert ready_level(swapped, name, 9.0) == pytest.approx(ready_level(READY, name, 5.5), rel=1e-5)
+        assert ready_level(swapped, name, 5.5) != pytest.approx(ready_level(READY, name, 5.5), rel=1e-2)
+
+
+@pytest.mark.parametrize("large, small", [(5.5, 9.0), (9.0, 5.5)])
+def test_fit_ready_worst_takes_the_largest_misfit(large, small):
+    # a clear level off the shared curve at one VPP: the fitted curve passes midway between the two relative errors
+    tables, ramps = ready_tables(offsets={large: (0.0, 0.040), small: (0.0, -0.010)})
+    _, worst = characterise.fit_ready(tables, ramps, VDD)
+    clear = ready_level(READY, "CLEAR", large)
+    set_level = ready_level(READY, "SET", large)
+    expected = 0.5 * 0.040 * set_level / clear
+    assert worst == pytest.approx(expected, rel=1e-3)
+
+
+def test_fit_ready_refuses_ready_high_at_the_start():
+    tables, ramps = ready_tables()
+    tables[7.0][:, 3] = VDD - tables[7.0][:, 3]
+    with pytest.raises(FitError):
+        characterise.fit_ready(tables, ramps, VDD)
+
+
+def test_fit_ready_refuses_a_glitch():
+    tables, ramps = ready_tables()
+    run = tables[9.0]
+    gap = (run[:, 0] > ramps[1][1] + 1e-6) & (run[:, 0] < ramps[1][1] + 1.2e-6)
+    run[gap, 3] = VDD
+    with pytest.raises(FitError, match="moved"):
+        characterise.fit_ready(tables, ramps, VDD)
+
+
+def test_fit_ready_refuses_an_edge_on_a_hold():
+    # the set level so high that ready sets only on the hold at the top of the fastest ramp
+    values = {**READY, "READY_SET_V": 4.85}
+    with pytest.raises(FitError, match="outside its ramp"):
+        characterise.fit_ready(*ready_tables(values), VDD)
+
+
+def test_fit_ready_refuses_an_edge_before_its_level():
+    with pytest.raises(FitError, match="before the drive passes"):
+        characterise.fit_ready(*ready_tables({**READY, "READY_CLEAR_FILTER_NS": -300.0}), VDD)
+
+
+def test_fit_ready_refuses_a_clear_level_above_the_set_level():
+    with pytest.raises(FitError, match="not below"):
+        characterise.fit_ready(*ready_tables({**READY, "READY_SET_V": 3.7, "READY_CLEAR_V": 3.9}), VDD)
+
+
+def test_fit_ready_refuses_runs_without_the_centre_or_a_third_point():
+    tables, ramps = ready_tables()
+    with pytest.raises(FitError):
+        characterise.fit_ready({vpp: data for vpp, data in tables.items() if vpp != 7.0}, ramps, VDD)
+    with pytest.raises(FitError):
+        characterise.fit_ready({vpp: data for vpp, data in tables.items() if vpp != 9.0}, ramps, VDD)
+
+
+def test_fit_ready_refuses_one_slew():
+    tables, ramps = {}, None
+    for vpp in characterise.READY_VPPS:
+        tables[vpp], ramps = ready_run(READY, vpp, slews=(0.1e6, 0.1e6))
+    with pytest.raises(FitError, match="fewer than two slews"):
+        characterise.fit_ready(tables, ramps, VDD)
 
 
 # model drive

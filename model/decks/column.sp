@@ -25,9 +25,7 @@ fvbn 0 vbn_ls vi0 1
 xdiode vbn_ls vbn_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 vcol col_en 0 0
-* the level shifter's current into the core ground
-vmeter_shift shift_vss 0 0
-xshift vpp shift_vss vdd vbn_ls col_en vls level_shift
+xshift vpp 0 vdd vbn_ls col_en vls level_shift
 xbuffer vpp vl vls gate dt_buffer
 xswitch vpp gate fz fuse_switch
 rfuse fz fb 300
@@ -44,14 +42,14 @@ option numdgt=10
 * nodes between off devices let the default gmin steps land on false operating points, which moved the
 * drive by up to 2 mV between VPP points, so more steps are taken
 option gminsteps=20
-save vpp vl fz fb vmeter#branch vmeter_shift#branch
+save vpp vl fz fb vmeter#branch
 
 * column idle and programming at the nominal drive
 dc vsrc 5.5 9.0 0.5
-wrdata column_idle.txt v(vpp) v(vl) v(fz) v(fb) vmeter#branch vmeter_shift#branch
+wrdata column_idle.txt v(vpp) v(vl) v(fz) v(fb) vmeter#branch
 alter vcol dc = @VDD@
 dc vsrc 5.5 9.0 0.5
-wrdata column_on.txt v(vpp) v(vl) v(fz) v(fb) vmeter#branch vmeter_shift#branch
+wrdata column_on.txt v(vpp) v(vl) v(fz) v(fb) vmeter#branch
 
 * switch law: drives and fuse resistances
 foreach drive 4.0 4.5 5.0

@@ -1,4 +1,4 @@
-model fit: read_col, the fuse resistance at which it trips and its strobe to q delay
+model fit: read_col, the fuse resistance at which it trips in each read mode and its strobe to q delay
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -11,8 +11,8 @@ vrden_in rden_in 0 pwl(0 0 20n 0 20.2n {vdd})
 vstrobe_in strobe_in 0 pwl(0 0 40n 0 40.2n {vdd})
 xrden rden_in 0 0 vdd vdd rden sky130_fd_sc_hd__buf_2
 xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-* the footer is on while awake or reading, as in the macro
-vawake awake 0 {vdd}
+* the footer is on while awake or reading, as in the macro; the reads are made asleep
+vawake awake 0 0
 xfen awake rden 0 0 vdd vdd fen sky130_fd_sc_hd__or2_2
 xfooter fb 0 vdd fen 0 footer
 cfb fb 0 1p
@@ -26,9 +26,10 @@ xblown vdd 0 fz_blown rden strobe q_blown fb 0 0 read_col
 xswitch_blown vpp vpp fz_blown fuse_switch
 rblown fz_blown fb 5k
 cfz_blown fz_blown 0 150f
-* the swept column's core current, read with rden and strobe low
-vmeter_read vdd vdd_swept 0
-xswept vdd_swept 0 fz_swept rden strobe q_swept fb 0 0 read_col
+* the swept column's read mode, one-hot as the macro decodes it
+vmblown mblown 0 0
+vmintact mintact 0 0
+xswept vdd 0 fz_swept rden strobe q_swept fb mblown mintact read_col
 xswitch_swept vpp vpp fz_swept fuse_switch
 rswept fz_swept fb 2.6k
 cfz_swept fz_swept 0 150f
@@ -50,20 +51,21 @@ option numdgt=10
 * nodes between off devices let the default gmin steps land on false operating points, which moved the
 * drive by up to 2 mV between VPP points, so more steps are taken
 option gminsteps=20
-save vdd strobe q_intact q_blown xswept.sense xswept.reference vmeter_read#branch
+save vdd strobe q_intact q_blown xswept.sense xswept.reference
 
-* awake and idle
-op
-wrdata read_idle.txt vmeter_read#branch v(vdd)
-
-* the reads below are made asleep
-alter vawake dc = 0
-
-* trip: rden high, strobe low, fuse resistance swept
+* trip in the normal, blown margin and intact margin modes: rden high, strobe low, fuse resistance swept
 alter vrden_in dc = @VDD@
 alter vstrobe_in dc = 0
 dc rswept 500 10000 100
-wrdata read_trip.txt v(xswept.sense) v(xswept.reference)
+wrdata read_trip_normal.txt v(xswept.sense) v(xswept.reference)
+alter vmblown dc = @VDD@
+dc rswept 500 10000 100
+wrdata read_trip_blown.txt v(xswept.sense) v(xswept.reference)
+alter vmblown dc = 0
+alter vmintact dc = @VDD@
+dc rswept 500 10000 100
+wrdata read_trip_intact.txt v(xswept.sense) v(xswept.reference)
+alter vmintact dc = 0
 
 * delay from the strobe to q, last crossing of half VDD
 tran 20p 100n
