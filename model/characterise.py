@@ -33,7 +33,7 @@ READ_MODES = {"normal": "TRIP_OHM", "blown": "TRIP_BLOWN_OHM", "intact": "TRIP_I
 # ready deck: drive trapezoids from below the clear level to above the set level, in V, V/s and s
 READY_LOW = 3.0
 READY_HIGH = 5.0
-# the latest set edge, ss_hot at VPP 9 V, comes 0.4 V below READY_HIGH at the fastest slew
+# the latest set edge, ss_hot at VPP 9 V, comes 0.3 V below READY_HIGH at the fastest slew
 READY_SLEWS = (0.05e6, 0.1e6, 0.15e6)
 READY_START = 3e-6
 READY_HOLD = 3e-6
