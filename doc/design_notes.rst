@@ -287,6 +287,84 @@ Ramp bench run time
    tt and 30 minutes at ff_cold on revision 6478f05, single-threaded, against about 4 minutes before. Most of it
    is the six whole macros stepping at 5 ns or less through every edge of any one of them.
 
+Model of the margin read and ready
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench fits the read trips and ready from two block decks. The read deck sweeps one read column's fuse in
+the normal, blown margin and intact margin modes, with mblown and mintact driven from sources. The ready deck runs
+bias_gen and ready_det with VL held below VPP by trapezoids of the drive between 3.0 and 5.0 V, ramped at 0.05, 0.1
+and 0.15 V/us, at VPP 5.5, 7.0 and 9.0 V. On a ramp of slew s, ready moves a filter time F after the drive passes
+its level V, at a drive of V + s F. At each VPP a line through the edges of one direction against the slew
+therefore gives the level and the filter time. The figures in the table come from ``signoff sim
+signoff/snapfuse.toml model`` on revision 2f5b6cb, with bias_gen and rail_reg extracted and every other block on its
+schematic. The trips agree with the read_trip bench in the section on read settling and the margin read within 1 Ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+   * - TRIP_OHM
+     - 2772.0 Ohm
+     - 3287.2 Ohm
+   * - TRIP_BLOWN_OHM
+     - 3465.1 Ohm
+     - 4109.0 Ohm
+   * - TRIP_INTACT_OHM
+     - 1732.5 Ohm
+     - 2054.5 Ohm
+   * - READY_SET_V at VPP 7 V
+     - 3.980 V
+     - 4.053 V
+   * - READY_CLEAR_V at VPP 7 V
+     - 3.741 V
+     - 3.806 V
+   * - READY_EV, READY_EV2
+     - 0.0156 /V, 0.0097 /V^2
+     - 0.0142 /V, 0.0087 /V^2
+   * - READY_SET_FILTER_NS
+     - 1810 ns
+     - 2602 ns
+   * - READY_CLEAR_FILTER_NS
+     - 1085 ns
+     - 1558 ns
+   * - Worst ready edge, model against ready_det
+     - 2.2 mV
+     - 2.3 mV
+
+Ready without a set filter in the model
+   The model set ready at the first update with the drive above READY_SET_V. ready_det waits until the drive has
+   stayed above its set level for 1810 ns at tt and 2602 ns at ss_hot, so the model's ready rose that much before
+   the circuit's at wake. A sequencer wake too short for the macro would then pass against the model. The model now
+   holds the set for READY_SET_FILTER_NS, and the clear for READY_CLEAR_FILTER_NS.
+
+Set level 0.28 V higher at VPP 9 V
+   Fitted at VPP 7 V alone, the set level was 3.980 V at tt. ready_det sets at 3.975 V at VPP 5.5 V and at 4.261 V
+   at 9.0 V, and clears at 3.735, 3.741 and 4.002 V, with the same shape at ss_hot. Both levels are taps of one
+   string that carries one current, so they now share one relative quadratic in VPP (READY_EV, READY_EV2) about
+   their values at 7 V.
+
+Ready levels at a collapsing VPP
+   Carried down to VPP 0 V, the quadratic raises both levels by a factor of 1.37, which puts the clear level at
+   5.1 V at tt. Outside 5.5 to 9.0 V the model holds the levels at their values at the nearer end of that range.
+
+Set edge near the top of the ready trapezoid
+   With a fastest ramp of 0.2 V/us, ready set at a drive of 4.83 V at ss_hot and VPP 9.0 V. That is 0.17 V short
+   of the trapezoid's top, and an edge on the hold fails the fit. The fastest ramp is now 0.15 V/us, which puts that
+   edge at 4.70 V. The top stays at 5.0 V, the drive limit of the ramp benches.
+
+Ready 0.37 us later in the model than in the macro at wake
+   The wake bench of the whole macro at tt (``signoff sim signoff/snapfuse.toml wake --corner tt`` on revision
+   f1f8246, bias_gen and rail_reg extracted) gave t_ready_us of 3.370 at VPP 5.5 V and 4.123 at 9.0 V. The model
+   with the tt fit gives 3.745 and 4.060 us. In both, the drive passes the set level 1.93 us after the release at
+   VPP 5.5 V. The macro's ready follows 1.44 us later, against 1.76 us at VPP 9.0 V and the fitted 1.81 us. A probe
+   deck, not kept, ran the ready deck's circuit at tt and VPP 5.5 V with single ramps from 3.0 to 4.5 V at 0.05 to
+   3 V/us. It gave 1.71 to 1.78 us from the drive passing the level to ready, so the filter does not shorten with
+   the slew. The shorter wait belongs to the wake itself, most likely to the bias of ready_det still settling,
+   which a deck with a settled bias does not show. The model keeps the block fit. Its ready is late by up to
+   0.37 us, which makes the sequencer wait longer against the model than against the macro.
+
 Bench slips
 -----------
 
