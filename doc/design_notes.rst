@@ -230,6 +230,15 @@ Time reversal at the read after reset
    the verify read at once, and the run ends at 53.22 us. The same command on the committed bench then reported no
    reversal, and its run time at tt was 13 minutes.
 
+Row bench run time
+   On revision dcf2144 the row bench took 40 minutes at tt against 13 before the read modes and the interlocks.
+   Of its 139912 time points, 111000 fall in the two breakpoint combs (100 to 260 ns and 53.0 to 53.34 us), where
+   each 50 ps pulse of 24 ps edges and a 2 ps top makes ngspice take about 16 steps, since it cuts the step after
+   a breakpoint to a tenth of the distance to the next one. The combs are wider than before because the margin setup
+   adds a cycle to every read and the verify read now ends later. A comb of fewer breakpoints was not tried, because
+   a time reversal would stop the run and the comb's step sizes are what prevents it. The bench's limit is 90
+   minutes.
+
 Slow corner of the sequencer flow
    The first flow run used the 125 C ss Liberty view at 1.60 V. Timed again on the same routed layout, the -40 C
    view at 1.60 V gave 7.50 ns of worst setup slack against 8.14 ns, because the cells slow down in the cold at this
