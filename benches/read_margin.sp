@@ -30,7 +30,7 @@ rgrid 0 gnd_core 1
 rgrid_program 0 gnd_program 1
 
 * the macro's read path, asleep: footer enable, mode decode, footer and the FB wire load
-xfooter_enable gnd_core rden gnd_core gnd_core vdd vdd fen sky130_fd_sc_hd__or2_2
+xfooter_enable gnd_core rden gnd_core vdd fen footer_enable
 xmargin_blown margin1 margin0 gnd_core gnd_core vdd vdd mblown sky130_fd_sc_hd__and2b_1
 xmargin_intact margin0 margin1 gnd_core gnd_core vdd vdd mintact sky130_fd_sc_hd__and2b_1
 xfooter fb gnd_core vdd fen gnd_program footer

@@ -1,4 +1,6 @@
 read_trip: fuse resistance at which a read column's sense equals its reference, rden high, in each read mode
+.include spice/footer_enable.spice
+
 vsrc vpp 0 {vpp}
 vsupply vdd 0 {vdd}
 
@@ -10,7 +12,7 @@ vmblown mblown 0 0
 vmintact mintact 0 0
 xrden rden_in gnd_core gnd_core vdd vdd rden sky130_fd_sc_hd__buf_2
 xstrobe strobe_in gnd_core gnd_core vdd vdd strobe sky130_fd_sc_hd__buf_2
-xfen gnd_core rden gnd_core gnd_core vdd vdd fen sky130_fd_sc_hd__or2_2
+xfen gnd_core rden gnd_core vdd fen footer_enable
 
 * ground grid as in the rig
 rgrid 0 gnd_core 1

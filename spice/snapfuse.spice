@@ -1,6 +1,7 @@
 * snapfuse: bias, floating rail, footer and eight fuse columns
 
 .include spice/column.spice
+.include spice/footer_enable.spice
 
 .subckt snapfuse VPP VDD VSS PGND VREF VREFN pd rden strobe margin0 margin1
 + col_en0 col_en1 col_en2 col_en3 col_en4 col_en5 col_en6 col_en7
@@ -11,21 +12,7 @@
 * en waits for a valid VDD, so a VDD return wakes the macro as a pd release does
 xpower_on VDD VSS pd en awake_late power_on
 * the footer opens after the switches have turned off, so a brownout mid-pulse leaves FB near VSS
-* drawn as devices with junction areas: the kit cell's inner node swung 3 V past VSS when VDD returned
-xfooter_nor_rden fen_inner rden VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* awake_late toggles in a brownout, so it sits next to the output and the inner node stays at VDD
-xfooter_nor_awake fen_b awake_late fen_inner VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfooter_nor_awake_n fen_b awake_late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfooter_nor_rden_n fen_b rden VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives the footer's 940 um gate as fast as the read settling allows
-xfooter_drive_p fen fen_b VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfooter_drive_n fen fen_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.3
-+ ad=0.377 as=0.377 pd=3.18 ps=3.18
+xfooter_enable awake_late rden VSS VDD fen footer_enable
 * read mode, one-hot: 01 blown margin, 10 intact margin, 00 and 11 normal
 xmargin_blown margin1 margin0 VSS VSS VDD VDD mblown sky130_fd_sc_hd__and2b_1
 xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1
