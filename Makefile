@@ -50,10 +50,10 @@ doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
 # every device of the macro under the bench rig, flattened, and the control lines each transient bench includes;
 # the rig's own drivers and loads stand for the soc and are not rated here
 STRESS_TOOL := tools/stress_devices.py
-build/stress/devices.txt: $(STRESS_TOOL) $(NETLISTS) spice/column.spice spice/footer_enable.spice spice/snapfuse.spice benches/rig.spice
+build/stress/devices.txt: $(STRESS_TOOL) $(NETLISTS) spice/column.spice spice/enable_gate.spice spice/footer_enable.spice spice/snapfuse.spice benches/rig.spice
 	@test -f "$(KIT_CELLS)" || { echo "no standard cell netlist at $(KIT_CELLS)"; exit 1; }
 	mkdir -p build/stress
-	python3 $(STRESS_TOOL) list --under xdut --out $@ $(NETLISTS) spice/column.spice spice/footer_enable.spice spice/snapfuse.spice benches/rig.spice $(KIT_CELLS)
+	python3 $(STRESS_TOOL) list --under xdut --out $@ $(NETLISTS) spice/column.spice spice/enable_gate.spice spice/footer_enable.spice spice/snapfuse.spice benches/rig.spice $(KIT_CELLS)
 
 build/stress/%_save.ctl build/stress/%_max.ctl: benches/%.sp build/stress/devices.txt $(STRESS_TOOL)
 	python3 $(STRESS_TOOL) bench --list build/stress/devices.txt --out build/stress/$* $<

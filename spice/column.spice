@@ -2,7 +2,7 @@
 
 .subckt column VPP VDD VSS VL vbn_ls col_en ready rden strobe mblown mintact FZ FB q
 * no switch conducts before the rail is ready: col_en reaches the level shifter through ready
-xgate col_en ready VSS VSS VDD VDD col_on sky130_fd_sc_hd__and2_1
+xgate col_en ready VSS VDD col_on enable_gate
 xshift VPP VSS VDD vbn_ls col_on vls level_shift
 xbuffer VPP VL vls gate dt_buffer
 xswitch VPP gate FZ fuse_switch

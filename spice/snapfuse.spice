@@ -2,6 +2,7 @@
 
 .include spice/column.spice
 .include spice/footer_enable.spice
+.include spice/enable_gate.spice
 
 .subckt snapfuse VPP VDD VSS PGND VREF VREFN pd rden strobe margin0 margin1
 + col_en0 col_en1 col_en2 col_en3 col_en4 col_en5 col_en6 col_en7
