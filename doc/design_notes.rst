@@ -282,6 +282,105 @@ Brownout macros started with VPP present
    The brownout macros first had VPP at its value from the first time point. With every node started at 0 V the
    switch gates read 6.56 V and a switch conducted at 0.08 V of drive. Their VPP now rises in 1 us before VDD does.
 
+Default pull-down's middle node at 11.8 V
+   A probe of the ramp bench's awake plug-in alone (VPP to 9 V in 1 us, ff_cold, revision bc04aac, bias_gen and
+   rail_reg extracted, the rest on the schematic) put the node between the two series devices of each default
+   pull-down at 11.77 V, past the 10.5 V drain rating. While vbn_ls rose through threshold both devices were off,
+   and the node had only its junctions, about 1 fF, to supply the share of the two 10 um2 channels' charge that the
+   kit's model gives it. In a probe of the same bin with its gate ramped as vbn_ls is, one device with a floating
+   source rose as far, and 20 fF on the node held it to 0.36 V, so one device of L 40 um would not have cured it
+   even with a bin. An nfet_g5v0d10v5 of W 0.5 um and L 1 um on each middle node, gated by nobias, now holds it at
+   VSS until the bias is up. The same probe on revision 9a3de50 puts 0.15 V on the node, and 5.20 V is then the
+   highest VDS in ready_det.
+
+Clear NAND's inner node at 3.18 V
+   The wake bench at ff_cold, VPP 5.5 V (revision bc04aac) put 3.18 V on the node between the two NMOS of the NAND
+   that makes clear, at the one 50 ns step in which fclearb fell and clear rose, and the ramp probe above put 2.26 V
+   on it. en sat beside the output and fclearb beside VSS, so the node floated whenever fclearb turned its device
+   off. en is now beside VSS and holds the node while awake, and the two runs on 9a3de50 leave it below 1.55 V.
+
+Latch inner nodes above VDD
+   In the NOR latch, an edge that turned off the PMOS beside VDD while the PMOS beside the output was off left the
+   channel charge on the node between them: 2.05 V at VDD 1.62 V in the startup bench's slow VPP ramp (ss_cold,
+   VPP 5.5 V), 2.25 V in the ramp probe and 2.31 V in the wake bench at ff_cold, VDD 1.98 V (all on bc04aac). Either
+   order of the inputs leaves one such edge in every set or clear. The latch is now two inverters with pull-ups of
+   W 0.42 um and L 0.15 um, and set and clear pull down q and qb through W 1 um devices, so no node sits between
+   two devices. Pull-ups of L 1 um first let q ring by 0.1 V from step to step in the ramp probe, where the
+   trapezoidal rule met a weakly driven node. On 9a3de50, q peaks at 2.01 V there.
+
+The figures of ready_det alone come from probe copies of the benches (not kept) that split the stress list into
+ready_det's devices and the rest of the macro, with bias_gen and rail_reg extracted and the rest on the schematic.
+After the three fixes, ready_det's worst 1.8 V pair is en itself against VSS at the ramp probe's wake, where en
+(power_on's output, which power_on's own devices see too) passes VDD by 0.11 V. The rest's worst is the kit's or2
+that makes the footer enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ready_det on bc04aac
+     - ready_det on 9a3de50
+     - Rest of the macro on 9a3de50
+   * - ramp case a probe, ff_cold, VPP 9.0 V
+     - VDS 11.77 V, 1.8 V 2.264 V
+     - VDS 5.20 V, 1.8 V 2.088 V
+     - VDS 9.00 V, 1.8 V 5.03 V
+   * - startup, ss_cold, VPP 5.5 V
+     - 1.8 V 2.053 V
+     - 1.8 V 1.748 V
+     - 1.8 V 2.208 V
+   * - startup, ss_cold, VPP 9.0 V
+     - not split
+     - 1.8 V 1.747 V
+     - 1.8 V 2.316 V
+   * - wake, ff_cold, VPP 5.5 V
+     - 1.8 V 3.182 V
+     - 1.8 V 2.021 V
+     - 1.8 V 2.364 V
+
+Ready's timing and the conducting drive after the fixes
+   On revision 9a3de50 the wake bench raises ready up to 31 ns later than on bc04aac, out of 2.45 to 5.72 us, and
+   the drive when ready rises moved by 1.5 mV at most (table below). The conducting drive held at ff_cold and at
+   tt with VPP 5.5 V, but fell by 59 mV at ss_hot and by 31 mV at tt with VPP 9.0 V, and the ss_hot run put 8.79 V
+   across a PMOS of the early macro's dead-time buffer. In that run the early column turned on inside one 28 ns
+   step, because ready is no source breakpoint and the bench lets the step grow to 50 ns. A probe copy of the bench
+   with breakpoints every 0.5 ns from 84.4 to 84.9 us, at ss_hot and VPP 5.5 V, gives a conducting drive of
+   4.2734 V on bc04aac and 4.2747 V on 9a3de50, with 5.55 V as the highest VDS in both, so the drop belongs to the
+   step. The same probe still raises ready 22 ns later on 9a3de50 (4.582 against 4.560 us), so that delay is the
+   circuit's, well under 1 % of the wake time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake bench, corner and VPP
+     - t_ready_us, bc04aac / 9a3de50
+     - vdrv_at_ready (V), bc04aac / 9a3de50
+     - vdrv_conducting_min (V), bc04aac / 9a3de50
+   * - tt, 5.5 V
+     - 3.370 / 3.373
+     - 4.4371 / 4.4374
+     - 4.2644 / 4.2602
+   * - tt, 9.0 V
+     - 4.123 / 4.153
+     - 4.4819 / 4.4827
+     - 4.3428 / 4.3122
+   * - ss_hot, 5.5 V
+     - 4.560 / 4.576
+     - 4.4481 / 4.4490
+     - 4.2723 / 4.2136
+   * - ss_hot, 9.0 V
+     - 5.716 / 5.716
+     - 4.5006 / 4.5006
+     - 4.3321 / 4.3321
+   * - ff_cold, 5.5 V
+     - 2.453 / 2.464
+     - 4.4301 / 4.4316
+     - 4.3334 / 4.3348
+   * - ff_cold, 9.0 V
+     - 3.013 / 3.034
+     - 4.4786 / 4.4795
+     - 4.3781 / 4.3789
+
 Ramp bench run time
    With the three brownout macros and 32 us of simulated time in place of 20 us, one ramp run took 29 minutes at
    tt and 30 minutes at ff_cold on revision 6478f05, single-threaded, against about 4 minutes before. Most of it
