@@ -560,6 +560,12 @@ def main():
     figures["footer_ohm"] = values["FOOTER_OHM"]
     for name in ("READY_SET_V", "READY_CLEAR_V", "READY_SET_FILTER_NS", "READY_CLEAR_FILTER_NS"):
         figures[name.lower()] = values[name]
+    # ready's levels at the ends of the VPP range, by the model's own law
+    for vpp, label in ((VPP_POINTS[0], "5v5"), (VPP_POINTS[-1], "9v0")):
+        dv = vpp - V_CENTRE
+        scale = 1.0 + values["READY_EV"] * dv + values["READY_EV2"] * dv * dv
+        figures[f"ready_set_v_{label}"] = values["READY_SET_V"] * scale
+        figures[f"ready_clear_v_{label}"] = values["READY_CLEAR_V"] * scale
 
     modelled = {(state, round(vpp, 6)): drive for state, _, vpp, drive in model}
     for state, vpp, drive in circuit:
