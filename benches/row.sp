@@ -42,10 +42,11 @@ adrive [ pd_bit col_en_bit7 col_en_bit6 col_en_bit5 col_en_bit4 col_en_bit3 col_
 + col_en_bit0 margin_bit1 margin_bit0 rden_bit strobe_bit ]
 + [ pd_in c7 c6 c5 c4 c3 c2 c1 c0 m1_in m0_in rden_in strobe_in ] to_analog
 
-* breakpoints every 50 ps through the read after reset, the verify read and the read: Icarus cannot step
+* breakpoints every 25 ps through the read after reset, the verify read and the read: Icarus cannot step
 * back, and a step that ngspice rejects after the sequencer has seen a clock edge makes the cosimulation
-* report a time reversal
-vcomb_boot comb_boot 0 pulse(0 1 100n 24p 24p 2p 50p 3200)
+* report a time reversal. ngspice cuts the step after a breakpoint to a tenth of the distance to the next,
+* so the breakpoints are evenly spaced
+vcomb_boot comb_boot 0 pulse(0 1 100n 25p 25p 25p 100p 1600)
 rcomb_boot comb_boot 0 1k
 vcomb comb 0 pwl(0 0 25p 1 50p 0) td=53.0u r=0
 rcomb comb 0 1k
@@ -92,7 +93,7 @@ save vdd vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 xrig.pd
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0
 .include build/stress/row_save.ctl
-tran 2n 53.34u
+tran 2n 53.32u
 wrdata row_waves.txt xrig.xdut.vl xrig.xdut.xcolumn7.gate fz7 q7 vpp
 wrdata row_words.txt rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + failed7 failed6 failed5 failed4 failed3 failed2 failed1 failed0
