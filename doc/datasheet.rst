@@ -224,7 +224,7 @@ Modes
      - 1
      - 1
      - rden turns on the footer and the read bias, and strobe's rising edge latches every column; VPP may be 0 V
-       or present. The margin pins select the reference tap
+       or present, and the margin pins select the reference tap
 
 Never raise more than one col_en at a time. The sequencer guarantees it, and the program current, switch drive
 and stress figures below hold for one column on.
@@ -569,6 +569,24 @@ Blown fuse of very high resistance read with VPP at 0 V
 VDD absent
    Every enable is active high in the VDD domain, so with VDD at 0 V every VPP path is cut, the footer is open and
    no fuse conducts. VPP - VL stays at or below 5.0 V while VPP ramps in this state (unpowered_drive row).
+
+VDD lost and restored while awake
+   With pd low, VDD may fall to 0 V and return, with edges of 1 us or 10 us, idle or in the middle of a pulse. en
+   falls with VDD, so the switch turns off, the footer opens about 0.2 us later and the rail floats up to VPP.
+   When VDD returns, power_on holds en low for about 1 us more, and the macro then wakes as from a long sleep. The
+   brownout bench judges the drive, the rail and the MIM stress through these cases (brownout_drive_peak,
+   brownout_rail_floor, mim_stress_brownout rows). A fuse whose pulse was cut may be partly blown, and a verify
+   read in the blown margin reports it.
+
+col_en high before ready
+   A col_en that is high during a wake, after a pd release or a VDD return, has no effect until ready rises, and
+   its pulse then starts with the drive settled. The wake, brownout, ramp and pulse benches print the lowest drive
+   while any switch carries more than 100 uA (the conducting-drive rows, at least 4.0 V).
+
+Shared ground ahead of VSS and PGND
+   The drive bench reruns the programming state with 0.5 ohm of ground shared by VSS and PGND ahead of their own
+   1 ohm, with VREFN returned to the board ground, and prints the shift of the drive (shared_ground_shift_mv).
+   The drive rows hold that case too.
 
 VPP lost while awake
    The VL clamp holds VL near VSS, at -0.3 V or above, when VPP falls while the macro is awake (ramp_rail_floor row).
