@@ -914,3 +914,15 @@ about 3 s on each of its 16 DC points, because every point falls back on gmin st
 (``itl2=200``) did not help: the run took 75 s in place of 52 s, and the lowest drive moved by 0.3 mV, which suggests
 that the points are not settled tightly enough to change their solver options lightly. The benches are unchanged,
 and the run stays over the 30 minutes aimed at.
+
+A whole CI run of revision 26d6655 on a clean clone was stopped after 31 minutes, with 25 of the drive bench's 70
+runs started and 17 done. Each drive run took 5 to 19 minutes with eight runs at once, against about 1 minute in the
+run of 6f56de2, and the rest of the rows would have followed, so the whole run would have taken about three hours.
+Every DC point still falls back on gmin stepping, and at about 10 s a point with four runs at once, a run with its
+three sweeps of eight points (idle, column 7 on, and column 7 on with the shared ground) takes several minutes.
+Probe copies of the tt, -40 C run (not kept) showed the same fallback at every point with ready_det, power_on or
+read_col replaced by stubs, with the fuse models replaced by resistors, with 0.1 V steps, and with ``rshunt`` of
+1e10 and 1e12 ohm. Skipping the failing homotopies in favour of ngspice's transient operating point (``optran 1 0 0
+100n 10u 0``) was slower. The same machine ran the ramp bench in 14 minutes and the row bench in 28 to 40 minutes
+on their own, against 4 and 13 minutes before the read modes and the interlocks, so the macro's growth explains only
+part of it. The benches are unchanged.
