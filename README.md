@@ -90,6 +90,84 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
+### This release
+
+No whole sign-off run of this release has finished. A run of `.ci/run` on a clean clone of revision 26d6655 was
+stopped after 31 minutes, with 17 of the drive bench's 70 runs done, because each drive run took 5 to 19 minutes
+with eight at once and the whole run would have taken about three hours (design notes, the run time of the stopped
+CI run). The figures below come from `signoff sim signoff/snapfuse.toml BENCH --corner CORNER -j 1` runs, one bench
+at one corner, on the circuits of revision 26d6655 (bias_gen and rail_reg extracted, the other blocks schematic),
+except the read rows, whose 30-sample runs at tt, ss_hot and ss_cold were made on b592e4c and the read_trip rows
+with mismatch on dcf2144, both before the column enable gate was drawn as devices. Each row's worst value
+is over the corners that were run for it, which the fifth column names.
+
+| Row | Limit | Worst | Where | Corners run | Status |
+|---|---|---|---|---|---|
+| bias_stability | at least 45 | 83.41 deg | tt vpp=5.5 | tt | met |
+| bias_startup | at most 2 | 0.423723 us | ss_cold vpp=5.5 | ss_cold, ff_hot | met |
+| brownout_conducting_drive | at least 4 | 4.26092 V | ss_cold | tt, ss_hot, ss_cold, ff_hot | met |
+| brownout_drive_peak | at most 5 | 4.50863 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
+| brownout_rail_floor | at least -0.3 | 0.977643 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
+| function | at most 0 | 0  | ff_hot | tt, ss_cold, ff_hot | met |
+| function_typical | at most 0 | 0  | ff_hot | tt, ss_cold, ff_hot | met |
+| idle_current | at most 120 | 92.9892 uA | tt vpp=9.0 | tt | met |
+| lv_stress | at most 1.98 | 2.25308 V | ff_hot vpp=9.0 | ss_cold, ff_hot | missed |
+| lv_stress_read | at most 1.98 | 2.07391 V | ff_cold vdd=1.98 | tt, ss_hot, ss_cold, ff_hot, ff_cold | missed |
+| lv_stress_row | at most 1.98 | 2.24891 V | ff_hot | tt, ss_cold, ff_hot | missed |
+| lv_stress_wake | at most 1.98 | 2.23755 V | ff_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | missed |
+| mim_stress | at most 5 | 4.52743 V | ss_cold vpp=5.5 | ss_cold, ff_hot | met |
+| mim_stress_brownout | at most 5 | 4.50863 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
+| mim_stress_nosupply | at most 5 | 3.55304 V | ff_hot | ff_hot | met |
+| mim_stress_ramp | at most 5 | 4.86013 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| mim_stress_row | at most 5 | 4.56493 V | ff_hot | tt, ss_cold, ff_hot | met |
+| mim_stress_wake | at most 5 | 4.57094 V | ss_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| model_agreement | at most 25 | 0.795697 mV | ss_cold | ss_cold, ff_hot, ff_cold | met |
+| model_drive_high | at most 4.635 | 4.50703 V | ss_cold | ss_cold, ff_hot, ff_cold | met |
+| model_drive_low | at least 4.365 | 4.49918 V | ff_hot | ss_cold, ff_hot, ff_cold | met |
+| powerdown_current | at most 1 | 0.54926 uA | ff_hot vpp=9.0 | ff_hot | met |
+| program_current | at least 12 | 13.7724 mA | ss_hot vpp=5.5 | tt, ss_hot, ff_cold | met |
+| pulse_conducting_drive | at least 4 | 4.33865 V | ff_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| rail_stability | at least 45 | 62.73 deg | tt vpp=5.5 | tt | met |
+| ramp_conducting_drive | at least 4 | 99 V | ss_cold | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| ramp_drive_peak | at most 5 | 4.86013 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| ramp_rail_floor | at least -0.3 | -0.253292 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_margin_blown | at least 20 | 31.6096 mV | ss_cold sample 21 | tt, ss_hot, ss_cold | met |
+| read_margin_blown_corners | at least 20 | 34.724 mV | ss_cold vdd=1.62 | tt, ss_hot, ss_cold | met |
+| read_margin_intact | at least 20 | 45.4324 mV | ss_cold sample 28 | tt, ss_hot, ss_cold | met |
+| read_margin_intact_corners | at least 20 | 47.7125 mV | ss_cold vdd=1.62 | tt, ss_hot, ss_cold | met |
+| read_mismatch | at most 0 | 0  | tt sample 1 | tt, ss_hot, ss_cold | met |
+| read_modes | at most 0 | 0  | tt vdd=1.62 | tt, ss_hot, ss_cold | met |
+| read_pattern | at most 0 | 0  | ff_cold vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_ratio_blown_high | at most 1.4 | 1.25022  | ff_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_ratio_blown_low | at least 1.2 | 1.25  | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_ratio_intact_high | at most 0.7 | 0.625  | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_ratio_intact_low | at least 0.5 | 0.624821  | ff_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_settle | at most 13.3 | 9.09895 ns | ss_cold sample 28 | tt, ss_hot, ss_cold | met |
+| read_time | at most 40 | 8.87103 ns | ss_hot vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_time_stretch | at most 20 | 8.87103 ns | ss_hot vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_trip_blown_high | at most 4500 | 4109.03 ohm | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_trip_high | at most 5000 | 3287.22 ohm | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_trip_high_mismatch | at most 5000 | 3409.63 ohm | ss_hot sample 26 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_trip_low | at least 300 | 2315.67 ohm | ff_cold | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| read_trip_low_mismatch | at least 300 | 2242.21 ohm | ff_cold sample 19 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| switch_vgs_max | at most 5 | 4.50727 V | ss_cold vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| switch_vgs_min | at least 4 | 4.31587 V | ff_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| unpowered_drive | at most 5 | 0.563676 V | ff_hot | ff_hot | met |
+| wake_conducting_drive | at least 4 | 4.21984 V | ss_cold vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| wake_peak | at most 5 | 4.51419 V | ss_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+| wake_settle | at most 2 | 0.820635 % | ss_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
+
+The drive bench was not run on its own. Of the stopped CI run's drive runs, the ten nominal ones (five corners,
+-40 and 125 C) gave 4.4989 to 4.5142 V and a shared-ground shift of -0.62 to +0.34 mV, and the seven finished
+mismatch samples at tt and -40 C gave 4.4840 to 4.5338 V. Not run on this release: the drive bench's other 53
+mismatch samples, the corners not named in the table, the logic and flow benches as sign-off rows, and the three
+planted faults (each patch was checked to apply to this revision). `make logic` reported no failures and `make soak`
+passed on the regenerated model parameters (doc/soak.rst). The flow last ran on the sequencer before its T_RS_NS
+and RDEN_TO_STROBE_NS defaults became 10 and 20 ns, with no violations, 8.07 ns of setup slack and 0.23 ns of hold
+slack. The lv_stress rows stay out of reach, as signoff/pending records.
+
+### Last whole run, previous release (revision 6f56de2)
+
 Every figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
 revision 6f56de2 with an empty HOME (40 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
 signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
