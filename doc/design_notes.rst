@@ -235,9 +235,11 @@ Row bench run time
    Of its 139912 time points, 111000 fall in the two breakpoint combs (100 to 260 ns and 53.0 to 53.34 us), where
    each 50 ps pulse of 24 ps edges and a 2 ps top makes ngspice take about 16 steps, since it cuts the step after
    a breakpoint to a tenth of the distance to the next one. The combs are wider than before because the margin setup
-   adds a cycle to every read and the verify read now ends later. A comb of fewer breakpoints was not tried, because
-   a time reversal would stop the run and the comb's step sizes are what prevents it. The bench's limit is 90
-   minutes.
+   adds a cycle to every read and the verify read now ends later. The comb after reset now has evenly spaced
+   breakpoints every 25 ps, like the later comb, whose steps of at most about 10 ps had held through every read
+   at every corner, and the run ends at 53.32 us. On revision 26d6655 the bench then took 28 minutes at tt and 34
+   minutes at ss_cold and ff_hot with seven runs at once, with no time reversal. A sparser comb was not tried,
+   because a time reversal would stop the run. The bench's limit is 90 minutes.
 
 Slow corner of the sequencer flow
    The first flow run used the 125 C ss Liberty view at 1.60 V. Timed again on the same routed layout, the -40 C
