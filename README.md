@@ -66,6 +66,12 @@ coefficient drop out of the drive.
 | q0 to q7 | VDD | read data, held by the output latches |
 | ready | VDD | high once the drive has settled after a wake; every col_en is ignored while it is low |
 
+A read needs the margin pins stable 20 ns before rden and the strobe at least t_RS = 9.10 ns after rden, the
+settling of both latch inputs to 20 mV in 30 mismatch samples at ss_hot and ss_cold (read_settle, read_margin runs
+on b592e4c). The sequencer keeps 20 ns, at least 1.5 t_RS. ready rose 2.48 to 5.71 us after pd fell in the wake
+bench at every corner (revision 26d6655), inside the sequencer's 6 us wake. The read modes, their trips and the
+supply-order behaviour are in the datasheet (doc/datasheet.rst).
+
 ## Layout
 
 bias_gen and rail_reg, the blocks that set the drive, are drawn by short Magic Tcl scripts (layout/bias_gen.tcl and
