@@ -1,7 +1,7 @@
 .subckt enable_gate col_en ready VSS VDD col_on
 * devices with junction areas, since the kit AND's stack node passed 2.1 V at the first time steps
 * ready sits next to VSS and stays high while programming, so the stack node never floats in a pulse
-* series nmos at 0.65 um against single 0.42 um pmos, so the nand switches near VDD / 2
+* series nmos wider than the pmos, to balance the stacked pull-down against the single pull-up
 xnand_col_en col_on_b col_en stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xnand_ready stack ready VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
