@@ -928,3 +928,25 @@ read_col replaced by stubs, with the fuse models replaced by resistors, with 0.1
 100n 10u 0``) was slower. The same machine ran the ramp bench in 14 minutes and the row bench in 28 to 40 minutes
 on their own, against 4 and 13 minutes before the read modes and the interlocks, so the macro's growth explains only
 part of it. The benches are unchanged.
+
+Drive bench run time: the cause and the stepped transient
+   *Failure.* The CI run after the interlocks did not finish within its two hours; the drive bench alone took about
+   6 minutes a run at tt on its own (11.5 minutes for its -40 and 125 C runs, revision 15b4f05) and 5 to 19 minutes
+   with eight runs at once, 70 runs in all. *Cause.* Every point of its DC sweeps fell back from Newton to gmin
+   stepping, about 700 iterations a point at 6 to 7 ms each. Probe decks (not kept) cut this down to three
+   nfet_g5v0d10v5 devices: bias_gen's cascode XM2 with its body at VSS, XM1 and an ideal amplifier closing the loop
+   on R1. At 27 C and above, Newton from the previous point fails even for 1 mV steps of VPP, with a loop gain of 100
+   or more, with the body tied to the source it does not, and with 1.8 V devices it does not. The devices' gm, gds and
+   gmbs at the solution agree with finite differences within 0.1 %; ``itl2`` up to 1000, ``nodedamping``, ``gmin``,
+   ``pivrel``, KLU and the solver tolerances did not change it, and neither did a copy of the model with
+   ``rbodymod=0``, ``alpha0=0``, ``agidl=0`` or ``jss=0``. Nodesets from the operating point (``wrnodev``) made the
+   sweep points converge in about 14 iterations, but ngspice then spends about 0.4 s in each initial iteration on
+   the 1350 nodesets, and a run took 3.5 minutes. *Fix.* The drive bench steps VPP in a transient, 0.5 V a step in
+   1 us, and reads each step at its end. With 60 us steps the values met the DC sweep's within 11 uV at tt and 125 C
+   (idle 4.49960 to 4.50149 V, programming 4.49876 to 4.50063 V, shared-ground shift 0.182 mV against 0.183 mV),
+   and the run took 46 s in place of about 6 minutes. At -40 C the DC sweep's own points were not smooth (the pin
+   voltage at the 7.0 V point of the programming sweep said 2 mA of program current where its neighbours said 18 mA),
+   and the transient's figures are the settled ones. 60 us left up to 0.051 mV of change over the last 10 us of a
+   step at the cold corners, so the steps are 100 us (0.012 mV at most at ss_cold and ff_cold, -40 C), and the
+   project row drive_settled holds each run to 0.05 mV. Intact fuses are resistors in this bench, since the fuse model
+   would blow under 20 mA for the 800 us of a state.
