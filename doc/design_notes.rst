@@ -950,3 +950,6 @@ Drive bench run time: the cause and the stepped transient
    step at the cold corners, so the steps are 100 us (0.012 mV at most at ss_cold and ff_cold, -40 C), and the
    project row drive_settled holds each run to 0.05 mV. Intact fuses are resistors in this bench, since the fuse model
    would blow under 20 mA for the 800 us of a state.
+   The model bench's whole-macro deck steps VPP the same way: at tt the bench took 2.1 minutes in place of 9 to 16,
+   and the model met the circuit within 0.236 mV (model_agreement, signoff sim model --corner tt on the schematic
+   blocks with bias_gen and rail_reg extracted).

@@ -5,7 +5,10 @@ model check: VPP - VL of the whole macro over VPP 5.5 to 9.0 V, idle and with co
 
 @RIG@
 
-vsrc vpp_src 0 {vpp}
+* VPP in eight steps of 0.5 V from 5.5 to 9.0 V, each held 100 us and read at its end, as in the drive bench:
+* in a DC sweep the whole macro falls back on gmin stepping at every point (design notes, drive bench run time)
+vsrc vpp_src 0 pwl(0 5.5 100u 5.5 101u 6.0 200u 6.0 201u 6.5 300u 6.5 301u 7.0 400u 7.0 401u 7.5
++ 500u 7.5 501u 8.0 600u 8.0 601u 8.5 700u 8.5 701u 9.0 800u 9.0)
 vsupply vdd 0 {vdd}
 
 * awake, no read
@@ -24,17 +27,16 @@ vc7 c7 0 0
 xrig vpp_src vdd 0 pd_in rden_in strobe_in c0 c1 c2 c3 c4 c5 c6 c7
 + vpp fb fz0 fz1 fz2 fz3 fz4 fz5 fz6 fz7 q0 q1 q2 q3 q4 q5 q6 q7 0 0 ready rig
 
-* intact fuses, column 7's at the worst resistance for program current
-.model fuse_intact efuse r_intact=200
-.model fuse_programmed efuse r_intact=300
-nf0 fz0 fb fuse_intact
-nf1 fz1 fb fuse_intact
-nf2 fz2 fb fuse_intact
-nf3 fz3 fb fuse_intact
-nf4 fz4 fb fuse_intact
-nf5 fz5 fb fuse_intact
-nf6 fz6 fb fuse_intact
-nf7 fz7 fb fuse_programmed
+* intact fuses as their resistance, column 7's at the worst for program current; the fuse model would blow
+* under 20 mA held for the 800 us of a state
+rf0 fz0 fb 200
+rf1 fz1 fb 200
+rf2 fz2 fb 200
+rf3 fz3 fb 200
+rf4 fz4 fb 200
+rf5 fz5 fb 200
+rf6 fz6 fb 200
+rf7 fz7 fb 300
 
 * the output latches start from a held 0; left alone the operating point finds them balanced at mid-supply,
 * where their 56 uA each lifts the core ground and moves the drive by about 2 mV
@@ -50,11 +52,38 @@ option numdgt=10
 * drive by up to 2 mV between VPP points, so more steps are taken
 option gminsteps=20
 save vpp xrig.xdut.vl
-dc vsrc 5.5 9.0 0.5
-wrdata macro_idle.txt v(vpp) v(xrig.xdut.vl)
-alter vc7 dc = @VDD@
-dc vsrc 5.5 9.0 0.5
-wrdata macro_program.txt v(vpp) v(xrig.xdut.vl)
+* step times in the constants plot, which every plot sees; they match the source above
+let hold = 100e-6
+let steps = 8
+let stop = steps * hold + 1e-6
+let order_idle = 0
+let order_program = 1
+setplot new
+set results = $curplot
+foreach state idle program
+  if order_$state eq 1
+    alter vc7 dc = @VDD@
+  end
+  tran 1u $&stop
+  set run = $curplot
+  let pin = vector(steps)
+  let rail = vector(steps)
+  let k = 0
+  while k < steps
+    let t_end = (k + 1) * hold
+    meas tran pin_end find v(vpp) at=$&t_end
+    meas tran rail_end find v(xrig.xdut.vl) at=$&t_end
+    let pin[k] = pin_end
+    let rail[k] = rail_end
+    let k = k + 1
+  end
+  setplot $results
+  * the source's level first, as the scale of the table
+  let level = 5.5 + 0.5 * vector(steps)
+  let pin = {$run}.pin
+  let vl = {$run}.rail
+  wrdata macro_{$state}.txt pin vl
+end
 echo "deck done"
 .endc
 .end
