@@ -953,3 +953,12 @@ Drive bench run time: the cause and the stepped transient
    The model bench's whole-macro deck steps VPP the same way: at tt the bench took 2.1 minutes in place of 9 to 16,
    and the model met the circuit within 0.236 mV (model_agreement, signoff sim model --corner tt on the schematic
    blocks with bias_gen and rail_reg extracted).
+
+Model bench at ss_hot: ready rang under the trapezoidal rule
+   *Failure.* In the CI run of 5005390 the model bench stopped at ss_hot: ready crossed mid-supply three times on one
+   falling ramp of the ready deck at VPP 9 V. *Cause.* With the trapezoidal rule at the deck's 20 ns step, ready rang
+   from step to step after its clear edge (0.1, 1.48, 1.70, 1.56 V, then +-0.02 V about 0 V), and the set edge came
+   26 mV late at VPP 5.5 V. With a 2 ns step, trapezoidal and gear give the same edges within 1 mV. *Fix.* The ready
+   deck integrates with gear; at 20 ns it meets the 2 ns runs within 1 mV, and the model bench then ran at all five
+   corners (signoff sim model, model_agreement at most 0.482 mV at ss_hot). The committed tt parameters were fitted
+   before this change and were not regenerated.

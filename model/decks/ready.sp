@@ -37,6 +37,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* gear: with the trapezoidal rule at this 20 ns step the output rang from step to step after an edge, crossed
+* mid-supply three times on one ramp at ss_hot, 9 V, and set 26 mV late; gear at 20 ns meets both methods at 2 ns
+* within 1 mV (design notes)
+option method=gear
 save vpp vl ready
 foreach supply @VPPS@
   alter vsrc dc = $supply
