@@ -49,7 +49,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 * nodes between off devices let the default gmin steps land on false operating points, which moved the
-* drive by up to 2 mV between VPP points, so more steps are taken
+* drive by up to 2 mV between the points of the DC sweep this deck once ran; the operating point at the start of
+* each transient still takes more steps
 option gminsteps=20
 save vpp xrig.xdut.vl
 * step times in the constants plot, which every plot sees; they match the source above
