@@ -173,9 +173,11 @@ datasheet-plots: all
 CROSSING_JOBS ?= 4
 CROSSINGS := ss_cold_vmax ff_hot_vmin ss_rc_low ff_rc_high
 READ_CROSSINGS := $(CROSSINGS) sf_cold sf_hot fs_cold fs_hot
+# power_on's thick-oxide detector releases en last at slow, cold transistors against the smallest resistor
+POWER_ON_CROSSINGS := $(READ_CROSSINGS) ss_cold_rc_low
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),bias_gen.bias_offset.$(corner) rail_reg.rail_ratio.$(corner) \
   snapfuse.pulse.$(corner) snapfuse.program.$(corner) snapfuse.startup.$(corner) snapfuse.drive.$(corner)) \
-  $(READ_CROSSINGS:%=snapfuse.read.%)
+  $(READ_CROSSINGS:%=snapfuse.read.%) $(POWER_ON_CROSSINGS:%=snapfuse.power_on.%) snapfuse.wake.ss_cold_rc_low
 CROSSING_STAMPS := $(CROSSING_RUNS:%=build/crossings/stamps/%.rc)
 CROSSING_INPUTS := $(NETLISTS) $(OSDI) $(LAYOUTS) $(wildcard crossings/*.toml signoff/*.toml benches/* spice/*.spice)
 

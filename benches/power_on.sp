@@ -1,0 +1,30 @@
+power_on: VDD at which en is released, VDD swept up slowly at DC with pd low, power_on alone
+vsupply vdd 0 0
+vpd pd 0 0
+xdut vdd 0 pd en awake_late power_on
+
+.control
+set num_threads=1
+save vdd en awake_late xdut.det
+* VDD from 0 V to the highest supply of the specification in 1 mV steps
+dc vsupply 0 1.98 1m
+* release: the last crossing of VDD / 2, so that the undefined logic at a few hundred mV cannot stand for it;
+* 99 V when en is still low at the top of the sweep
+let last = length(vdd) - 1
+foreach pin en awake_late
+  let over = 0
+  let over = v($pin) - 0.5 * v(vdd)
+  if length(over) < 2
+    echo "power_on bench: $pin was not swept, no release printed"
+  else
+    if over[last] > 0
+      meas dc v_release_$pin when over=0 cross=last
+    else
+      echo "v_release_$pin = 99"
+    end
+  end
+end
+* det at the lowest supply of the specification, against the VDD / 2 that the next inverter needs
+meas dc det_at_vmin find v(xdut.det) at=1.62
+.endc
+.end
