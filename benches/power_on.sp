@@ -1,5 +1,6 @@
-power_on: VDD at which en is released, VDD swept up slowly at DC with pd low, power_on alone
-vsupply vdd 0 0
+power_on: VDD at which en is released, VDD swept up slowly at DC with pd low, and en's delay as VDD rises in 1 us
+* DC value for the sweep; the transient raises VDD from 0 V to the corner's supply in 1 us from 1 us
+vsupply vdd 0 dc 0 pwl(0 0 1u 0 2u {vdd})
 vpd pd 0 0
 xdut vdd 0 pd en awake_late power_on
 
@@ -11,6 +12,7 @@ dc vsupply 0 1.98 1m
 * release: the last crossing of VDD / 2, so that the undefined logic at a few hundred mV cannot stand for it;
 * 99 V when en is still low at the top of the sweep
 let last = length(vdd) - 1
+set release_en = 99
 foreach pin en awake_late
   let over = 0
   let over = v($pin) - 0.5 * v(vdd)
@@ -19,6 +21,8 @@ foreach pin en awake_late
   else
     if over[last] > 0
       meas dc v_release_$pin when over=0 cross=last
+      let found = v_release_$pin
+      set release_$pin = "$&found"
     else
       echo "v_release_$pin = 99"
     end
@@ -26,5 +30,17 @@ foreach pin en awake_late
 end
 * det at the lowest supply of the specification, against the VDD / 2 that the next inverter needs
 meas dc det_at_vmin find v(xdut.det) at=1.62
+
+* delay: from VDD passing en's release voltage to en passing VDD / 2, VDD rising in 1 us; 99 us when never released
+tran 2n 8u
+if $release_en < 99
+  meas tran t_vdd when v(vdd)=$release_en rise=1
+  let en_over = v(en) - 0.5 * v(vdd)
+  meas tran t_en when en_over=0 rise=last
+  let en_delay_us = 1e6 * (t_en - t_vdd)
+else
+  let en_delay_us = 99
+end
+echo "en_delay_us = $&en_delay_us"
 .endc
 .end

@@ -14,7 +14,8 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run(tmp_path, subckt):
     """Run the bench with a behavioural power_on; return its printed figures by name."""
-    deck = DECK.replace("\n.end\n", "\n" + subckt + "\n.end\n")
+    # the supply parameter that signoff gives every deck, at 1.8 V
+    deck = DECK.replace("\n.end\n", "\n.param vdd=1.8\n" + subckt + "\n.end\n")
     assert deck != DECK, "the bench does not end in .end"
     (tmp_path / "power_on.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "power_on.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -44,6 +45,15 @@ def test_release_voltages_of_each_output(tmp_path):
     assert figures["det_at_vmin"] == pytest.approx(0.81, abs=1e-3)
 
 
+def test_delay_from_the_release_voltage(tmp_path):
+    # released at 1.2343 V, but not before 2.5 us in the transient: VDD passes 1.2343 V at 1.68572 us
+    en = "v(VDD) * (v(VDD) > 1.2343) * ((time == 0) + (time > 2.5u))"
+    result, figures = run(tmp_path, stand_in(en, "v(VDD) * (v(VDD) > 1.3004)"))
+    assert result.returncode == 0, result.stderr
+    assert figures["v_release_en"] == pytest.approx(1.2345, abs=1e-3)
+    assert figures["en_delay_us"] == pytest.approx(2.5 - 1.68572, abs=0.01)
+
+
 def test_a_glitch_at_low_supply_is_not_the_release(tmp_path):
     # undefined logic high between 0.2 and 0.3 V, then released at 1.4 V
     en = "v(VDD) * ((v(VDD) > 0.2) * (v(VDD) < 0.3) + (v(VDD) > 1.4003))"
@@ -56,6 +66,7 @@ def test_never_released_prints_99(tmp_path):
     result, figures = run(tmp_path, stand_in("0", "v(VDD) * (v(VDD) > 1.0004)"))
     assert result.returncode == 0, result.stderr
     assert figures["v_release_en"] == 99
+    assert figures["en_delay_us"] == 99
     assert figures["v_release_awake_late"] == pytest.approx(1.0005, abs=1e-3)
 
 

@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=en}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=awake_late}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MDET
-W=1
+W=3
 L=4
 nf=1
 mult=1
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {on once VDD passes a thick-oxide pmos threshold, as the sink-gate hold's pull-up is} 70 40 0 0 0.15 0.15 {}
+T {on once VDD passes a thick-oxide pmos threshold, as the sink-gate hold's pull-up is; W 3 um so that slow, cold devices into the low-corner resistor still lift det well below 1.62 V} 70 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RDET
 W=1
 L=1800
@@ -36,7 +36,7 @@ mult=1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l6 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {600 kohm, so det reaches VDD about 0.3 V above that threshold} 470 40 0 0 0.15 0.15 {}
+T {600 kohm: det passes VDD/2 0.28 to 0.38 V above that threshold} 470 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1
 W=0.65
 L=0.15
