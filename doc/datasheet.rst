@@ -67,8 +67,8 @@ Block diagram
      - isolation switch, reference string of ten res_high_po units from FB with taps for the three read modes,
        StrongARM latch on ordered strobe edges, output latch
    * - power_on
-     - holds en low until VDD has passed 1.3 to 1.5 V for about 1 us, and lowers the footer's enable about 0.2 us
-       after en
+     - holds en low until VDD has passed 1.08 to 1.43 V, and for 0.9 to 2.0 us more, and lowers the footer's enable
+       about 0.2 us after en
    * - ready_det
      - compares the drive with a copy of I0 in a string of its own, and latches ready once the drive has held
        above the set level for its set filter time
@@ -267,11 +267,14 @@ below the clear level (3.60 to 4.07 V) for 0.77 to 1.56 us. A switch's turn-on k
 never clears ready. The levels and times are the model bench's fits at the five corners (section Models). While ready is low
 every col_en is ignored, and a col_en that is already high when ready rises starts its pulse then.
 
-VDD may be lost and restored at any time. power_on holds en low until VDD has been above 1.3 to 1.5 V for about
-1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep does. A VDD loss in the middle of a
-pulse turns the switch off first, because the footer's enable falls about 0.2 us after en, and the fuse is left
-partly programmed. The sequencer sees ready fall and reports it on supply_error. VPP may be lost and restored at
-any time as well, and the VL clamp holds VL near VSS while VPP is absent and the macro is awake.
+VDD may be lost and restored at any time. power_on holds en low until VDD has passed its release level, and for 0.9
+to 2.0 us after it as VDD rises in 1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep
+does. The release level is 1.13 to 1.38 V at the five corners and 1.08 to 1.43 V over the crossing corners, with a
+standard deviation of 7.7 mV under mismatch (power_on bench on the schematic, revision 0f2a5f5, 30 samples at tt and
+at ss_cold_rc_low). A VDD loss in the middle of a pulse turns the switch off first, because the footer's enable
+falls about 0.2 us after en, and the fuse is left partly programmed. The sequencer sees ready fall and reports it on
+supply_error. VPP may be lost and restored at any time as well, and the VL clamp holds VL near VSS while VPP is
+absent and the macro is awake.
 
 Timing
 ------
@@ -576,7 +579,8 @@ VDD absent
 VDD lost and restored while awake
    With pd low, VDD may fall to 0 V and return, with edges of 1 us or 10 us, idle or in the middle of a pulse. en
    falls with VDD, so the switch turns off, the footer opens about 0.2 us later and the rail floats up to VPP.
-   When VDD returns, power_on holds en low for about 1 us more, and the macro then wakes as from a long sleep. The
+   When VDD returns, power_on holds en low until VDD has passed its release level and for 0.9 to 2.0 us more, and
+   the macro then wakes as from a long sleep. The
    brownout bench judges the drive, the rail and the MIM stress through these cases (brownout_drive_peak,
    brownout_rail_floor, mim_stress_brownout rows). A fuse whose pulse was cut may be partly blown, and a verify
    read in the blown margin reports it.

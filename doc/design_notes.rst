@@ -289,6 +289,24 @@ FB at VPP through a brownout mid-pulse
    lowers it about 0.2 us after en (0.20 to 0.33 us at tt, ss_cold and ff_hot), so the switch is off first. A probe
    run of the same brownout macro then held FB within 0.1 V of VSS.
 
+power_on never released en at slow, cold transistors with low-corner resistors
+   *Failure.* At ss, -40 C, VDD 1.62 V with res_high_po and MIM at their low corner (crossing ss_cold_rc_low), the
+   power_on bench put en's release at 1.6665 V, above the supply, and the wake bench there (signoff sim
+   crossings/snapfuse.toml wake, revision e559cfd) had ready never rise and the drive at 0.03 V at VPP 5.5 and 9.0
+   V. The locked corners gave 1.42 to 1.57 V, and the crossings 1.37 V and up. *Cause.* det is the drain current of
+   the thick-oxide PMOS detector (W 1 um, L 4 um, gate at VSS) times 600 kOhm. Slow, cold devices have the highest
+   threshold and the low corner makes R smallest, so det reached only 0.663 V at VDD 1.62 V, below the next
+   inverter's switching point. A weak detector also leaves the release far above its own threshold, and the skewed
+   corners (sf against fs, -40 C) move it by another 0.12 to 0.14 V. *Fix.* The detector is 3 um wide, so det passes
+   VDD / 2 0.28 to 0.38 V above the device's threshold. The release is 1.13 to 1.38 V at the five corners and 1.08
+   to 1.43 V over the crossings (power_on bench, revision 0f2a5f5), 7.5 to 7.7 mV standard deviation with 30 samples
+   at tt and ss_cold_rc_low, and the project row power_on_release holds it to 1.5 V. In probes (not kept) 2 um left
+   1.49 V at ss_cold_rc_low and 1.51 V at sf, -40 C with low passives, and a stronger inverter NMOS or a shorter
+   string moved the spread by 0.02 V or less. The wake at ss_cold_rc_low now sets ready 2.6 and 2.8 us after the
+   release, and the wake and brownout rows hold at the five corners. With en released earlier in a VDD return, the
+   lowest drive while the switch conducts in a brownout fell from 4.283 to 4.207 V at tt (brownout_conducting_drive,
+   at least 4.0 V; brownout bench on e559cfd and 0f2a5f5).
+
 Brownout macros started with VPP present
    The brownout macros first had VPP at its value from the first time point. With every node started at 0 V the
    switch gates read 6.56 V and a switch conducted at 0.08 V of drive. Their VPP now rises in 1 us before VDD does.

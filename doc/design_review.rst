@@ -264,3 +264,8 @@ Their figures come from the reviewers' runs and estimates.
        blown margin trip is at most 4109 Ohm over the corners (ss_hot).
      - read_trip rows read_trip_blown_high and read_ratio_*; read_margin reads of 300 Ohm and 5 kOhm fuses in all
        three modes with 30 samples at tt, ss_hot and ss_cold (read_mismatch)
+   * - 31
+     - high
+     - Simulated at ss, -40 C, VDD 1.62 V, low passives: power_on's 1 um detector left det at 0.66 V; en never rose.
+     - Detector 3 um wide: en releases at 1.08 to 1.43 V.
+     - power_on bench; wake at ss_cold_rc_low
