@@ -68,9 +68,9 @@ coefficient drop out of the drive.
 
 A read needs the margin pins stable 20 ns before rden and the strobe at least t_RS = 9.10 ns after rden, the
 settling of both latch inputs to 20 mV in 30 mismatch samples at ss_hot and ss_cold (read_settle, read_margin runs
-on b592e4c). The sequencer keeps 20 ns, at least 1.5 t_RS. ready rose 2.48 to 5.71 us after pd fell in the wake
-bench at every corner (revision 26d6655), inside the sequencer's 6 us wake. The read modes, their trips and the
-supply-order behaviour are in the datasheet (doc/datasheet.rst).
+on b592e4c). The sequencer keeps 20 ns, at least 1.5 t_RS. ready rose 2.47 to 5.67 us after pd fell in the wake
+bench at every corner (wake_ready, CI run of 517cd9b), inside the sequencer's 6 us wake. The read modes, their trips
+and the supply-order behaviour are in the datasheet (doc/datasheet.rst).
 
 ## Layout
 
@@ -96,162 +96,96 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
-### This release
-
-No whole sign-off run of this release has finished. A run of `.ci/run` on a clean clone of revision 26d6655 was
-stopped after 31 minutes, with 17 of the drive bench's 70 runs done, because each drive run took 5 to 19 minutes
-with eight at once and the whole run would have taken about three hours (design notes, the run time of the stopped
-CI run). The figures below come from `signoff sim signoff/snapfuse.toml BENCH --corner CORNER -j 1` runs, one bench
-at one corner, on the circuits of revision 26d6655 (bias_gen and rail_reg extracted, the other blocks schematic),
-except the read rows, whose 30-sample runs at tt, ss_hot and ss_cold were made on b592e4c and the read_trip rows
-with mismatch on dcf2144, both before the column enable gate was drawn as devices. Each row's worst value
-is over the corners that were run for it, which the fifth column names.
-
-| Row | Limit | Worst | Where | Corners run | Status |
-|---|---|---|---|---|---|
-| bias_stability | at least 45 | 83.41 deg | tt vpp=5.5 | tt | met |
-| bias_startup | at most 2 | 0.423723 us | ss_cold vpp=5.5 | ss_cold, ff_hot | met |
-| brownout_conducting_drive | at least 4 | 4.26092 V | ss_cold | tt, ss_hot, ss_cold, ff_hot | met |
-| brownout_drive_peak | at most 5 | 4.50863 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
-| brownout_rail_floor | at least -0.3 | 0.977643 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
-| function | at most 0 | 0  | ff_hot | tt, ss_cold, ff_hot | met |
-| function_typical | at most 0 | 0  | ff_hot | tt, ss_cold, ff_hot | met |
-| idle_current | at most 120 | 92.9892 uA | tt vpp=9.0 | tt | met |
-| lv_stress | at most 1.98 | 2.25308 V | ff_hot vpp=9.0 | ss_cold, ff_hot | missed |
-| lv_stress_read | at most 1.98 | 2.07391 V | ff_cold vdd=1.98 | tt, ss_hot, ss_cold, ff_hot, ff_cold | missed |
-| lv_stress_row | at most 1.98 | 2.24891 V | ff_hot | tt, ss_cold, ff_hot | missed |
-| lv_stress_wake | at most 1.98 | 2.23755 V | ff_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | missed |
-| mim_stress | at most 5 | 4.52743 V | ss_cold vpp=5.5 | ss_cold, ff_hot | met |
-| mim_stress_brownout | at most 5 | 4.50863 V | ss_hot | tt, ss_hot, ss_cold, ff_hot | met |
-| mim_stress_nosupply | at most 5 | 3.55304 V | ff_hot | ff_hot | met |
-| mim_stress_ramp | at most 5 | 4.86013 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| mim_stress_row | at most 5 | 4.56493 V | ff_hot | tt, ss_cold, ff_hot | met |
-| mim_stress_wake | at most 5 | 4.57094 V | ss_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| model_agreement | at most 25 | 0.795697 mV | ss_cold | ss_cold, ff_hot, ff_cold | met |
-| model_drive_high | at most 4.635 | 4.50703 V | ss_cold | ss_cold, ff_hot, ff_cold | met |
-| model_drive_low | at least 4.365 | 4.49918 V | ff_hot | ss_cold, ff_hot, ff_cold | met |
-| powerdown_current | at most 1 | 0.54926 uA | ff_hot vpp=9.0 | ff_hot | met |
-| program_current | at least 12 | 13.7724 mA | ss_hot vpp=5.5 | tt, ss_hot, ff_cold | met |
-| pulse_conducting_drive | at least 4 | 4.33865 V | ff_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| rail_stability | at least 45 | 62.73 deg | tt vpp=5.5 | tt | met |
-| ramp_conducting_drive | at least 4 | 99 V | ss_cold | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| ramp_drive_peak | at most 5 | 4.86013 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| ramp_rail_floor | at least -0.3 | -0.253292 V | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_margin_blown | at least 20 | 31.6096 mV | ss_cold sample 21 | tt, ss_hot, ss_cold | met |
-| read_margin_blown_corners | at least 20 | 34.724 mV | ss_cold vdd=1.62 | tt, ss_hot, ss_cold | met |
-| read_margin_intact | at least 20 | 45.4324 mV | ss_cold sample 28 | tt, ss_hot, ss_cold | met |
-| read_margin_intact_corners | at least 20 | 47.7125 mV | ss_cold vdd=1.62 | tt, ss_hot, ss_cold | met |
-| read_mismatch | at most 0 | 0  | tt sample 1 | tt, ss_hot, ss_cold | met |
-| read_modes | at most 0 | 0  | tt vdd=1.62 | tt, ss_hot, ss_cold | met |
-| read_pattern | at most 0 | 0  | ff_cold vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_ratio_blown_high | at most 1.4 | 1.25022  | ff_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_ratio_blown_low | at least 1.2 | 1.25  | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_ratio_intact_high | at most 0.7 | 0.625  | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_ratio_intact_low | at least 0.5 | 0.624821  | ff_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_settle | at most 13.3 | 9.09895 ns | ss_cold sample 28 | tt, ss_hot, ss_cold | met |
-| read_time | at most 40 | 8.87103 ns | ss_hot vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_time_stretch | at most 20 | 8.87103 ns | ss_hot vdd=1.62 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_trip_blown_high | at most 4500 | 4109.03 ohm | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_trip_high | at most 5000 | 3287.22 ohm | ss_hot | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_trip_high_mismatch | at most 5000 | 3409.63 ohm | ss_hot sample 26 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_trip_low | at least 300 | 2315.67 ohm | ff_cold | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| read_trip_low_mismatch | at least 300 | 2242.21 ohm | ff_cold sample 19 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| switch_vgs_max | at most 5 | 4.50727 V | ss_cold vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| switch_vgs_min | at least 4 | 4.31587 V | ff_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| unpowered_drive | at most 5 | 0.563676 V | ff_hot | ff_hot | met |
-| wake_conducting_drive | at least 4 | 4.21984 V | ss_cold vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| wake_peak | at most 5 | 4.51419 V | ss_hot vpp=9.0 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-| wake_settle | at most 2 | 0.820635 % | ss_hot vpp=5.5 | tt, ss_hot, ss_cold, ff_hot, ff_cold | met |
-
-The drive bench was not run on its own. Of the stopped CI run's drive runs, the ten nominal ones (five corners,
--40 and 125 C) gave 4.4989 to 4.5142 V and a shared-ground shift of -0.62 to +0.34 mV, and the seven finished
-mismatch samples at tt and -40 C gave 4.4840 to 4.5338 V. Not run on this release: the drive bench's other 53
-mismatch samples, the corners not named in the table, the logic and flow benches as sign-off rows, and the three
-planted faults (each patch was checked to apply to this revision). `make logic` reported no failures and `make soak`
-passed on the regenerated model parameters (doc/soak.rst). The flow last ran on the sequencer before its T_RS_NS
-and RDEN_TO_STROBE_NS defaults became 10 and 20 ns, with no violations, 8.07 ns of setup slack and 0.23 ns of hold
-slack. The lv_stress rows stay out of reach, as signoff/pending records.
-
-### Last whole run, previous release (revision 6f56de2)
+### This release (revision 517cd9b)
 
 Every figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
-revision 6f56de2 with an empty HOME (40 minutes on 8 cores, SIGNOFF OPEN: every item that failed is listed in
-signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every bench, and the
-column blocks, the VL clamp, the footer and the enables as schematics with estimated wire loads. The sequencer ran in
-Icarus, inside the row bench through ngspice's d_cosim. The model rows judge the real-number model, fitted at each
-corner from block runs of that corner. The worst value is over the five corners, the `at` conditions of each row
-and, for the mismatch rows, 30 fixed-seed samples at tt.
+revision 517cd9b with an empty HOME (98 minutes on 8 cores, 642 CPU minutes; SIGNOFF OPEN: every item that failed
+is listed in signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every
+bench, and the other blocks as schematics with estimated wire loads. The sequencer ran in Icarus, inside the row
+bench through ngspice's d_cosim. The model rows judge the real-number model, fitted at each corner from block runs
+of that corner. The worst value is over the five corners, the `at` conditions of each row and, for the mismatch
+rows, 30 fixed-seed samples at the corners that the row names.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| drive_low | at least 4.365 | 4.4924 V | ff_hot temp=125 |
-| drive_high | at most 4.635 | 4.5128 V | ss_hot temp=125 |
-| drive_low_mismatch | at least 4.365 | 4.4797 V | tt temp=125 sample 23 |
-| drive_high_mismatch | at most 4.635 | 4.5331 V | tt temp=-40 sample 5 |
-| switch_vgs_min | at least 4 | 4.3219 V | ff_hot vpp=5.5 |
-| switch_vgs_max | at most 5 | 4.5069 V | ss_cold vpp=9.0 |
-| program_current | at least 12 | 13.773 mA | ss_hot vpp=5.5 |
-| read_pattern | at most 0 | 0 | tt vdd=1.62 |
-| read_time | at most 40 | 9.471 ns | ss_hot vdd=1.62 |
-| wake_settle | at most 2 | 0.817 % | ss_hot vpp=5.5 |
-| wake_peak | at most 5 | 4.5139 V | ss_hot vpp=9.0 |
-| idle_current | at most 120 | 89.37 uA | tt vpp=9.0 |
-| powerdown_current | at most 1 | 0.522 uA | ff_hot vpp=9.0 |
-| function_typical | at most 0 | 0 | tt |
-| function | at most 0 | 0 | tt |
-| rail_stability | at least 45 | 56.68 deg | ff_hot vpp=5.5 |
-| bias_stability | at least 45 | 82.43 deg | ff_hot vpp=9.0 |
-| bias_startup | at most 2 | 0.585 us | ss_hot vpp=5.5 |
-| model_agreement | at most 25 | 6.14 mV (model against the macro's transistor-level drive) | ff_hot |
-| logic_bench | at most 0 | 0 | tt |
-| logic_reset | at most 0 | 0 | tt |
-| flow_routing | at most 0 | 0 | stock flow, sky130_fd_sc_hd |
-| flow_setup_slack | at least 0 | 9.16 ns | slow and fast corners, 5 % derate |
-| flow_hold_slack | at least 0 | 0.23 ns | slow and fast corners, 5 % derate |
-| model_drive_low, model_drive_high (project rows) | 4.365 to 4.635 V | 4.4961 V (ff_cold) to 4.5141 V (ss_hot), model | |
-| unpowered_drive | at most 5 | 0.569 V | ff_hot |
-| ramp_drive_peak | at most 5 | 4.8747 V | ss_hot |
-| ramp_rail_floor | at least -0.3 | -0.2536 V | ss_hot |
-| mim_stress | at most 5 | 4.5287 V | ss_hot vpp=9.0 |
-| mim_stress_ramp | at most 5 | 4.8747 V | ss_hot |
-| mim_stress_wake | at most 5 | 4.5139 V | ss_hot vpp=9.0 |
-| mim_stress_row | at most 5 | 4.5641 V | ff_hot |
-| mim_stress_nosupply | at most 5 | 3.5524 V | ff_hot |
-| lv_stress | at most 1.98 | 2.0527 V (out of reach, listed) | ff_hot vpp=9.0 |
-| lv_stress_wake | at most 1.98 | 2.0623 V (out of reach, listed) | ff_hot vpp=9.0 |
-| lv_stress_read | at most 1.98 | 2.0452 V (out of reach, listed) | ff_cold vdd=1.98 |
-| lv_stress_row | at most 1.98 | 2.1191 V (out of reach, listed) | ff_cold |
-| read_mismatch | at most 0 | 0 | tt, every sample |
-| read_trip_low, read_trip_high (project rows) | 300 to 5000 ohm | 2310.8 ohm (ff_cold) to 3349.2 ohm (ss_hot) | |
-| read_trip_low_mismatch, read_trip_high_mismatch (project rows) | 300 to 5000 ohm | 2639.7 to 3085.8 ohm | tt, samples 17 and 23 |
-| drive_low_stretch, drive_high_stretch (stretch) | 4.4325 to 4.5675 V | 4.4924 to 4.5128 V nominal, not judged with mismatch | |
-| read_time_stretch (stretch) | at most 20 ns | 9.471 ns | ss_hot vdd=1.62 |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| drive_low | at least 4.365 | 4.4988 V | tt temp=125 | met |
+| drive_high | at most 4.635 | 4.5142 V | ss_hot temp=125 | met |
+| drive_low_mismatch | at least 4.365 | 4.4762 V | tt temp=-40 sample 29 | met |
+| drive_high_mismatch | at most 4.635 | 4.5478 V | tt temp=-40 sample 25 | met |
+| drive_low_stretch | at least 4.4325 | 4.4988 V | tt temp=125 | met (stretch) |
+| drive_high_stretch | at most 4.5675 | 4.5142 V | ss_hot temp=125 | met (stretch) |
+| switch_vgs_min | at least 4 | 4.3159 V | ff_hot vpp=5.5 | met |
+| switch_vgs_max | at most 5 | 4.5073 V | ss_cold vpp=9.0 | met |
+| program_current | at least 12 | 13.772 mA | ss_hot vpp=5.5 | met |
+| read_pattern | at most 0 | 0 | tt vdd=1.62 | met |
+| read_time | at most 40 | 8.871 ns | ss_hot vdd=1.62 | met |
+| read_time_stretch | at most 20 | 8.871 ns | ss_hot vdd=1.62 | met (stretch) |
+| wake_settle | at most 2 | 0.82109 % | ss_hot vpp=5.5 | met |
+| wake_peak | at most 5 | 4.5142 V | ss_hot vpp=9.0 | met |
+| idle_current | at most 120 | 92.989 uA | tt vpp=9.0 | met |
+| powerdown_current | at most 1 | 0.54924 uA | ff_hot vpp=9.0 | met |
+| function_typical | at most 0 | 0 | tt | met |
+| function | at most 0 | 0 | tt | met |
+| rail_stability | at least 45 | 56.7 deg | ff_hot vpp=5.5 | met |
+| bias_stability | at least 45 | 82.35 deg | ff_hot vpp=9.0 | met |
+| bias_startup | at most 2 | 0.54481 us | ss_hot vpp=5.5 | met |
+| model_agreement | at most 25 | 0.48197 mV | ss_hot | met |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| flow_routing | at most 0 | 0 | tt | met |
+| flow_setup_slack | at least 0 | 7.91 ns | tt | met |
+| flow_hold_slack | at least 0 | 0.23 ns | tt | met |
+| unpowered_drive | at most 5 | 0.56368 V | ff_hot | met |
+| drive_settled | at most 0.05 | 0.012 mV | ss_hot temp=-40 | met |
+| power_on_release | at most 1.5 | 1.3825 V | ss_cold | met |
+| wake_ready | at most 20 | 5.6689 us | ss_hot vpp=9.0 | met |
+| ramp_drive_peak | at most 5 | 4.863 V | ss_hot | met |
+| brownout_drive_peak | at most 5 | 4.5085 V | ff_hot | met |
+| ramp_rail_floor | at least -0.3 | -0.25336 V | ss_hot | met |
+| brownout_rail_floor | at least -0.3 | 0.97787 V | ss_hot | met |
+| mim_stress | at most 5 | 4.529 V | ss_hot vpp=9.0 | met |
+| mim_stress_ramp | at most 5 | 4.863 V | ss_hot | met |
+| mim_stress_brownout | at most 5 | 4.5085 V | ff_hot | met |
+| mim_stress_wake | at most 5 | 4.5703 V | ss_cold vpp=9.0 | met |
+| wake_conducting_drive | at least 4 | 4.2272 V | ss_cold vpp=5.5 | met |
+| ramp_conducting_drive | at least 4 | 99 V | tt | met |
+| brownout_conducting_drive | at least 4 | 4.207 V | tt | met |
+| pulse_conducting_drive | at least 4 | 4.3387 V | ff_hot vpp=5.5 | met |
+| mim_stress_row | at most 5 | 4.5649 V | ff_hot | met |
+| mim_stress_nosupply | at most 5 | 3.553 V | ff_hot | met |
+| lv_stress | at most 1.98 | 2.2724 V | ff_hot vpp=5.5 | missed |
+| lv_stress_wake | at most 1.98 | 2.2404 V | ff_hot vpp=9.0 | missed |
+| lv_stress_read | at most 1.98 | 2.0739 V | ff_cold vdd=1.98 | missed |
+| lv_stress_row | at most 1.98 | 2.3024 V | ff_cold | missed |
+| read_mismatch | at most 0 | 0 | tt sample 1 | met |
+| read_modes | at most 0 | 0 | tt vdd=1.62 | met |
+| read_margin_intact | at least 20 | 46.047 mV | ss_cold sample 3 | met |
+| read_margin_blown | at least 20 | 31.955 mV | ss_cold sample 24 | met |
+| read_margin_intact_corners | at least 20 | 47.713 mV | ss_cold vdd=1.62 | met |
+| read_margin_blown_corners | at least 20 | 34.724 mV | ss_cold vdd=1.62 | met |
+| read_settle | at most 13.3 | 9.0587 ns | ss_cold sample 29 | met |
+| model_drive_low | at least 4.365 | 4.4992 V | ff_hot | met |
+| model_drive_high | at most 4.635 | 4.5143 V | ss_hot | met |
+| read_trip_low | at least 300 | 2315.7 ohm | ff_cold | met |
+| read_trip_high | at most 5000 | 3287.2 ohm | ss_hot | met |
+| read_trip_blown_high | at most 4500 | 4109 ohm | ss_hot | met |
+| read_ratio_blown_low | at least 1.2 | 1.25 | ss_hot | met |
+| read_ratio_blown_high | at most 1.4 | 1.2502 | ff_hot | met |
+| read_ratio_intact_low | at least 0.5 | 0.62482 | ff_hot | met |
+| read_ratio_intact_high | at most 0.7 | 0.625 | ss_hot | met |
+| read_trip_low_mismatch | at least 300 | 2681.7 ohm | tt sample 25 | met |
+| read_trip_high_mismatch | at most 5000 | 2860.3 ohm | tt sample 14 | met |
 
 The same run judged both drawn blocks alone on their extracted layouts (signoff/bias_gen.toml and
-signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0996 % (ff_hot, 125 C) against 1.0 %,
+signoff/rail_reg.toml, both SIGNOFF PASS): the bias offset was at most 0.0958 % (ff_hot, 125 C) against 1.0 %,
 and the rail ratio error at most 0.330 % (ss_hot, 125 C) against 0.5 %.
 
 Rows that are not met stand in signoff/pending with their reasons. The four 1.8 V device stress rows are out of reach
 after four recorded attempts: at VDD 1.98 V every node that a gate edge drives passes its rail by tens of mV (design
-notes, 1.8 V device stress at VDD 1.98 V). The switch and footer are not drawn yet, and the supply-order interlocks,
-the slow-corner read timing and the margin-read mode are not built; each stands in the list. The planted faults were
-caught: the footer finger slip by program_current, the early capture by logic_bench, the RA unit drawn and captured
-short (so that LVS still matches) by model_drive_low, and in bias_gen's configuration the VA tap at the wrong column
-and the RA unit slip by LVS.
-
-The whole run took 40 minutes against the 30 minutes aimed at: 32 minutes for the macro's rows (about 256 CPU
-minutes, of which the drive bench's 70 runs take 70 and the row bench's five take 62) and 7 minutes for the three
-faults, where the model fault reruns the model bench at every corner.
-
-![whole row at tt](doc/row_tt.png)
-
-The plot is the row bench at tt (VPP 7.0 V) from a `make row` run of revision f628ef8 (bias_gen and rail_reg
-extracted, the other blocks schematic): VL floating up while asleep after the read that follows reset, the wake at 3
-us, the gate of bit 7 pulled to VL for its 10 us pulse, its fuse node rising as the fuse blows, and q7, which reads
-1.
-
-The crossing corners (slow and cold at high supplies, fast and hot at low supplies, passives against transistors,
-and sf and fs for the read path) are recorded in doc/crossings.rst, from one `make crossings` run.
+notes, 1.8 V device stress at VDD 1.98 V). The switch and footer are not drawn yet and stand in the list. The
+planted faults were caught: the footer finger slip by program_current, the early capture by logic_bench, the RA unit
+drawn and captured short (so that LVS still matches) by model_drive_low, and in bias_gen's configuration the VA tap
+at the wrong column and the RA unit slip by LVS. The crossing corners, outside CI, are in doc/crossings.rst.
 
 ## Running it
 
