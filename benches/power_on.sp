@@ -1,8 +1,15 @@
 power_on: VDD at which en is released, VDD swept up slowly at DC with pd low, and en's delay as VDD rises in 1 us
 * DC value for the sweep; the transient raises VDD from 0 V to the corner's supply in 1 us from 1 us
 vsupply vdd 0 dc 0 pwl(0 0 1u 0 2u {vdd})
+* pd is held low throughout, so the impedance of its driver does not enter; VDD is ideal, as in the rig
 vpd pd 0 0
 xdut vdd 0 pd en awake_late power_on
+* en's loads in the macro: its wire (100 fF, as in the row netlist), about 100 fF of thick-oxide gates (34 um2 in
+* bias_gen, rail_reg and ready_det) and the VL clamp's replica feed, with VL at VSS as it is without VPP
+cen en 0 200f
+xclamp 0 0 en vl_clamp
+* awake_late's wire and the footer enable's two inputs
+clate awake_late 0 20f
 
 .control
 set num_threads=1

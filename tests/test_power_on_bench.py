@@ -26,8 +26,15 @@ def run(tmp_path, subckt):
     return result, figures
 
 
+# the VL clamp that loads en in the bench, as a plain resistor
+CLAMP = """.subckt vl_clamp VL VSS en
+rfeed en VSS 400k
+.ends"""
+
+
 def stand_in(en, late):
-    return f""".subckt power_on VDD VSS pd en awake_late
+    return CLAMP + f"""
+.subckt power_on VDD VSS pd en awake_late
 rdet det VSS 1k
 bdet det VSS v = 0.5 * v(VDD)
 ben en VSS v = {en}
@@ -70,14 +77,17 @@ def test_never_released_prints_99(tmp_path):
     assert figures["v_release_awake_late"] == pytest.approx(1.0005, abs=1e-3)
 
 
-def test_missing_output_gives_no_figure(tmp_path):
-    # a stand-in without en: the bench must not print a release for it
-    subckt = """.subckt power_on VDD VSS pd en awake_late
+def test_missing_output_reads_as_never_released(tmp_path):
+    # a stand-in that leaves en undriven: the bench's loads hold it at VSS, so the release reads 99 V, which
+    # misses the power_on_release row
+    subckt = CLAMP + """
+.subckt power_on VDD VSS pd en awake_late
 rdet det VSS 1k
 blate awake_late VSS v = v(VDD) * (v(VDD) > 1.1003)
 .ends"""
     result, figures = run(tmp_path, subckt)
-    assert "v_release_en" not in figures
-    assert "Error" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert figures["v_release_en"] == 99
+    assert figures["en_delay_us"] == 99
     # the output that is there is still measured
     assert figures["v_release_awake_late"] == pytest.approx(1.1005, abs=1e-3)
