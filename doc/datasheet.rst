@@ -67,8 +67,8 @@ Block diagram
      - isolation switch, reference string of ten res_high_po units from FB with taps for the three read modes,
        StrongARM latch on ordered strobe edges, output latch
    * - power_on
-     - holds en low until VDD has passed 1.08 to 1.43 V, and for 0.9 to 2.0 us more, and lowers the footer's enable
-       about 0.2 us after en
+     - holds en low until VDD has passed 1.08 to 1.43 V, and for 0.9 to 2.0 us more (section Supply order), and
+       lowers the footer's enable about 0.2 us after en
    * - ready_det
      - compares the drive with a copy of I0 in a string of its own, and latches ready once the drive has held
        above the set level for its set filter time
