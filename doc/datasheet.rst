@@ -70,8 +70,8 @@ Block diagram
      - holds en low until VDD has passed 1.08 to 1.43 V, and for 0.9 to 2.0 us more (section Supply order), and
        lowers the footer's enable about 0.2 us after en
    * - ready_det
-     - compares the drive with a copy of I0 in a string of its own, and latches ready once the drive has held
-       above the set level for its set filter time
+     - compares the drive with a copy of I0 in a string of its own, made from vr over units of R1's kind, and
+       latches ready once the drive has held above the set level for its set filter time
 
 bias_gen and rail_reg are drawn in Magic. The other blocks are schematics with estimated wire loads. ready gates
 every column's col_en in the VDD domain, so no switch turns on before the drive has settled.
@@ -101,7 +101,8 @@ Pins
      - reference from the SoC; draws no DC current
    * - VREFN
      - ground
-     - return of R1 and its replica, to be tied to the ground of the VREF source; carries I0 (about 5 uA)
+     - return of R1, its replica and ready_det's copy of I0, to be tied to the ground of the VREF source; carries
+       2.5 x I0 while awake, about 25 uA (R1 is eight units, about 120 kOhm, so I0 is about 10 uA)
    * - pd
      - VDD
      - power-down, active high; every VPP path is cut and the footer is open

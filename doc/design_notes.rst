@@ -261,20 +261,31 @@ ready never rose: comparator output held low
    and an pfet_01v8 of W 0.42 um and L 20 um, first used as the weak pull-up of the bias check, stops ngspice at
    ss_cold with a negative Pclm, so that pull-up is a pfet_g5v0d10v5 of W 0.5 um and L 10 um like the hold's.
 
-Set level 8 % low and spread over 15 % by the sink's geometry
-   A quarter of I0 taken from vbn_ls by one nfet_g5v0d10v5 of W 1 um and L 4 um carried 8 % less than a quarter
-   at tt, and one of W 2 um and L 8 um spread the string's drop from 3.74 to 4.37 V over the corners at VPP 9 V,
-   because the kit's bins differ from the W 2 um, L 2 um reference device. The sink is now four copies of that
-   reference device in series, which spreads the drop by about 1.5 % over the corners at one VPP. Its cascode was
-   L 1 um at first, and its impact ionisation at VDS 4 V added 54 mV to the set level at VPP 9 V; it is L 4 um.
-
-Set level 8 % higher at VPP 9 V than at 5.5 V
-   The copy of I0 that makes vbn_ls runs 4.8 % higher at VPP 9 V than at 5.5 V (a W 2 um, L 2 um probe device on
-   vbn_ls against 1.2 V over eight units, every corner), and the series sink adds about 2 %. An accurate copy of
-   I0 from vbp would need a PMOS of MREF's size at MREF's VSD and an NMOS mirror behind it, and with the string that
-   passes 5 uA from VPP. The set level therefore runs from 3.85 V (ss_cold, 5.5 V) to 4.38 V (ff_hot, 9.0 V). The
-   1.5 us set filter carries the drive past it before ready rises, and the wake bench reads the drive when ready
-   rises and while the switch conducts.
+Set level from a copy of I0 that mismatch moved by 2.6 %
+   *Failure.* The set and clear levels were a quarter of I0 from four nfet_g5v0d10v5 of W 2 um and L 2 um in
+   series off vbn_ls, through a 120-unit string. Built that way, the level first ran 8 % low with one sink device
+   of W 1 um, L 4 um, spread over 15 % across the corners with W 2 um, L 8 um, and rose 8 % from VPP 5.5 to 9.0 V.
+   The ready_margin bench on revision 679b4ab (30 samples each at tt and ff_hot, VPP 9.0 V) then gave the set
+   level a standard deviation of 110 mV at tt and 94 mV at ff_hot, against 17 mV for the settled drive; the
+   settled drive was 18 to 517 mV above it, 4 of 60 samples under 100 mV. The settled drive stood only 5 to 6 %
+   above the set level, so roughly one chip in 40 would not have set ready at VPP 9 V. In one sample at tt, ready
+   was also high from 0.44 to about 1.1 us after the release with the drive at 0.15 to 0.30 V, as the clear
+   comparator briefly read the rising drive as above its level. *Cause.* vbn_ls is made by a W 2 um, L 2 um
+   diode from a copy of MREF (W 8 um, L 2 um) in bias_gen. At their current density gm / Id is 4.0 and 5.2 per
+   volt, and the kit's threshold mismatch for those areas, 4.1 and 3.0 mV, moves the copy by about 1.6 % each,
+   2.6 % with the stack's own, inside the drawn bias_gen where ready_det cannot reach it. *Fix.* ready_det makes
+   its own copy of I0 the way bias_gen makes I0, from VREF over units of R1's kind. One amplifier holds the top of
+   32 units to VREFN at vr, fed from VDD through a thick-oxide follower, so the string carries vr / 32 units. A
+   second holds the foot of the sink's 16 units at that string's midpoint, so the 113-unit threshold string
+   carries the same current whatever the transistors. Only the two amplifiers' offsets, about 3 mV against vr and
+   vr / 2, and the resistors' matching remain: on the same bench (revision of this fix) the set level's standard
+   deviation is 17 mV at tt and at ff_hot, and the settled drive is 160 to 257 mV above it, 10 standard deviations
+   on average. The set level is 113 / 32 of VREF, 4.24 V, and 2 % higher at VPP 9 V: the sink carries 4.1 V from
+   drain to source there, and its impact ionisation adds 51 nA to the string's 2.48 uA (operating point of a probe
+   deck, not kept; L 8 um would take off only a quarter of it). In the same 60 samples the drive never stood
+   below 4.455 V while ready was high. The two amplifiers run without compensation capacitors: with 200 fF on each
+   output the string's current lagged the release by 1.3 us, and the set level led the rising drive by only 90 mV
+   at tt; without them the current settles within 0.4 us of the release.
 
 Kit logic cells swinging past their rails
    With sky130_fd_sc_hd cells in ready_det, the inner node between the two PMOS of a nor2_1 went to -2.4 V when its

@@ -233,11 +233,12 @@ Their figures come from the reviewers' runs and estimates.
      - high
      - A ready threshold from a tap of RA follows the soft start. After 3 us of power-down at VPP 9 V, VA is back at
        VPP in 0.5 us while VL still sits 3.2 V below it, and such a comparator calls the sagging rail ready at once.
-     - The threshold is a string of 120 units of R1's kind hung from VPP, with no capacitor, carrying a quarter of
-       I0 from four of the level shifters' reference devices in series. A comparator with a PMOS pair compares VL
-       with its foot. A pull-down of about I0 / 80 on its output makes an even or unbiased comparator read not
-       ready, and the set path also needs a copy of I0 to beat a weak pull-up from VDD.
-     - wake bench (t_ready_us, vdrv_at_ready, wake_conducting_drive)
+     - The threshold is a string of 113 units of R1's kind hung from VPP, with no capacitor, carrying vr / 32
+       units, a copy of I0 that ready_det makes from vr over units of R1's kind. A comparator with a PMOS pair
+       compares VL with its foot. A pull-down of about I0 / 80 on its output makes an even or unbiased comparator
+       read not ready, and the set path also needs a copy of I0 to beat a weak pull-up from VDD.
+     - wake bench (t_ready_us, vdrv_at_ready, wake_conducting_drive); ready_margin bench with 30 samples at tt and
+       ff_hot (ready_mismatch, ready_mismatch_drive, ready_set_margin)
    * - 28
      - high
      - Margin tap switches of 1.8 V between the isolation device and the reference string sit at FB whenever the
@@ -269,3 +270,9 @@ Their figures come from the reviewers' runs and estimates.
      - Simulated at ss, -40 C, VDD 1.62 V, low passives: power_on's 1 um detector left det at 0.66 V; en never rose.
      - Detector 3 um wide: en releases at 1.08 to 1.43 V.
      - power_on bench; wake at ss_cold_rc_low
+   * - 32
+     - high
+     - Simulated, mismatch at VPP 9 V: the stacked copy of I0 off vbn_ls moved the set level 2.6 % per sigma;
+       the drive stood 18 mV above it.
+     - ready_det copies I0 from vr over R1's units; sigma 0.4 %.
+     - ready_margin bench

@@ -17,8 +17,8 @@ xfooter_enable awake_late rden VSS VDD fen footer_enable
 * read mode, one-hot: 01 blown margin, 10 intact margin, 00 and 11 normal
 xmargin_blown margin1 margin0 VSS VSS VDD VDD mblown sky130_fd_sc_hd__and2b_1
 xmargin_intact margin0 margin1 VSS VSS VDD VDD mintact sky130_fd_sc_hd__and2b_1
-* ready: the drive measured against a copy of I0 in a string of its own
-xready VPP VSS VDD en vbp vbn_ls VL ready ready_det
+* ready: the drive measured against a copy of I0, made from vr, in a string of its own
+xready VPP VSS VDD en vbp vbn_ls VL ready vr VREFN ready_det
 
 xbias VPP VSS VDD VREF VREFN en va vb vbp vbn_ls vr vrs bias_gen
 * bias loop probe point

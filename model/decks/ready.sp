@@ -23,7 +23,7 @@ xload_ls 0 vbn_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 ad=46.4 as=46.4 pd=
 
 * VL held below VPP by the drive's slow trapezoids
 vdrive vpp vl pwl(@DRIVE@)
-xdut vpp 0 vdd en vbp vbn_ls vl ready ready_det
+xdut vpp 0 vdd en vbp vbn_ls vl ready vr 0 ready_det
 
 * the row's wire loads, estimated as in the macro, and the eight column gates and the rig's buffer on ready
 cvbp vbp vpp 300f

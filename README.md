@@ -42,7 +42,7 @@ coefficient drop out of the drive.
 | footer | xschem/footer.sch | nfet_g5v0d10v5 from the fuse return FB to the program ground PGND, off in power-down |
 | read_col | xschem/read_col.sch | isolation switch, reference string of ten res_high_po units returned to FB with a tap and an isolation device for each read mode, clears released through an RC after FB has settled, StrongARM latch on ordered strobe edges, output latch |
 | power_on | xschem/power_on.sch | holds en low until VDD has passed 1.08 to 1.43 V, and for 0.9 to 2.0 us more (power_on bench on the schematic, 0f2a5f5, corners and crossings); the footer's enable falls about 0.2 us after en |
-| ready_det | xschem/ready_det.sch | drive against a quarter of I0 in a 120-unit string from VPP, set and clear comparators, filters and the ready latch that gates every col_en |
+| ready_det | xschem/ready_det.sch | its own copy of I0, vr over 32 units of R1's kind, held by two amplifiers through a 113-unit string from VPP; drive against the string's taps in set and clear comparators, filters and the ready latch that gates every col_en |
 | column | spice/column.spice | one column: level_shift, dt_buffer, fuse_switch, read_col and wire loads |
 | snapfuse | spice/snapfuse.spice | the row: enables, bias_gen, rail_reg, vl_clamp, footer, eight columns, the two loop-probe links and wire loads |
 | snapfuse_seq | rtl/snapfuse_seq.sv | sequencer: timing from the clock frequency, read after reset, wake that ends on ready, one 10 us pulse per 1 bit, verify read in the blown margin, margin check, read strobe and capture |
