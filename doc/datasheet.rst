@@ -695,9 +695,9 @@ the whole macro's at every corner (model_agreement), and stayed between 4.4992 a
      - 1.25 us
      - 0.76 us
 
-In the wake bench ready rose 2.47 to 5.67 us after pd fell, with the drive at 4.431 to 4.500 V at that moment
-(t_ready_us and vdrv_at_ready, wake bench on 0f2a5f5, every corner at VPP 5.5 and 9.0 V), so the sequencer's WAKE_NS
-of 6 us is the wait in practice and ready a check on it.
+In the wake bench ready rose 2.98 to 5.81 us after pd fell, with the drive at 4.474 to 4.502 V at that moment
+(t_ready_us and vdrv_at_ready, wake bench in the CI run of 019f8f9, every corner at VPP 5.5 and 9.0 V), so the
+sequencer's WAKE_NS of 6 us is the wait in practice and ready a check on it.
 
 With the tt fit the model raises ready up to 0.37 us later than the whole macro at a wake (design notes, model of
 the margin read and ready), so a sequencer checked against the model waits at least as long as the macro needs.

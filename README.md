@@ -68,8 +68,8 @@ coefficient drop out of the drive.
 
 A read needs the margin pins stable 20 ns before rden and the strobe at least t_RS = 9.10 ns after rden, the
 settling of both latch inputs to 20 mV in 30 mismatch samples at ss_hot and ss_cold (read_settle, read_margin runs
-on b592e4c). The sequencer keeps 20 ns, at least 1.5 t_RS. ready rose 2.47 to 5.67 us after pd fell in the wake
-bench at every corner (wake_ready, CI run of 517cd9b), inside the sequencer's 6 us wake. The read modes, their trips
+on b592e4c). The sequencer keeps 20 ns, at least 1.5 t_RS. ready rose 2.98 to 5.81 us after pd fell in the wake
+bench at every corner (wake_ready, CI run of 019f8f9), inside the sequencer's 6 us wake. The read modes, their trips
 and the supply-order behaviour are in the datasheet (doc/datasheet.rst).
 
 ## Layout
@@ -96,10 +96,10 @@ signoff/snapfuse.toml both blocks run as their extracted layouts in every macro 
 
 ## Results
 
-### This release (revision 517cd9b)
+### This release (revision 019f8f9)
 
 Every figure below comes from the whole `signoff run signoff/snapfuse.toml` that `.ci/run` made on a clean clone of
-revision 517cd9b with an empty HOME (98 minutes on 8 cores, 642 CPU minutes; SIGNOFF OPEN: every item that failed
+revision 019f8f9 with an empty HOME (103 minutes on 8 cores, 675 CPU minutes; SIGNOFF OPEN: every item that failed
 is listed in signoff/pending). bias_gen and rail_reg ran as their extracted layouts (capacitance only) in every
 bench, and the other blocks as schematics with estimated wire loads. The sequencer ran in Icarus, inside the row
 bench through ngspice's d_cosim. The model rows judge the real-number model, fitted at each corner from block runs
@@ -108,57 +108,60 @@ rows, 30 fixed-seed samples at the corners that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| drive_low | at least 4.365 | 4.4988 V | tt temp=125 | met |
+| drive_low | at least 4.365 | 4.4987 V | tt temp=125 | met |
 | drive_high | at most 4.635 | 4.5142 V | ss_hot temp=125 | met |
-| drive_low_mismatch | at least 4.365 | 4.4762 V | tt temp=-40 sample 29 | met |
-| drive_high_mismatch | at most 4.635 | 4.5478 V | tt temp=-40 sample 25 | met |
-| drive_low_stretch | at least 4.4325 | 4.4988 V | tt temp=125 | met (stretch) |
+| drive_low_mismatch | at least 4.365 | 4.466 V | tt temp=-40 sample 20 | met |
+| drive_high_mismatch | at most 4.635 | 4.5408 V | tt temp=-40 sample 3 | met |
+| drive_low_stretch | at least 4.4325 | 4.4987 V | tt temp=125 | met (stretch) |
 | drive_high_stretch | at most 4.5675 | 4.5142 V | ss_hot temp=125 | met (stretch) |
-| switch_vgs_min | at least 4 | 4.3159 V | ff_hot vpp=5.5 | met |
-| switch_vgs_max | at most 5 | 4.5073 V | ss_cold vpp=9.0 | met |
+| switch_vgs_min | at least 4 | 4.3201 V | ff_hot vpp=5.5 | met |
+| switch_vgs_max | at most 5 | 4.5077 V | ss_cold vpp=9.0 | met |
 | program_current | at least 12 | 13.772 mA | ss_hot vpp=5.5 | met |
-| read_pattern | at most 0 | 0 | tt vdd=1.62 | met |
+| read_pattern | at most 0 | 0 | tt vdd=1.98 | met |
 | read_time | at most 40 | 8.871 ns | ss_hot vdd=1.62 | met |
 | read_time_stretch | at most 20 | 8.871 ns | ss_hot vdd=1.62 | met (stretch) |
-| wake_settle | at most 2 | 0.82109 % | ss_hot vpp=5.5 | met |
+| wake_settle | at most 2 | 0.82029 % | ss_hot vpp=5.5 | met |
 | wake_peak | at most 5 | 4.5142 V | ss_hot vpp=9.0 | met |
-| idle_current | at most 120 | 92.989 uA | tt vpp=9.0 | met |
-| powerdown_current | at most 1 | 0.54924 uA | ff_hot vpp=9.0 | met |
+| idle_current | at most 120 | 93.989 uA | tt vpp=9.0 | met |
+| powerdown_current | at most 1 | 0.55219 uA | ff_hot vpp=9.0 | met |
 | function_typical | at most 0 | 0 | tt | met |
 | function | at most 0 | 0 | tt | met |
 | rail_stability | at least 45 | 56.7 deg | ff_hot vpp=5.5 | met |
-| bias_stability | at least 45 | 82.35 deg | ff_hot vpp=9.0 | met |
-| bias_startup | at most 2 | 0.54481 us | ss_hot vpp=5.5 | met |
-| model_agreement | at most 25 | 0.48197 mV | ss_hot | met |
+| bias_stability | at least 45 | 82.29 deg | ff_hot vpp=9.0 | met |
+| bias_startup | at most 2 | 0.58333 us | ss_hot vpp=5.5 | met |
+| model_agreement | at most 25 | 0.49677 mV | ss_hot | met |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | flow_routing | at most 0 | 0 | tt | met |
 | flow_setup_slack | at least 0 | 7.91 ns | tt | met |
 | flow_hold_slack | at least 0 | 0.23 ns | tt | met |
-| unpowered_drive | at most 5 | 0.56368 V | ff_hot | met |
-| drive_settled | at most 0.05 | 0.012 mV | ss_hot temp=-40 | met |
+| unpowered_drive | at most 5 | 0.5638 V | ff_hot | met |
+| drive_settled | at most 0.05 | 0.011 mV | ss_hot temp=-40 | met |
 | power_on_release | at most 1.5 | 1.3825 V | ss_cold | met |
-| wake_ready | at most 20 | 5.6689 us | ss_hot vpp=9.0 | met |
-| ramp_drive_peak | at most 5 | 4.863 V | ss_hot | met |
-| brownout_drive_peak | at most 5 | 4.5085 V | ff_hot | met |
-| ramp_rail_floor | at least -0.3 | -0.25336 V | ss_hot | met |
-| brownout_rail_floor | at least -0.3 | 0.97787 V | ss_hot | met |
-| mim_stress | at most 5 | 4.529 V | ss_hot vpp=9.0 | met |
-| mim_stress_ramp | at most 5 | 4.863 V | ss_hot | met |
-| mim_stress_brownout | at most 5 | 4.5085 V | ff_hot | met |
-| mim_stress_wake | at most 5 | 4.5703 V | ss_cold vpp=9.0 | met |
-| wake_conducting_drive | at least 4 | 4.2272 V | ss_cold vpp=5.5 | met |
-| ramp_conducting_drive | at least 4 | 99 V | tt | met |
-| brownout_conducting_drive | at least 4 | 4.207 V | tt | met |
-| pulse_conducting_drive | at least 4 | 4.3387 V | ff_hot vpp=5.5 | met |
+| wake_ready | at most 20 | 5.8138 us | ss_hot vpp=9.0 | met |
+| ready_mismatch | at most 20 | 4.5353 us | tt vpp=9.0 sample 13 | met |
+| ready_mismatch_drive | at least 4 | 4.4552 V | tt vpp=9.0 sample 20 | met |
+| ready_set_margin | at least 100 | 159.58 mV | tt vpp=9.0 sample 29 | met |
+| ramp_drive_peak | at most 5 | 4.8492 V | ss_hot | met |
+| brownout_drive_peak | at most 5 | 4.5092 V | ss_hot | met |
+| ramp_rail_floor | at least -0.3 | -0.25304 V | ss_hot | met |
+| brownout_rail_floor | at least -0.3 | 0.97661 V | ss_cold | met |
+| mim_stress | at most 5 | 4.5283 V | ss_hot vpp=9.0 | met |
+| mim_stress_ramp | at most 5 | 4.8492 V | ss_hot | met |
+| mim_stress_brownout | at most 5 | 4.5092 V | ss_hot | met |
+| mim_stress_wake | at most 5 | 4.5701 V | ss_hot vpp=9.0 | met |
+| wake_conducting_drive | at least 4 | 4.285 V | ff_hot vpp=5.5 | met |
+| ramp_conducting_drive | at least 4 | 99 V | ff_cold | met |
+| brownout_conducting_drive | at least 4 | 4.2004 V | ss_hot | met |
+| pulse_conducting_drive | at least 4 | 4.3431 V | ff_hot vpp=5.5 | met |
 | mim_stress_row | at most 5 | 4.5649 V | ff_hot | met |
 | mim_stress_nosupply | at most 5 | 3.553 V | ff_hot | met |
-| lv_stress | at most 1.98 | 2.2724 V | ff_hot vpp=5.5 | missed |
-| lv_stress_wake | at most 1.98 | 2.2404 V | ff_hot vpp=9.0 | missed |
+| lv_stress | at most 1.98 | 2.2432 V | ff_hot vpp=5.5 | missed |
+| lv_stress_wake | at most 1.98 | 2.2326 V | ff_hot vpp=9.0 | missed |
 | lv_stress_read | at most 1.98 | 2.0739 V | ff_cold vdd=1.98 | missed |
 | lv_stress_row | at most 1.98 | 2.3024 V | ff_cold | missed |
-| read_mismatch | at most 0 | 0 | tt sample 1 | met |
-| read_modes | at most 0 | 0 | tt vdd=1.62 | met |
+| read_mismatch | at most 0 | 0 | tt sample 9 | met |
+| read_modes | at most 0 | 0 | tt vdd=1.98 | met |
 | read_margin_intact | at least 20 | 46.047 mV | ss_cold sample 3 | met |
 | read_margin_blown | at least 20 | 31.955 mV | ss_cold sample 24 | met |
 | read_margin_intact_corners | at least 20 | 47.713 mV | ss_cold vdd=1.62 | met |
@@ -169,7 +172,7 @@ rows, 30 fixed-seed samples at the corners that the row names.
 | read_trip_low | at least 300 | 2315.7 ohm | ff_cold | met |
 | read_trip_high | at most 5000 | 3287.2 ohm | ss_hot | met |
 | read_trip_blown_high | at most 4500 | 4109 ohm | ss_hot | met |
-| read_ratio_blown_low | at least 1.2 | 1.25 | ss_hot | met |
+| read_ratio_blown_low | at least 1.2 | 1.25 | ss_cold | met |
 | read_ratio_blown_high | at most 1.4 | 1.2502 | ff_hot | met |
 | read_ratio_intact_low | at least 0.5 | 0.62482 | ff_hot | met |
 | read_ratio_intact_high | at most 0.7 | 0.625 | ss_hot | met |
