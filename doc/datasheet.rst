@@ -268,8 +268,9 @@ below the clear level (4.04 to 4.13 V) for 0.76 to 1.54 us. A switch's turn-on k
 never clears ready. The levels and times are the model bench's fits at the five corners (section Models). Both
 levels are fixed multiples of VREF - VREFN, made in ready_det from its own copy of I0, so mismatch moves the set
 level by 17 mV for one standard deviation, and the settled drive stood 160 to 257 mV above it in 30 samples each
-at tt and ff_hot, VPP 9.0 V (ready_margin bench, revision 9107854). While ready is low
-every col_en is ignored, and a col_en that is already high when ready rises starts its pulse then.
+at tt and ff_hot, VPP 9.0 V (ready_margin bench, revision 9107854, bias_gen and rail_reg extracted, the rest
+schematic). While ready is low every col_en is ignored, and a col_en that is already high when ready rises starts
+its pulse then.
 
 VDD may be lost and restored at any time. power_on holds en low until VDD has passed its release level, and for 0.9
 to 2.0 us after it as VDD rises in 1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep
