@@ -280,8 +280,8 @@ Set level from a copy of I0 that mismatch moved by 2.6 %
    carries the same current whatever the transistors. Only the two amplifiers' offsets, about 3 mV against vr and
    vr / 2, and the resistors' matching remain: on the same bench (revision 9107854, bias_gen and rail_reg
    extracted) the set level's standard deviation is 17 mV at tt and at ff_hot, and the settled drive is 160 to
-   257 mV above it, 10 standard deviations on average. The set level is 113 / 32 of VREF, 4.24 V, and 2 % higher at VPP 9 V: the sink carries 4.1 V from
-   drain to source there, and its impact ionisation adds 51 nA to the string's 2.48 uA (operating point of a probe
+   257 mV above it, 10 standard deviations on average. The set level is 113 / 32 of VREF, 4.24 V, and 2 % higher
+   at VPP 9 V: the sink carries 4.1 V from drain to source there, and its impact ionisation adds 51 nA to the string's 2.48 uA (operating point of a probe
    deck, not kept; L 8 um would take off only a quarter of it). In the same 60 samples the drive never stood
    below 4.455 V while ready was high. The two amplifiers run without compensation capacitors: with 200 fF on each
    output the string's current lagged the release by 1.3 us, and the set level led the rising drive by only 90 mV
