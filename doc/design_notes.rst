@@ -262,30 +262,30 @@ ready never rose: comparator output held low
    ss_cold with a negative Pclm, so that pull-up is a pfet_g5v0d10v5 of W 0.5 um and L 10 um like the hold's.
 
 Set level from a copy of I0 that mismatch moved by 2.6 %
-   *Failure.* The set and clear levels were a quarter of I0 from four nfet_g5v0d10v5 of W 2 um and L 2 um in
-   series off vbn_ls, through a 120-unit string. Built that way, the level first ran 8 % low with one sink device
-   of W 1 um, L 4 um, spread over 15 % across the corners with W 2 um, L 8 um, and rose 8 % from VPP 5.5 to 9.0 V.
-   The ready_margin bench on revision 679b4ab (30 samples each at tt and ff_hot, VPP 9.0 V) then gave the set
-   level a standard deviation of 110 mV at tt and 94 mV at ff_hot, against 17 mV for the settled drive; the
-   settled drive was 18 to 517 mV above it, 4 of 60 samples under 100 mV. The settled drive stood only 5 to 6 %
-   above the set level, so roughly one chip in 40 would not have set ready at VPP 9 V. In one sample at tt, ready
-   was also high from 0.44 to about 1.1 us after the release with the drive at 0.15 to 0.30 V, as the clear
-   comparator briefly read the rising drive as above its level. *Cause.* vbn_ls is made by a W 2 um, L 2 um
-   diode from a copy of MREF (W 8 um, L 2 um) in bias_gen. At their current density gm / Id is 4.0 and 5.2 per
-   volt, and the kit's threshold mismatch for those areas, 4.1 and 3.0 mV, moves the copy by about 1.6 % each,
-   2.6 % with the stack's own, inside the drawn bias_gen where ready_det cannot reach it. *Fix.* ready_det makes
-   its own copy of I0 the way bias_gen makes I0, from VREF over units of R1's kind. One amplifier holds the top of
-   32 units to VREFN at vr, fed from VDD through a thick-oxide follower, so the string carries vr / 32 units. A
-   second holds the foot of the sink's 16 units at that string's midpoint, so the 113-unit threshold string
-   carries the same current whatever the transistors. Only the two amplifiers' offsets, about 3 mV against vr and
-   vr / 2, and the resistors' matching remain: on the same bench (revision 9107854, bias_gen and rail_reg
-   extracted) the set level's standard deviation is 17 mV at tt and at ff_hot, and the settled drive is 160 to
-   257 mV above it, 10 standard deviations on average. The set level is 113 / 32 of VREF, 4.24 V, and 2 % higher
-   at VPP 9 V: the sink carries 4.1 V from drain to source there, and its impact ionisation adds 51 nA to the string's 2.48 uA (operating point of a probe
-   deck, not kept; L 8 um would take off only a quarter of it). In the same 60 samples the drive never stood
-   below 4.455 V while ready was high. The two amplifiers run without compensation capacitors: with 200 fF on each
-   output the string's current lagged the release by 1.3 us, and the set level led the rising drive by only 90 mV
-   at tt; without them the current settles within 0.4 us of the release.
+   *Failure.* The set and clear levels were a quarter of I0 from four nfet_g5v0d10v5 of W 2 um and L 2 um in series
+   off vbn_ls, through a 120-unit string. Built that way, the level first ran 8 % low with one sink device of W 1 um,
+   L 4 um, spread over 15 % across the corners with W 2 um, L 8 um, and rose 8 % from VPP 5.5 to 9.0 V. The
+   ready_margin bench on revision 679b4ab (30 samples each at tt and ff_hot, VPP 9.0 V) then gave the set level a
+   standard deviation of 110 mV at tt and 94 mV at ff_hot, against 17 mV for the settled drive; the settled drive was
+   18 to 517 mV above it, 4 of 60 samples under 100 mV. The settled drive stood only 5 to 6 % above the set level, so
+   roughly one chip in 40 would not have set ready at VPP 9 V. In one sample at tt, ready was also high from 0.44 to
+   about 1.1 us after the release with the drive at 0.15 to 0.30 V, as the clear comparator briefly read the rising
+   drive as above its level. *Cause.* vbn_ls is made by a W 2 um, L 2 um diode from a copy of MREF (W 8 um, L 2 um)
+   in bias_gen. At their current density gm / Id is 4.0 and 5.2 per volt, and the kit's threshold mismatch for those
+   areas, 4.1 and 3.0 mV, moves the copy by about 1.6 % each, 2.6 % with the stack's own, inside the drawn bias_gen
+   where ready_det cannot reach it. *Fix.* ready_det makes its own copy of I0 the way bias_gen makes I0, from VREF
+   over units of R1's kind. One amplifier holds the top of 32 units to VREFN at vr, fed from VDD through a
+   thick-oxide follower, so the string carries vr / 32 units. A second holds the foot of the sink's 16 units at that
+   string's midpoint, so the 113-unit threshold string carries the same current whatever the transistors. Only the
+   two amplifiers' offsets, about 3 mV against vr and vr / 2, and the resistors' matching remain: on the same bench
+   (revision 9107854, bias_gen and rail_reg extracted) the set level's standard deviation is 17 mV at tt and at
+   ff_hot, and the settled drive is 160 to 257 mV above it, 10 standard deviations on average. The set level is 113 /
+   32 of VREF, 4.24 V, and 2 % higher at VPP 9 V: the sink carries 4.1 V from drain to source there, and its impact
+   ionisation adds 51 nA to the string's 2.48 uA (operating point of a probe deck, not kept; L 8 um would take off
+   only a quarter of it). In the same 60 samples the drive never stood below 4.455 V while ready was high. The two
+   amplifiers run without compensation capacitors: with 200 fF on each output the string's current lagged the release
+   by 1.3 us, and the set level led the rising drive by only 90 mV at tt; without them the current settles within 0.4
+   us of the release.
 
 Kit logic cells swinging past their rails
    With sky130_fd_sc_hd cells in ready_det, the inner node between the two PMOS of a nor2_1 went to -2.4 V when its
