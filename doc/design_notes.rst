@@ -991,3 +991,14 @@ Model bench at ss_hot: ready rang under the trapezoidal rule
    deck integrates with gear; at 20 ns it meets the 2 ns runs within 1 mV, and the model bench then ran at all five
    corners (signoff sim model, model_agreement at most 0.482 mV at ss_hot). The committed tt parameters were fitted
    before this change and were not regenerated.
+
+CI over two hours after the ready copy of I0
+   *Failure.* The CI run of 019f8f9 took 103 minutes on 8 cores of this machine (675 CPU minutes), and on the
+   project's CI it did not finish within its 7200 s. *Cause.* The macro's rows are bound by the sum of their runs, not
+   by the longest: the five row runs took about 146 CPU minutes, the drive bench's 70 runs 102, the brownout and ramp
+   runs 130 and the 60 new ready_margin runs 42, and the runs share the cores. *Fix.* Every simulation of the macro
+   solves with ngspice's KLU (``[spice] options`` of the configuration). On copies of that run's decks at tt, each
+   run alone: wake 235 to 144 s and pulse 294 to 166 s, with every printed figure equal but one wake time in the
+   seventh digit; brownout 984 to 504 s, with its peaks within 0.04 mV and its conducting drive 4.240 against
+   4.236 V, within the step error of a transient that takes its steps at other times. The row bench at tt took 21
+   minutes with the same printed figures (signoff sim row --corner tt). The circuits and the benches are unchanged.
