@@ -1,4 +1,6 @@
 brownout: VDD lost and restored while awake, with edges of 1 and 10 us, mid-pulse and idle, whole macro
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+.option klu
 .include benches/rig.spice
 
 * awake at the corner's VPP, which rises in 1 us before VDD: col_en7 high from 1 us, before the wake, and held through;

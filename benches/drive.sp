@@ -1,4 +1,6 @@
 drive: VPP - VL over VPP 5.5 to 9.0 V, whole macro awake, idle, programming, and programming on a shared ground
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+.option klu
 .include benches/rig.spice
 
 * VPP in eight steps of 0.5 V from 5.5 to 9.0 V, each held t_hold and read at its end. In a DC sweep the

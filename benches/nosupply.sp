@@ -1,4 +1,6 @@
 snapfuse VPP ramp with the core supply absent
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+.option klu
 .include benches/rig.spice
 
 * VDD missing: every enable and the footer are low, whatever the corner

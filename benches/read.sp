@@ -1,4 +1,6 @@
 read the pattern 10110010 from eight preset fuses
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+.option klu
 .include benches/rig.spice
 
 vsrc vpp_src 0 {vpp}

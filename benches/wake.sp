@@ -1,4 +1,6 @@
 wake: drive after power-down release from a long sleep, whole macro, and a second macro whose col_en7 rises
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+.option klu
 * before the release
 .include benches/rig.spice
 

@@ -996,9 +996,14 @@ CI over two hours after the ready copy of I0
    *Failure.* The CI run of 019f8f9 took 103 minutes on 8 cores of this machine (675 CPU minutes), and on the
    project's CI it did not finish within its 7200 s. *Cause.* The macro's rows are bound by the sum of their runs, not
    by the longest: the five row runs took about 146 CPU minutes, the drive bench's 70 runs 102, the brownout and ramp
-   runs 130 and the 60 new ready_margin runs 42, and the runs share the cores. *Fix.* Every simulation of the macro
-   solves with ngspice's KLU (``[spice] options`` of the configuration). On copies of that run's decks at tt, each
-   run alone: wake 235 to 144 s and pulse 294 to 166 s, with every printed figure equal but one wake time in the
-   seventh digit; brownout 984 to 504 s, with its peaks within 0.04 mV and its conducting drive 4.240 against
-   4.236 V, within the step error of a transient that takes its steps at other times. The row bench at tt took 21
-   minutes with the same printed figures (signoff sim row --corner tt). The circuits and the benches are unchanged.
+   runs 130 and the 60 new ready_margin runs 42, and the runs share the cores. *Fix.* Every bench deck of the macro
+   solves with ngspice's KLU (``.option klu``). On copies of that run's decks at tt, each run alone: wake 235 to
+   144 s and pulse 294 to 166 s, with every printed figure equal but one wake time in the seventh digit; brownout 984
+   to 504 s, with its peaks within 0.04 mV and its conducting drive 4.240 against 4.236 V, within the step error of a
+   transient that takes its steps at other times. The row bench at tt took 21 minutes with the same printed figures
+   (signoff sim row --corner tt). In a whole run on a clean clone of 7369262 the macro's rows took 67 minutes in
+   place of 90, about 460 CPU minutes with eight runs at once.
+   The model's own characterisation decks keep the default solver. With KLU set for every simulation of the macro
+   in that run, the column deck's DC sweep at ss_hot gave the current that a programming column draws from VL as
+   -2.9 mA, +13 uA and -12 mA at three neighbouring points, the fit took it as the column's load, and the model's
+   programming drive came out 0.69 V high (model_agreement 686 mV at ss_hot).
