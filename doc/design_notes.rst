@@ -1002,7 +1002,7 @@ CI over two hours after the ready copy of I0
    to 504 s, with its peaks within 0.04 mV and its conducting drive 4.240 against 4.236 V, within the step error of a
    transient that takes its steps at other times. The row bench at tt took 21 minutes with the same printed figures
    (signoff sim row --corner tt). In a whole run on a clean clone of 7369262 the macro's rows took 67 minutes in
-   place of 90, about 460 CPU minutes with eight runs at once.
+   place of 90, about 480 CPU minutes with eight runs at once.
    The model's own characterisation decks keep the default solver. With KLU set for every simulation of the macro
    in that run, the column deck's DC sweep at ss_hot gave the current that a programming column draws from VL as
    -2.9 mA, +13 uA and -12 mA at three neighbouring points, the fit took it as the column's load, and the model's
