@@ -1,5 +1,5 @@
 brownout: VDD lost and restored while awake, with edges of 1 and 10 us, mid-pulse and idle, whole macro
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 .include benches/rig.spice
 

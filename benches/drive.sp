@@ -1,5 +1,5 @@
 drive: VPP - VL over VPP 5.5 to 9.0 V, whole macro awake, idle, programming, and programming on a shared ground
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 .include benches/rig.spice
 

@@ -1,5 +1,5 @@
 power_on: VDD at which en is released, VDD swept up slowly at DC with pd low, and en's delay as VDD rises in 1 us
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 * DC value for the sweep; the transient raises VDD from 0 V to the corner's supply in 1 us from 1 us
 vsupply vdd 0 dc 0 pwl(0 0 1u 0 2u {vdd})

@@ -1,5 +1,5 @@
 switch gate-source voltage through one program pulse
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 .include benches/rig.spice
 

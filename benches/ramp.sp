@@ -1,5 +1,5 @@
 ramp: VPP plugged in and lost within 1 us, awake and asleep, and stepped between its limits while awake, then VDD
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 * lost and restored awake and idle, whole macro
 .include benches/rig.spice

@@ -1,5 +1,5 @@
 read_margin: read path of the macro reading 300 ohm intact and 5 kohm blown fuses in the normal, blown margin and intact margin modes
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 .include benches/rig.spice
 

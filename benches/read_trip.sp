@@ -1,5 +1,5 @@
 read_trip: fuse resistance at which a read column's sense equals its reference, rden high, in each read mode
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 .include spice/footer_enable.spice
 

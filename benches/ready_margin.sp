@@ -1,5 +1,5 @@
 ready_margin: power-down release to ready, the drive while ready is high, and the settled drive less ready's set
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 * level, whole macro
 .include benches/rig.spice

@@ -1,5 +1,5 @@
 wake: drive after power-down release from a long sleep, whole macro, and a second macro whose col_en7 rises
-* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver (design notes, bench run time)
+* KLU factors the whole macro 1.3 to 2 times faster than the default sparse solver in a run alone (design notes, bench run time)
 .option klu
 * before the release
 .include benches/rig.spice
