@@ -104,11 +104,21 @@ def test_thick_gate_is_rated_in_the_sense_that_turns_it_on():
     assert set(pairs["v_mim_max"]) == {("xrig.sense", "xrig.xlatch.hold", False), ("0", "xrig.xlatch.hold", False)}
 
 
+def test_thick_gate_is_rated_to_source_either_way_and_to_body_in_accumulation():
+    pairs = stress_devices.bench_pairs(flat(), ["vpp", "vdd", "vss", "gate", "en", "q"], [("xrig", ["vpp", "vdd", "0", "gate", "en", "q"])])
+    gate = pairs["vgsb_hv_max"]
+    # the switch PMOS: gate to source either way, gate above well; the isolation NMOS: gate to
+    # source either way, body above gate
+    assert set(gate) == {("gate", "vpp", False), ("gate", "vpp", True), ("en", "xrig.sense", False), ("0", "en", True)}
+    assert gate[("gate", "vpp", True)] == ["xrig.xswitch.xm1 gb"]
+    assert gate[("0", "en", True)] == ["xrig.xisolate.xm1 bg"]
+
+
 DECK = """stress lines test
 .include {standin}
 vpp vpp 0 9
 vdd vdd 0 1.8
-vgate gate 0 pwl(0 9 1u 9 2u 4.5 3u 4.5)
+vgate gate 0 pwl(0 {top} 1u {top} 2u 4.5 3u 4.5)
 ven en 0 pwl(0 0 0.4u 0 0.5u {en} 0.6u 0 3u 0)
 vq q 0 pwl(0 0 2.5u 0 2.6u -0.3 2.7u 0 3u 0)
 xrig vpp vdd 0 gate en q rig
@@ -122,10 +132,10 @@ tran 10n 3u
 """
 
 
-def simulate(folder, en):
+def simulate(folder, en, top=9):
     listing = folder / "devices.txt"
     assert stress_devices.main(["list", "--out", str(listing), *map(str, RIG)]) == 0
-    deck = write(folder, "deck.sp", DECK.format(standin=CASES / "standin.spice", en=en))
+    deck = write(folder, "deck.sp", DECK.format(standin=CASES / "standin.spice", en=en, top=top))
     assert stress_devices.main(["bench", "--list", str(listing), "--out", str(folder / "stress"), str(deck)]) == 0
     assert stress_devices.main(["report", "--out", str(folder / "report.ctl")]) == 0
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -147,12 +157,36 @@ def test_worst_of_each_class_with_the_switch_gate_worst(tmp_path):
     assert places["v_lv_max"].startswith("q to vdd at 2.6 us")
     assert figures["v_mim_max"] == pytest.approx(2.5, abs=1e-3)
     assert places["v_mim_max"].startswith("0 to xrig.xlatch.hold at 2 us, xrig.xlatch.xc2")
+    assert figures["vgsb_hv_max"] == pytest.approx(4.5, abs=1e-3)
+    assert places["vgsb_hv_max"].startswith("gate to vpp at 2 us, xrig.xswitch.xm1 gs")
+
+
+def test_gate_above_a_pmos_source_counts_only_in_the_either_sense_figure(tmp_path):
+    figures, places = simulate(tmp_path, 1.8, top=15.2)
+    assert figures["vgsb_hv_max"] == pytest.approx(6.2, abs=1e-3)
+    assert places["vgsb_hv_max"].startswith("gate to vpp at 0 us, xrig.xswitch.xm1 gs")
+    assert figures["vgs_hv_max"] == pytest.approx(4.5, abs=1e-3)
+
+
+def test_gate_below_an_nmos_body(tmp_path):
+    figures, places = simulate(tmp_path, -6.0)
+    assert figures["vgsb_hv_max"] == pytest.approx(6.0, abs=1e-3)
+    assert "xrig.xisolate.xm1" in places["vgsb_hv_max"]
+    assert places["vgsb_hv_max"].split(" at ")[1].startswith("0.5 us")
 
 
 def test_worst_found_in_the_other_order(tmp_path):
     figures, places = simulate(tmp_path, 5.2)
     assert figures["vgs_hv_max"] == pytest.approx(5.2, abs=1e-3)
     assert places["vgs_hv_max"].startswith("en above xrig.fz at 0.5 us, xrig.xisolate.xm1 gd")
+    assert figures["vgsb_hv_max"] == pytest.approx(5.2, abs=1e-3)
+    assert places["vgsb_hv_max"].startswith("en to xrig.sense at 0.5 us, xrig.xisolate.xm1 gs")
+
+
+def test_difference_from_ground_keeps_its_sign():
+    assert stress_devices.difference("0", "en") == "-v(en)"
+    assert stress_devices.difference("en", "0") == "v(en)"
+    assert stress_devices.difference("a", "b") == "v(a) - v(b)"
 
 
 def test_command_fails_on_a_missing_list(tmp_path, capsys):

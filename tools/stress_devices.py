@@ -24,11 +24,15 @@ TERMINALS = {"thick_mos": "dgsb", "core_mos": "dgsb", "mim": "ab", "poly": "abw"
 
 # figures and ratings
 # a thick-oxide gate is rated in the sense that turns the device on, towards either diffusion,
-# since source and drain swap with the bias. The other sense is the off state of the extended
-# drain, which the drain rating covers.
+# since source and drain swap with the bias (vgs_hv_max). vgsb_hv_max rates it towards the drawn
+# source in either sense, and towards the body in the sense that accumulates the channel (a PMOS
+# gate above its well, an NMOS gate below its body), where the whole gate area carries it; in the
+# other sense the channel inverts and takes the potential of a diffusion. The off sense towards
+# the drain is the extended drain's edge, which the drain rating covers.
 CORE_PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 CHECKS = [
     ("vgs_hv_max", "thick_mos", 5.5),
+    ("vgsb_hv_max", "thick_mos", 5.5),
     ("vds_hv_max", "thick_mos", 10.5),
     ("v_lv_max", "core_mos", 1.98),
     ("v_mim_max", "mim", 5.0),
@@ -41,6 +45,10 @@ def terminal_pairs(figure, model):
         if "pfet" in model:
             return [("s", "g", True), ("d", "g", True)]
         return [("g", "s", True), ("g", "d", True)]
+    if figure == "vgsb_hv_max":
+        if "pfet" in model:
+            return [("g", "s", False), ("g", "b", True)]
+        return [("g", "s", False), ("b", "g", True)]
     if figure == "vds_hv_max":
         return [("d", "s", False)]
     if figure == "v_lv_max":
@@ -284,7 +292,7 @@ def bench_pairs(devices, ports, instances):
 
 def difference(a, b):
     if a == "0":
-        return f"v({b})"
+        return f"-v({b})"
     if b == "0":
         return f"v({a})"
     return f"v({a}) - v({b})"
