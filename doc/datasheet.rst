@@ -209,7 +209,9 @@ Modes
      - 1
      - 0
      - every VPP path is cut at its ground end, VL floats up to VPP through R4 + R5, every switch gate is held at
-       VPP by its keeper and the footer is open, so no fuse can conduct
+       VPP by its keeper and the footer is open, so no fuse can conduct; ready's comparator pairs sit in VPP's well,
+       so their tails float up with their gates, and no thick-oxide gate stands more than 5.5 V from its source or
+       body (powerdown_gate_stress row)
    * - Wake
      - 1 to 0
      - 0

@@ -989,8 +989,8 @@ Model bench at ss_hot: ready rang under the trapezoidal rule
    from step to step after its clear edge (0.1, 1.48, 1.70, 1.56 V, then +-0.02 V about 0 V), and the set edge came
    26 mV late at VPP 5.5 V. With a 2 ns step, trapezoidal and gear give the same edges within 1 mV. *Fix.* The ready
    deck integrates with gear; at 20 ns it meets the 2 ns runs within 1 mV, and the model bench then ran at all five
-   corners (signoff sim model, model_agreement at most 0.482 mV at ss_hot). The committed tt parameters were fitted
-   before this change and were not regenerated.
+   corners (signoff sim model, model_agreement at most 0.482 mV at ss_hot). The committed tt parameters were refitted
+   after this change (make model-params).
 
 CI over two hours after the ready copy of I0
    *Failure.* The CI run of 019f8f9 took 103 minutes on 8 cores of this machine (675 CPU minutes), and on the
@@ -1007,3 +1007,20 @@ CI over two hours after the ready copy of I0
    in that run, the column deck's DC sweep at ss_hot gave the current that a programming column draws from VL as
    -2.9 mA, +13 uA and -12 mA at three neighbouring points, the fit took it as the column's load, and the model's
    programming drive came out 0.69 V high (model_agreement 686 mV at ss_hot).
+
+ready's comparator pairs in power-down
+   *Failure.* In power-down at VPP 9.0 V the four input devices of ready_det's two comparators (MRAIL_set,
+   MREF_set, MRAIL_clear, MREF_clear) carried 7.33 V at tt, 6.90 V at ss_hot, 7.15 V at ss_cold, 6.64 V at ff_hot
+   and 7.22 V at ff_cold from gate to source and body, against the kit's 5.5 V gate rating (signoff sim powerdown
+   --at vpp=9.0 at the five corners on 7b2a492, schematic, powerdown_gate_stress row). *Cause.* Their bodies were
+   tied to the tails. Asleep the tails are nearly off (vbp 0.66 V below VPP at tt), VL and the set and clear taps
+   float up to VPP, and gate-induced drain leakage of the pairs into their diode loads, with 8.6 V from gate to
+   drain, pulled the shared tail and well node down to 1.67 V at tt. The stress lists rated a thick-oxide gate only
+   in the sense that turns it on, so none of the printed figures showed it. *Fix.* The pairs' bodies sit at VPP, as
+   those of the vr and copy amplifiers do: the leakage into the loads now comes from the well, and the tails float
+   up to VPP with the gates. A copy of the same runs with the bodies at VPP gave at most 2.21 V (ss_cold, bias_gen's
+   input device, gate to source in the on sense) at the five corners, and 0.571 uA of power-down current at
+   ff_hot against 0.552 uA. The body effect is common to both inputs of each pair: at tt the settled drive stood
+   159.6 to 249.2 mV above the set level in 30 samples (signoff sim ready_margin --corner tt), and make
+   model-params moved the tt set level by 0.5 mV and the clear level by 1.7 mV. The stress lists now print
+   vgsb_hv_max, the gate to source in either sense and to body in the sense that accumulates the channel.

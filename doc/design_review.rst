@@ -276,3 +276,9 @@ Their figures come from the reviewers' runs and estimates.
        the drive stood 18 mV above it.
      - ready_det copies I0 from vr over R1's units; sigma 0.4 %.
      - ready_margin bench
+   * - 33
+     - high
+     - Simulated, power-down at VPP 9 V: ready's comparator pairs, bodies on floating tails, carried 6.6 to 7.3 V
+       from gate to source.
+     - Pair bodies at VPP; the tails float up with the gates.
+     - powerdown_gate_stress, and the wake, pulse and row gate stress rows
