@@ -46,6 +46,13 @@ nf5_e fz5_e fb_e fuse_intact
 nf6_e fz6_e fb_e fuse_intact
 nf7_e fz7_e fb_e fuse_intact
 
+* breakpoints every 2 ns from 82.5 to 87 us, across ready's rise (3.0 to 5.8 us after the release at the
+* corners): at the steps of up to 40 ns that the solver took there, column 7's request edge left the floating
+* inner node of its dead-time buffer's NOR 8 V below VPP in the solution at ss_cold, where 1 ns steps keep it
+* 2.1 V below VPP
+vcomb comb 0 pulse(0 1 82.5u 2n 2n 2n 8n 563)
+rcomb comb 0 1k
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1024,3 +1024,10 @@ ready's comparator pairs in power-down
    159.6 to 249.2 mV above the set level in 30 samples (signoff sim ready_margin --corner tt), and make
    model-params moved the tt set level by 0.5 mV and the clear level by 1.7 mV. The stress lists now print
    vgsb_hv_max, the gate to source in either sense and to body in the sense that accumulates the channel.
+   The same figure held through a wake at first failed at ss_cold (7.41 V at VPP 5.5 V and 7.38 V at 9.0 V, in the
+   CI run of dc48711): across ready's rise the solver stepped 26 to 40 ns at a time, and column 7's request edge left
+   the floating inner node of its dead-time buffer's NOR at -2.9 V in the solution. A copy of that run with
+   breakpoints every 1 ns across the edge kept the node 2.1 V below VPP, and the largest figure fell to 4.55 V. The
+   wake bench now places breakpoints every 2 ns from 82.5 to 87 us: at ss_cold it printed 4.73 and 4.72 V, the
+   conducting drive 4.355 and 4.375 V in place of 4.247 and 4.332 V, and each run took 441 s in place of 163 s
+   (signoff sim wake --corner ss_cold, beside a CI run).
