@@ -1012,22 +1012,25 @@ ready's comparator pairs in power-down
    *Failure.* In power-down at VPP 9.0 V the four input devices of ready_det's two comparators (MRAIL_set,
    MREF_set, MRAIL_clear, MREF_clear) carried 7.33 V at tt, 6.90 V at ss_hot, 7.15 V at ss_cold, 6.64 V at ff_hot
    and 7.22 V at ff_cold from gate to source and body, against the kit's 5.5 V gate rating (signoff sim powerdown
-   --at vpp=9.0 at the five corners on 7b2a492, schematic, powerdown_gate_stress row). *Cause.* Their bodies were
-   tied to the tails. Asleep the tails are nearly off (vbp 0.66 V below VPP at tt), VL and the set and clear taps
-   float up to VPP, and gate-induced drain leakage of the pairs into their diode loads, with 8.6 V from gate to
-   drain, pulled the shared tail and well node down to 1.67 V at tt. The stress lists rated a thick-oxide gate only
-   in the sense that turns it on, so none of the printed figures showed it. *Fix.* The pairs' bodies sit at VPP, as
-   those of the vr and copy amplifiers do: the leakage into the loads now comes from the well, and the tails float
-   up to VPP with the gates. A copy of the same runs with the bodies at VPP gave at most 2.21 V (ss_cold, bias_gen's
-   input device, gate to source in the on sense) at the five corners, and 0.571 uA of power-down current at
-   ff_hot against 0.552 uA. The body effect is common to both inputs of each pair: at tt the settled drive stood
-   159.6 to 249.2 mV above the set level in 30 samples (signoff sim ready_margin --corner tt), and make
-   model-params moved the tt set level by 0.5 mV and the clear level by 1.7 mV. The stress lists now print
-   vgsb_hv_max, the gate to source in either sense and to body in the sense that accumulates the channel.
+   --at vpp=9.0 at the five corners on 7b2a492, bias_gen and rail_reg extracted, the rest schematic,
+   powerdown_gate_stress row). *Cause.* Their bodies were tied to the tails. Asleep the tails are nearly off (vbp
+   0.66 V below VPP at tt), VL and the set and clear taps float up to VPP, and gate-induced drain leakage of the
+   pairs into their diode loads, with 8.6 V from gate to drain, pulled the shared tail and well node down to 1.67 V
+   at tt. The stress lists rated a thick-oxide gate only in the sense that turns it on, so none of the printed
+   figures showed it. *Fix.* The pairs' bodies sit at VPP, as those of the vr and copy amplifiers do: the leakage
+   into the loads now comes from the well, and the tails float up to VPP with the gates. A copy of the same runs
+   with the bodies at VPP gave at most 2.21 V (ss_cold, bias_gen's input device, gate to source in the on sense) at
+   the five corners, and 0.571 uA of power-down current at ff_hot against 0.552 uA. The body effect is common to
+   both inputs of each pair: at tt the settled drive stood 159.6 to 249.2 mV above the set level in 30 samples
+   (signoff sim ready_margin --corner tt). make model-params then refitted the tt parameters, last fitted before
+   the ready deck took gear: the two changes together moved the set level by 0.5 mV and the clear level by 1.7 mV.
+   The stress lists now print vgsb_hv_max, the gate to source in either sense and to body in the sense that
+   accumulates the channel.
    The same figure held through a wake at first failed at ss_cold (7.41 V at VPP 5.5 V and 7.38 V at 9.0 V, in the
-   CI run of dc48711): across ready's rise the solver stepped 26 to 40 ns at a time, and column 7's request edge left
-   the floating inner node of its dead-time buffer's NOR at -2.9 V in the solution. A copy of that run with
-   breakpoints every 1 ns across the edge kept the node 2.1 V below VPP, and the largest figure fell to 4.55 V. The
-   wake bench now places breakpoints every 2 ns from 82.5 to 87 us: at ss_cold it printed 4.73 and 4.72 V, the
-   conducting drive 4.355 and 4.375 V in place of 4.247 and 4.332 V, and each run took 441 s in place of 163 s
-   (signoff sim wake --corner ss_cold, beside a CI run).
+   CI run of dc48711): across ready's rise the solver stepped 26 to 40 ns at a time, and column 7's request edge
+   left the floating inner node of its dead-time buffer's NOR at -2.9 V in the solution. A copy of that run at VPP
+   5.5 V with breakpoints every 1 ns across the edge kept the node 2.1 V below VPP, and XM3's gate to source within
+   4.55 V over the run (that copy printed no stress figure of its own). The wake bench now places breakpoints every
+   2 ns from 82.5 to 87 us: at ss_cold it printed 4.73 and 4.72 V, the conducting drive 4.355 and 4.375 V in place
+   of 4.247 and 4.332 V, and each run took 441 s in place of 163 s (signoff sim wake --corner ss_cold, beside a CI
+   run).
