@@ -159,6 +159,11 @@ Operating conditions
      -
      - 9.0
      - V
+   * - VPP rise or fall time while awake (pd low), whole swing
+     - 1
+     -
+     -
+     - us
    * - VDD
      - 1.62
      - 1.8
@@ -264,24 +269,28 @@ string when FB floats in power-down, and the selected path adds no resistance th
 Supply order
 ------------
 
-ready is the macro's own judgement that the drive is safe. It sets once VPP - VL has held above its set level (4.23
-to 4.33 V) for 1.2 to 2.6 us after a wake, and it clears on power-down, on a VDD loss, or once the drive has stayed
-below the clear level (4.04 to 4.13 V) for 0.76 to 1.54 us. A switch's turn-on kick recovers within 0.5 us, so it
-never clears ready. The levels and times are the model bench's fits at the five corners (section Models). Both
-levels are fixed multiples of VREF - VREFN, made in ready_det from its own copy of I0, so mismatch moves the set
-level by 17 mV for one standard deviation, and the settled drive stood 160 to 257 mV above it in 30 samples each
-at tt and ff_hot, VPP 9.0 V (ready_margin bench, revision 9107854, bias_gen and rail_reg extracted, the rest
-schematic). While ready is low every col_en is ignored, and a col_en that is already high when ready rises starts
-its pulse then.
+ready is the macro's own judgement that the drive is safe. It sets once VPP - VL has held above its set level (4.23 to
+4.33 V) for 1.2 to 2.6 us after a wake, and it clears on power-down, on a VDD loss, or once the drive has stayed below
+the clear level (4.04 to 4.13 V) for 0.76 to 1.54 us. A switch's turn-on kick recovers within 0.5 us, so it never
+clears ready. ready can also clear for a few microseconds when VPP rises while the macro is awake, even with the drive
+in range: the set and clear levels are taken from a string that hangs from VPP, and they lag a VPP edge. A step of VPP
+from 5.5 to 9.0 V in 1 us clears it (probes of the idle, awake macro at tt and ff_cold), while a step down from 9.0 to
+5.5 V leaves it set. The set and clear levels and times are the model bench's fits at the five corners (section
+Models). Both levels are fixed multiples of VREF - VREFN, made in ready_det from its own copy of I0, so mismatch moves
+the set level by 17 mV for one standard deviation, and the settled drive stood 160 to 257 mV above it in 30 samples
+each at tt and ff_hot, VPP 9.0 V (ready_margin bench, revision 9107854, bias_gen and rail_reg extracted, the rest
+schematic). While ready is low every col_en is ignored, and a col_en that is already high when ready rises starts its
+pulse then. A ready that falls during a pulse ends the pulse and the rest of the program, and the sequencer reports
+supply_error, so start a program with VPP settled and hold VPP steady until it ends.
 
-VDD may be lost and restored at any time. power_on holds en low until VDD has passed its release level, and for 0.9
-to 2.0 us after it as VDD rises in 1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep
-does. The release level is 1.13 to 1.38 V at the five corners and 1.08 to 1.43 V over the crossing corners, with a
-standard deviation of 7.7 mV under mismatch (power_on bench on the schematic, revision 0f2a5f5, 30 samples at tt and
-at ss_cold_rc_low). A VDD loss in the middle of a pulse turns the switch off first, because the footer's enable
-falls about 0.2 us after en, and the fuse is left partly programmed. The sequencer sees ready fall and reports it on
-supply_error. VPP may be lost and restored at any time as well, and the VL clamp holds VL near VSS while VPP is
-absent and the macro is awake.
+VDD may be lost and restored at any time. power_on holds en low until VDD has passed its release level, and for 0.9 to
+2.0 us after it as VDD rises in 1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep does.
+The release level is 1.13 to 1.38 V at the five corners and 1.08 to 1.43 V over the crossing corners, with a standard
+deviation of 7.7 mV under mismatch (power_on bench on the schematic, revision 0f2a5f5, 30 samples at tt and at
+ss_cold_rc_low). A VDD loss in the middle of a pulse turns the switch off first, because the footer's enable falls
+about 0.2 us after en, and the fuse is left partly programmed. The sequencer sees ready fall and reports it on
+supply_error. VPP may be lost and restored at any time as well, with edges no faster than the Operating conditions
+table allows while the macro is awake, and the VL clamp holds VL near VSS while VPP is absent and the macro is awake.
 
 Timing
 ------
