@@ -199,6 +199,10 @@ The corners of sign-off pair slow transistors with VDD 1.62 V and VPP 5.5 V and 
 VPP 9.0 V, each at -40 and 125 C. Crossing corners (slow at high supplies, fast at low supplies, passives against
 transistors, and sf and fs for the read path) are recorded in the crossing-corner report.
 
+The VPP edge time is the edge of the ramp bench, which raises, steps and drops VPP in 1 us with the macro awake and
+asleep; its rows, the rail MIM capacitor at most 5.0 V among them, are met at the five corners (4.74 to 4.85 V in
+the CI run of 8406c13, bias_gen and rail_reg extracted, the rest schematic). No faster edge is simulated.
+
 Modes
 -----
 
@@ -273,15 +277,17 @@ ready is the macro's own judgement that the drive is safe. It sets once VPP - VL
 4.33 V) for 1.2 to 2.6 us after a wake, and it clears on power-down, on a VDD loss, or once the drive has stayed below
 the clear level (4.04 to 4.13 V) for 0.76 to 1.54 us. A switch's turn-on kick recovers within 0.5 us, so it never
 clears ready. ready can also clear for a few microseconds when VPP rises while the macro is awake, even with the drive
-in range: the set and clear levels are taken from a string that hangs from VPP, and they lag a VPP edge. A step of VPP
-from 5.5 to 9.0 V in 1 us clears it (probes of the idle, awake macro at tt and ff_cold), while a step down from 9.0 to
-5.5 V leaves it set. The set and clear levels and times are the model bench's fits at the five corners (section
-Models). Both levels are fixed multiples of VREF - VREFN, made in ready_det from its own copy of I0, so mismatch moves
-the set level by 17 mV for one standard deviation, and the settled drive stood 160 to 257 mV above it in 30 samples
-each at tt and ff_hot, VPP 9.0 V (ready_margin bench, revision 9107854, bias_gen and rail_reg extracted, the rest
-schematic). While ready is low every col_en is ignored, and a col_en that is already high when ready rises starts its
-pulse then. A ready that falls during a pulse ends the pulse and the rest of the program, and the sequencer reports
-supply_error, so start a program with VPP settled and hold VPP steady until it ends.
+in range: the set and clear levels are taken from a string that hangs from VPP, and they lag a VPP edge. In the ramp
+bench's awake step, VPP from 5.5 to 9.0 V in 1 us, ready fell 0.22 us after VPP arrived and rose again 2.3 us later,
+with the drive between 4.47 and 4.83 V throughout, and the step back down left it set (a copy of that run with ready
+saved, tt, revision 8406c13, bias_gen and rail_reg extracted, the rest schematic). The set and clear levels and times
+are the model bench's fits at the five corners (section Models). Both levels are fixed multiples of VREF - VREFN, made
+in ready_det from its own copy of I0, so mismatch moves the set level by 17 mV for one standard deviation, and the
+settled drive stood 160 to 257 mV above it in 30 samples each at tt and ff_hot, VPP 9.0 V (ready_margin bench,
+revision 9107854, bias_gen and rail_reg extracted, the rest schematic). While ready is low every col_en is ignored,
+and a col_en that is already high when ready rises starts its pulse then. A ready that falls during a pulse ends the
+pulse and the rest of the program, and the sequencer reports supply_error, so start a program with VPP settled and
+hold VPP steady until it ends.
 
 VDD may be lost and restored at any time. power_on holds en low until VDD has passed its release level, and for 0.9 to
 2.0 us after it as VDD rises in 1 us, so a VDD return wakes the macro exactly as a pd release after a long sleep does.
